@@ -1,0 +1,1 @@
+"""Baymem layout primitives and pixel current memory on IHP SG13G2."""
