@@ -1,0 +1,74 @@
+# Baymem build and test
+
+SHELL := /bin/bash
+.SHELLFLAGS := -euo pipefail -c
+.DELETE_ON_ERROR:
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/.baymem-installed
+
+# Configurations to sign off, locked limits files left out
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all test netlists layouts signoff clean
+
+all: netlists layouts signoff
+
+# Create the virtual environment
+$(PYTHON):
+	python3 -m venv $(VENV)
+
+# Install the package and its test extra
+$(INSTALLED): pyproject.toml | $(PYTHON)
+	$(PYTHON) -m pip install --disable-pip-version-check --progress-bar off --editable '.[test]'
+	touch $@
+
+# Write every netlist
+netlists: $(INSTALLED)
+	@echo "build: netlists into build/netlist"
+	$(PYTHON) -m baymem.cells
+	ls -l build/netlist/*.spice
+
+# Draw every layout
+layouts: $(INSTALLED)
+	@echo "build: layouts into build/gds"
+	$(PYTHON) -m baymem.layout
+	ls -l build/gds/*.gds
+
+# Sign off the dual memory cell
+signoff: netlists layouts
+	$(call run_signoff,signoff/dual_memory.toml)
+
+# Test, then sign off every configuration
+test: netlists layouts
+	@echo "test: pytest"
+	@mkdir -p build
+	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; echo $$status > build/pytest.status; exit $$status
+	$(if $(CONFIGS),,@echo "signoff: no configuration found in signoff/" >&2; exit 1)
+	$(foreach config,$(CONFIGS),$(call run_signoff,$(config))$(newline))
+
+# Remove built files
+clean:
+	rm -rf build
+
+define newline
+
+
+endef
+
+# Run one configuration whole and judge its last line
+#
+# The run's output goes to the terminal as it comes and to a log under
+# build/logs. A run that exits non-zero or whose last line is neither
+# SIGNOFF PASS nor SIGNOFF OPEN stops make.
+define run_signoff
+	@mkdir -p build/logs
+	@echo "signoff: running $(1)"
+	@start=$$(date +%s); status=0; \
+	signoff run $(1) 2>&1 | tee build/logs/signoff_$(notdir $(basename $(1))).log || status=$$?; \
+	echo "signoff: $(1) took $$(( $$(date +%s) - start )) s, exit status $$status"; \
+	exit $$status
+	@tail -n 1 build/logs/signoff_$(notdir $(basename $(1))).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
+	    || { echo "signoff: $(1) did not end with SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
+endef

@@ -1,0 +1,1 @@
+"""Cells built from sized devices"""

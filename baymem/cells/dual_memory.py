@@ -1,0 +1,74 @@
+"""Dual current memory"""
+
+from baymem.devices import Mim, Mos
+from baymem.netlist import Circuit, element
+
+NAME = "dual_memory"
+PORTS = ("vss", "iin", "col", "vcas", "samp_a", "samp_a_n", "samp_b", "samp_b_n", "in_a", "in_b", "read_a", "read_b", "park")
+CELLS = ("a", "b")
+
+
+def sizes():
+    """Memory and cascode transistors, the first cut of the plan until baymem.sizing takes over."""
+    return {
+        "memory": Mos("sg13_lv_nmos", w=0.5, l=2.0),
+        "cascode": Mos("sg13_lv_nmos", w=1.0, l=1.0),
+    }
+
+
+# Switches
+SERIES = Mos("sg13_lv_nmos", w=0.3, l=0.13, fingers=2)
+FINGER = Mos("sg13_lv_nmos", w=0.15, l=0.13, fingers=1)
+INPUT = Mos("sg13_lv_nmos", w=1.2, l=0.13, fingers=4)
+READ = Mos("sg13_lv_nmos", w=0.3, l=0.13, fingers=1)
+
+# Capacitors
+STORAGE = Mim(w=8.2, l=8.2)
+HOLD = Mim(w=2.5, l=2.5)
+
+
+def copier(cell, memory, cascode):
+    """One switched-current copier with its T-switch, dummy, input and read switches."""
+    store, middle, drain, inner = f"store_{cell}", f"middle_{cell}", f"drain_{cell}", f"memory_drain_{cell}"
+    samp, samp_n = f"samp_{cell}", f"samp_{cell}_n"
+    return [
+        element(f"memory_{cell}", memory, d=inner, g=store, s="vss", b="vss"),
+        element(f"cascode_{cell}", cascode, d=drain, g="vcas", s=inner, b="vss"),
+        element(f"series_store_{cell}", SERIES, d=middle, g=samp, s=store, b="vss"),
+        element(f"series_drain_{cell}", SERIES, d=drain, g=samp, s=middle, b="vss"),
+        element(f"hold_tie_{cell}", FINGER, d=middle, g=samp_n, s="vhold", b="vss"),
+        element(f"dummy_{cell}", FINGER, d=store, g=samp_n, s=store, b="vss"),
+        element(f"input_{cell}", INPUT, d="iin", g=f"in_{cell}", s=drain, b="vss"),
+        element(f"read_{cell}", READ, d="col", g=f"read_{cell}", s=drain, b="vss"),
+        element(f"storage_{cell}", STORAGE, top=store, bottom="vss"),
+    ]
+
+
+def park(memory, cascode):
+    """The park switch into a replica of the copier, whose gate is the hold net."""
+
+    # Open the replica's diode with park, so that the replica cannot drain vhold while a cell samples
+    return [
+        element("park", INPUT, d="iin", g="park", s="replica_drain", b="vss"),
+        element("replica_memory", memory, d="replica_memory_drain", g="vhold", s="vss", b="vss"),
+        element("replica_cascode", cascode, d="replica_drain", g="vcas", s="replica_memory_drain", b="vss"),
+        element("replica_diode", FINGER, d="replica_drain", g="park", s="vhold", b="vss"),
+        element("hold_cap", HOLD, top="vhold", bottom="vss"),
+    ]
+
+
+def devices():
+    """Every device of the cell in netlist order, each with its name, size and nets."""
+    chosen = sizes()
+    found = []
+    for cell in CELLS:
+        found += copier(cell, chosen["memory"], chosen["cascode"])
+    return found + park(chosen["memory"], chosen["cascode"])
+
+
+def circuit():
+    """The cell as a Circuit."""
+    made = Circuit(NAME, PORTS)
+    for device in devices():
+        made.add(device)
+    return made

@@ -1,0 +1,1 @@
+"""Layout export and views"""

@@ -1,0 +1,198 @@
+"""gm/ID table lookup"""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .corners import CORNER_NAMES, corner
+from .ngspice import KIT
+
+TABLE_FOLDER = Path(__file__).resolve().parent / "tables"
+GENERATOR = "tools/gmid_tables.py"
+COLUMNS = ("L[um]", "ID/W[A/um]", "gm/ID[1/V]", "gds/ID[1/V]", "Cgg/W[F/um]", "Vgs[V]", "IG/WL[A/um2]")
+VGS_COLUMN = COLUMNS.index("Vgs[V]")
+
+
+class TableError(ValueError):
+    """A gm/ID table that is missing, garbled or asked for a point it does not hold."""
+
+
+@dataclass(frozen=True)
+class Point:
+    """Operating point of a unit-width device, all values per um of width or um2 of gate."""
+
+    corner: str
+    length: float
+    id_per_w: float
+    vgs: float
+    gm_over_id: float
+    gds_over_id: float
+    cgg_per_w: float
+    ig_per_area: float
+
+    @property
+    def gain(self):
+        """Intrinsic gain gm/gds."""
+        return self.gm_over_id / self.gds_over_id
+
+
+@dataclass(frozen=True)
+class Curve:
+    """One length of a table, rows in rising gate voltage."""
+
+    length: float
+    id_per_w: np.ndarray
+    gm_over_id: np.ndarray
+    gds_over_id: np.ndarray
+    cgg_per_w: np.ndarray
+    vgs: np.ndarray
+    ig_per_area: np.ndarray
+
+
+class Table:
+    """The gm/ID table of one corner."""
+
+    def __init__(self, corner_name, curves, path, vds):
+        self.corner = corner_name
+        self.curves = curves
+        self.path = path
+        self.vds = vds
+
+    @property
+    def lengths(self):
+        return tuple(sorted(self.curves))
+
+    def curve(self, length):
+        for candidate in self.curves:
+            if math.isclose(candidate, length, rel_tol=1e-9):
+                return self.curves[candidate]
+        raise TableError(
+            f"L {length:g} um is not in {self.path.name}, the table holds L {', '.join(f'{value:g}' for value in self.lengths)} um"
+        )
+
+    def at_current_density(self, length, id_per_w):
+        """Point at a drain current per um of width, every column linear in log(ID/W)."""
+        if not id_per_w > 0:
+            raise ValueError(f"current density must be positive, got {id_per_w:g} A/um")
+        curve = self.curve(length)
+        axis = np.log(curve.id_per_w)
+        if not axis[0] <= math.log(id_per_w) <= axis[-1]:
+            raise TableError(
+                f"ID/W {id_per_w:.4g} A/um is outside {curve.id_per_w[0]:.3g} to {curve.id_per_w[-1]:.3g} A/um"
+                f" in {self.path.name} at L {curve.length:g} um"
+            )
+        values = {
+            name: float(np.interp(math.log(id_per_w), axis, getattr(curve, name)))
+            for name in ("vgs", "gm_over_id", "gds_over_id", "cgg_per_w", "ig_per_area")
+        }
+        return Point(self.corner, curve.length, id_per_w, **values)
+
+    def at_vgs(self, length, vgs):
+        """Point at a gate-source voltage."""
+        curve = self.curve(length)
+        if not curve.vgs[0] <= vgs <= curve.vgs[-1]:
+            raise TableError(
+                f"Vgs {vgs:.3f} V is outside {curve.vgs[0]:.3f} to {curve.vgs[-1]:.3f} V"
+                f" in {self.path.name} at L {curve.length:g} um"
+            )
+        density = math.exp(float(np.interp(vgs, curve.vgs, np.log(curve.id_per_w))))
+        return self.at_current_density(length, density)
+
+    def at_gm_over_id(self, length, gm_over_id):
+        """Point at a gm/ID on the falling side of the curve, above its weak-inversion peak."""
+        curve = self.curve(length)
+        peak = int(np.argmax(curve.gm_over_id))
+        falling = curve.gm_over_id[peak:]
+        if np.any(np.diff(falling) >= 0):
+            raise TableError(f"gm/ID in {self.path.name} at L {curve.length:g} um does not fall steadily above its peak")
+
+        # Reverse the falling branch so the axis rises
+        axis = falling[::-1]
+        densities = np.log(curve.id_per_w[peak:])[::-1]
+        if not axis[0] <= gm_over_id <= axis[-1]:
+            raise TableError(
+                f"gm/ID {gm_over_id:g} /V is outside {axis[0]:.3g} to {axis[-1]:.3g} /V"
+                f" in {self.path.name} at L {curve.length:g} um"
+            )
+        density = math.exp(float(np.interp(gm_over_id, axis, densities)))
+        return self.at_current_density(length, density)
+
+
+def table_path(corner_name, folder=TABLE_FOLDER):
+    return Path(folder) / f"gmid_{corner_name}.csv"
+
+
+def load_table(corner_name, folder=TABLE_FOLDER):
+    """Read and check the table of one corner."""
+    corner(corner_name)
+    path = table_path(corner_name, folder)
+    if not path.is_file():
+        raise TableError(f"gm/ID table {path} is missing, run {GENERATOR}")
+    lines = path.read_text().splitlines()
+
+    # Check the provenance comments and the corner they name
+    comments = [line for line in lines if line.startswith("#")]
+    if not any(GENERATOR in line for line in comments):
+        raise TableError(f"{path} does not say it was generated by {GENERATOR}")
+    if not any(line.startswith(f"# corner {corner_name},") for line in comments):
+        raise TableError(f"{path} does not name corner {corner_name} in its header")
+    conditions = [re.match(r"# VDS (\S+) V,", line) for line in comments]
+    conditions = [match for match in conditions if match]
+    if len(conditions) != 1:
+        raise TableError(f"{path} does not state its drain-source voltage in one header line")
+    try:
+        vds = float(conditions[0].group(1))
+    except ValueError as error:
+        raise TableError(f"{path} states a drain-source voltage that is not a number") from error
+
+    # Check the column header
+    body = [(number, line) for number, line in enumerate(lines, start=1) if line.strip() and not line.startswith("#")]
+    if not body or tuple(body[0][1].split(",")) != COLUMNS:
+        raise TableError(f"{path} lacks the column header {','.join(COLUMNS)}")
+
+    # Parse the rows
+    rows = []
+    for number, line in body[1:]:
+        fields = line.split(",")
+        if len(fields) != len(COLUMNS):
+            raise TableError(f"{path} line {number} has {len(fields)} fields, expected {len(COLUMNS)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise TableError(f"{path} line {number} is not numeric: {line!r}") from error
+        if not all(math.isfinite(value) for value in values):
+            raise TableError(f"{path} line {number} holds a value that is not finite: {line!r}")
+        rows.append(values)
+    if not rows:
+        raise TableError(f"{path} holds no data")
+
+    # Group by length and check each curve can be interpolated
+    curves = {}
+    for length in sorted({row[0] for row in rows}):
+        block = np.array([row for row in rows if row[0] == length])
+        block = block[np.argsort(block[:, VGS_COLUMN])]
+        curve = Curve(length, *(block[:, column] for column in range(1, len(COLUMNS))))
+        if len(curve.vgs) < 2 or np.any(np.diff(curve.vgs) <= 0):
+            raise TableError(f"{path} at L {length:g} um needs at least two distinct gate voltages")
+        if np.any(curve.id_per_w <= 0) or np.any(np.diff(curve.id_per_w) <= 0):
+            raise TableError(f"{path} at L {length:g} um has a drain current that does not rise with Vgs")
+        if np.any(curve.gds_over_id <= 0):
+            raise TableError(f"{path} at L {length:g} um has a gds that is not positive")
+        curves[length] = curve
+    return Table(corner_name, curves, path, vds)
+
+
+def load_tables(kit=KIT, folder=TABLE_FOLDER):
+    """The tables of every sign-off corner, by corner name."""
+    if kit != KIT:
+        raise ValueError(f"unknown kit {kit!r}, gm/ID tables exist only for {KIT}")
+    tables = {name: load_table(name, folder) for name in CORNER_NAMES}
+
+    # Insist on one length grid across corners
+    grids = {name: table.lengths for name, table in tables.items()}
+    if len(set(grids.values())) != 1:
+        raise TableError(f"the corner tables hold different lengths: {grids}")
+    return tables

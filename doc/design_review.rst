@@ -1,0 +1,149 @@
+Design review
+=============
+
+This table holds the findings of the design review of the plan, R1 to R9,
+each with the case that failed, its severity, the fix that went into the
+design and the test or signoff run that covers it. Use it to find the check
+that guards a finding before you change the part it concerns. The rows were
+written from the review's report, and no run was made for this page, so it
+gives no figures. The covering tests and runs are those of the first step,
+and where a cover belongs to a later step the row says so.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In the 10 us frame one sample is read a frame later than the other.
+       With a single plain sampling switch, the drain node falls to ground
+       during the hold, and the switch's off current and the gate current of
+       Mm drain the storage node over that frame, most at ff and 60 C. The
+       offset, the CDS gain error and the mismatch then lie far beyond their
+       limits. A bench that held both cells for the same short time would have
+       passed.
+     - critical
+     - The sampling switch is a T-switch. While the cell holds, Sk ties its
+       midpoint to ``vhold``, so the switch on the storage side sees almost no
+       voltage. Mm is 0.5 um / 2 um, a quarter of the first cut's gate area at
+       the same W/L. The offset, gain and mismatch rows run on the nominal
+       frame, and the mismatch row runs at all three corners.
+     - ``signoff run signoff/dual_memory.toml``, rows ``offset`` and
+       ``gain_error`` of the cds bench (nominal frame, extracted netlist,
+       tt, ss_cold and ff_hot). ``tests/test_netlist.py`` checks the T-switch
+       and the size of Mm. The ``offset_sigma`` row belongs to a later step.
+   * - R2
+     - The plan's droop allowance was wrong by a factor of 1000, and its
+       budget left out the gate current of Mm. The droop row would have
+       failed at the typical corner whatever the switch.
+     - major
+     - The budget is corrected. The sizing tables carry gate current per
+       area, and sizing treats it as a constraint.
+     - ``tests/test_sizing.py`` checks the gate current per area in the
+       tables. The droop bench belongs to a later step.
+   * - R3
+     - A horizontal clock line is its own mirror image. In a plainly
+       mirrored cell, A's own clocks and B's own clocks lie on different
+       tracks, so each cell's own edges couple differently into its storage
+       node, and the difference appears as offset.
+     - major
+     - Each pair of own clocks crosses over on Metal3 at the mirror axis and
+       at the pixel edge, so that each cell's own clock lies on the same
+       track in its half. Drawing B as A turned by 180 degrees is the
+       alternative. A design row holds the signed own-clock coupling
+       difference at 20 aF or less.
+     - ``tests/test_dual_memory_layout.py`` checks that the own-clock tracks
+       are mirror images. The extracted coupling table and its 20 aF design
+       row belong to a later step.
+   * - R4
+     - The shield rule asked for a grounded neighbour on both sides of every
+       clock segment near a storage net. The dummy's gate lies between two
+       diffusions of the storage net and the switch's gate sits right beside
+       it, so the rule would fail every correct layout.
+     - major
+     - The rule applies layer by layer, outside keep-out windows that the
+       ``switch_dummy`` primitive declares around its own gates. The A and B
+       windows are exact images of each other. The planted shield fault
+       removes a Metal2 shield inside the checked zone.
+     - ``tests/test_switch_dummy.py`` checks that the keep-out windows are
+       equal in A and B. The own rule check and its shield fault belong to a
+       later step.
+   * - R5
+     - Two planted faults were to be caught by figures read at the storage
+       node. Under a layout fault a bench may probe only nets labelled in the
+       top cell, so those runs would be void, and a void run catches nothing.
+     - major
+     - Every figure that a fault relies on is measured at the ports.
+       ``tau_ratio`` comes from the held-current errors after 15 ns and 30 ns
+       sampling windows. Figures of inner nodes go in a separate deck that no
+       fault depends on.
+     - The cds and settling benches measure at the ports only, with
+       ``tau_ratio`` taken from held-current errors. The fault entries belong
+       to a later step.
+   * - R6
+     - At ss, -20 C and 1.08 V a narrow input switch saturates at the pixel
+       current. The input node sits at the supply and overshoots above it
+       at the change-over between ``in_x`` and ``park``, which leaves the
+       sensor no headroom. signoff does not check voltages across devices.
+     - major
+     - Si and the park switch are 1.2 um wide, and ``park`` overlaps each
+       ``in_x`` by 3 ns, make before break. The cds bench prints
+       ``iin_max_v``, and a design row holds it at 0.75 V or less.
+     - ``tests/test_netlist.py`` checks that Si and the park switch are
+       1.2 um wide, and the cds bench prints ``iin_max_v``. Its design row
+       belongs to a later step.
+   * - R7
+     - The extraction cross-check compared only the total storage-node
+       capacitance of klayout-pex and Magic. The clock couplings that matter
+       are a small part of that total, so a coupling table wrong by a factor
+       of 2 would have passed.
+     - major
+     - Each clock-to-storage entry above 5 aF is compared between the two
+       extractors within a factor of 1.5, and a missing entry or an unparsed
+       line fails. One drawn test structure is compared with a hand
+       calculation within 30 %.
+     - A later step, with the klayout-pex comparison.
+   * - R8
+     - With the read order fixed while the sampling order changes, the two
+       holds differ by another 500 ns in one order, which adds offset at ff
+       and 60 C.
+     - minor
+     - Reads follow the sampling order, as in the references.
+     - The cds bench, whose reads follow the sampling order.
+   * - R9
+     - The plan sized three fault re-runs where it listed five, and gave no
+       time for CI, so a run over the limit would have gone unseen.
+     - minor
+     - Each fault names one row or one command. The time of each signoff
+       run is printed, and all runs together must stay under 30 minutes on
+       two cores.
+     - ``.ci/run`` prints the time of each signoff run through
+       ``make test``. The faults belong to a later step.
+
+The review also found that the clock-exchange fault must exchange ``in``,
+``samp`` and ``samp_n`` of the two cells together. Exchanging ``samp``
+alone leaves a cell's input switch driving a node where its current has no
+path, the run crashes, and a crash is no catch. The fault is built in a
+later step and stands on the pending list until then.
+
+TopMetal2 over the storage plates
+---------------------------------
+
+This case came from a second reading of the plan (issue 7, case 1), and
+nothing was simulated for it. The storage node is the top plate of each
+capacitor, on TopMetal1. The grounded Metal5 plate shields it only from
+wires below. A TopMetal2 wire that the chip team routes over the cell would
+couple into one storage node, and a signal edge between the two samples
+would then read as offset. A cell extracted alone shows none of this.
+
+The fix is a TopMetal2 plate on ``vss`` over both capacitors, drawn inside
+the cell, so that the extraction sees it and the LEF of a later step
+carries it. ``tests/test_dual_memory_layout.py`` checks the plate, and the
+extraction in ``signoff run signoff/dual_memory.toml`` includes it.
