@@ -442,6 +442,32 @@ class Layout:
         self.risers.append((False, drop, island_y, target, "vhold"))
         draw.via("Via2", drop, target, "vhold", ("h", "s"))
 
+    def shield(self, axis):
+        """A TopMetal2 plate on vss over both storage plates.
+
+        It keeps wires that the chip team may route on TopMetal2 off the storage nodes. It reaches
+        vss through a TopMetal1 island above storage plate A, which sits on a Metal5 tongue of
+        that plate.
+        """
+        draw = self.drawing
+        plate = self.plates[0]
+        top_plate_top = plate.top - RULES["MIM.bottom_enclosure"] - 320
+        island_bottom = top_plate_top + RULES["TopMetal1.space"]
+        side = RULES["TopVia2.size"] + 2 * RULES["TopVia2.enclosure"]
+        left = plate.left + 2000
+        island = Box(left, island_bottom, left + 2 * side, island_bottom + side)
+        draw.rect("Metal5", island.left, plate.top - 200, island.right, island.top, "vss")
+        draw.box("TopMetal1", island, "vss")
+        cut = RULES["TopVia1.size"] // 2
+        half = RULES["TopVia2.size"] // 2
+        draw.rect("TopVia2", island.center_x - half, island.center_y - half, island.center_x + half,
+                  island.center_y + half, "vss")
+        inset = cut + RULES["TopVia1.top_enclosure"]
+        for x in (island.left + inset, island.right - inset):
+            draw.rect("TopVia1", x - cut, island.center_y - cut, x + cut, island.center_y + cut, "vss")
+        right = self.plates[1].right
+        self.shield_box = draw.rect("TopMetal2", plate.left, plate.bottom, right, island.top, "vss")
+
     def top_via(self, x, y, top_plate, net, below=False):
         """A TopVia1 on a Metal5 island and a TopMetal1 tab out to the plate."""
         draw = self.drawing
@@ -486,6 +512,7 @@ class Layout:
             draw.rect("Metal2", left, y - 100, right, y + 100, net)
         draw.rect(BIAS_LAYER, left, track_y("vcas") - 100, right, track_y("vcas") + 100, "vcas")
         self.capacitors(axis)
+        self.shield(axis)
         self.ring = ring
         self.boundary = Box(left, outer.bottom, right, outer.top)
 
