@@ -154,8 +154,8 @@ class Layout:
         via_y = strap.center_y
         draw.stack(via_x, via_y, "Metal1", "Metal5", store)
         far_end = strap.left if not side.mirrored else strap.right
-        low, high = sorted((via_x, far_end))
-        draw.rect("Metal1", low - 150, strap.bottom, high + (150 if side.mirrored else 0), strap.top, store)
+        low, high = side.span(STORE_VIA_X - 150, side.x(far_end))
+        draw.rect("Metal1", low, strap.bottom, high, strap.top, store)
         self.store_via = getattr(self, "store_via", {})
         self.store_via[cell] = (via_x, via_y)
 
@@ -246,7 +246,7 @@ class Layout:
         draw.stack(x, mid.center_y, "Metal1", "Metal3", n("hold_tie", "d"), last="v")
         draw.stack(x, middle_top.center_y, "Metal1", "Metal3", n("hold_tie", "d"), last="v")
         draw.rect("Metal3", x - 100, mid.center_y, x + 100, middle_top.center_y, n("hold_tie", "d"))
-        self.risers.append((side.mirrored, x, mid.center_y, middle_top.center_y, "middle"))
+        self.risers.append((side.mirrored, x, mid.center_y, middle_top.center_y, f"middle_{cell}"))
 
         # Carry the drain node up from the cascode
         drain = lower["drain"]
@@ -255,7 +255,7 @@ class Layout:
         draw.stack(x, drain.center_y, "Metal1", "Metal3", n("read", "s"), last="v")
         draw.stack(x, strap.center_y, "Metal1", "Metal3", n("read", "s"), last="v")
         draw.rect("Metal3", x - 100, drain.center_y, x + 100, strap.center_y, n("read", "s"))
-        self.risers.append((side.mirrored, x, drain.center_y, strap.center_y, "drain"))
+        self.risers.append((side.mirrored, x, drain.center_y, strap.center_y, f"drain_{cell}"))
 
     def center(self, lower_row, upper_row, axis):
         """Park switch and replica on the mirror axis."""
@@ -327,7 +327,12 @@ class Layout:
         draw.stack(x, high_strap.center_y, "Metal1", "Metal3", self.net("park", "s"), last="v")
         draw.rect("Metal3", x - 100, low_strap.center_y, x + 100, high_strap.center_y, self.net("park", "s"))
         self.risers.append((False, x, low_strap.center_y, high_strap.center_y, "replica_drain"))
-        return {"left": min(left, park_left), "right": max(left + total, diode_left + width_of(NMOS, diode) + 410)}
+        # Report the span of the axis column, its risers included
+        center_x = [riser[1] for riser in self.risers if not riser[4].endswith(("_a", "_b", "_a_n", "_b_n"))
+                    and abs(riser[1] - axis) < total]
+        span_left = min([left, park_left] + [x - 400 for x in center_x])
+        span_right = max([left + total, diode_left + width_of(NMOS, diode) + 410] + [x + 400 for x in center_x])
+        return {"left": int(span_left), "right": int(span_right)}
 
     def tracks(self, left, right, axis, inner_right):
         """Metal2 rows with the own-clock crossovers at the axis and at the right edge."""
@@ -446,8 +451,8 @@ class Layout:
         """A TopMetal2 plate on vss over both storage plates.
 
         It keeps wires that the chip team may route on TopMetal2 off the storage nodes. It reaches
-        vss through a TopMetal1 island above storage plate A, which sits on a Metal5 tongue of
-        that plate.
+        vss through a TopMetal1 island above each storage plate, which sits on a Metal5 tongue of
+        that plate, so the two plates see the same neighbours.
         """
         draw = self.drawing
         plate = self.plates[0]
@@ -455,16 +460,17 @@ class Layout:
         island_bottom = top_plate_top + RULES["TopMetal1.space"]
         side = RULES["TopVia2.size"] + 2 * RULES["TopVia2.enclosure"]
         left = plate.left + 2000
-        island = Box(left, island_bottom, left + 2 * side, island_bottom + side)
-        draw.rect("Metal5", island.left, plate.top - 200, island.right, island.top, "vss")
-        draw.box("TopMetal1", island, "vss")
-        cut = RULES["TopVia1.size"] // 2
-        half = RULES["TopVia2.size"] // 2
-        draw.rect("TopVia2", island.center_x - half, island.center_y - half, island.center_x + half,
-                  island.center_y + half, "vss")
-        inset = cut + RULES["TopVia1.top_enclosure"]
-        for x in (island.left + inset, island.right - inset):
-            draw.rect("TopVia1", x - cut, island.center_y - cut, x + cut, island.center_y + cut, "vss")
+        for mirror in (Side(), Side(axis)):
+            island = mirror.box(Box(left, island_bottom, left + 2 * side, island_bottom + side))
+            draw.rect("Metal5", island.left, plate.top - 200, island.right, island.top, "vss")
+            draw.box("TopMetal1", island, "vss")
+            half = RULES["TopVia2.size"] // 2
+            draw.rect("TopVia2", island.center_x - half, island.center_y - half, island.center_x + half,
+                      island.center_y + half, "vss")
+            cut = RULES["TopVia1.size"] // 2
+            inset = cut + RULES["TopVia1.top_enclosure"]
+            for x in (island.left + inset, island.right - inset):
+                draw.rect("TopVia1", x - cut, island.center_y - cut, x + cut, island.center_y + cut, "vss")
         right = self.plates[1].right
         self.shield_box = draw.rect("TopMetal2", plate.left, plate.bottom, right, island.top, "vss")
 
@@ -493,13 +499,13 @@ class Layout:
         center_width = 410 + width_of(NMOS, self.device("replica_memory")) + 520 + \
             width_of(NMOS, self.device("replica_cascode")) + 410
         axis = self.half_right + CENTER_GAP + center_width // 2
-        axis -= axis % 10
+        axis = int(axis - axis % 10)
         self.axis = axis
 
         # Draw half B as the mirror image
         lower_b = self.storage_half(Side(axis), "b")
         self.switch_half(Side(axis), "b", lower_b)
-        self.center(None, None, axis)
+        self.center_span = self.center(None, None, axis)
 
         # Close the ring and run the tracks across
         inner_right = 2 * axis

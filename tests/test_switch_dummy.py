@@ -1,0 +1,74 @@
+"""Switch and dummy tests"""
+
+import pytest
+
+from baymem.devices import Mos
+from baymem.layout.drawing import Box, Drawing, Side
+from baymem.primitives.switch_dummy import check_pair, switch_dummy
+from baymem.tech.templates import TEMPLATES
+
+NMOS = "sg13_lv_nmos"
+SWITCH = Mos(NMOS, 0.3, 0.13, 2)
+DUMMY = Mos(NMOS, 0.15, 0.13, 1)
+NETS = {"store": "store", "mid": "mid", "clock": "clock", "clock_n": "clock_n"}
+
+
+def gate_boxes(inst):
+    return sorted((Box.of(pin.xy) for name, pin in inst.pins.items() if name.startswith("G")), key=lambda b: b.left)
+
+
+def test_dummy_is_exactly_half_the_switch():
+    drawing = Drawing("pair_probe")
+    pair = switch_dummy(drawing, SWITCH, DUMMY, 0, 0, NETS)
+    switch_gates = gate_boxes(pair["switch"])
+    dummy_gates = gate_boxes(pair["dummy"])
+    print("switch gates", switch_gates, "dummy gates", dummy_gates)
+
+    # Compare finger counts and each drawn gate's width and length
+    assert len(switch_gates) == 2 * len(dummy_gates)
+    shapes = {(box.width, box.height) for box in switch_gates + dummy_gates}
+    assert len(shapes) == 1
+
+    # Compare the drawn active widths under the gates
+    switch_params, dummy_params = pair["switch"].params, pair["dummy"].params
+    assert float(switch_params["w"][:-1]) == 2 * float(dummy_params["w"][:-1])
+    assert switch_params["l"] == dummy_params["l"]
+
+
+@pytest.mark.parametrize("axis", [6000, 9000])
+def test_windows_mirror_exactly(axis):
+    drawing = Drawing("pair_probe")
+    a = switch_dummy(drawing, SWITCH, DUMMY, 0, 0, NETS, window_to=3000)
+    b = switch_dummy(drawing, SWITCH, DUMMY, 0, 0, NETS, side=Side(axis), window_to=3000,
+                     names=("switch_b", "dummy_b"))
+    print("window A", a["window"], "window B", b["window"])
+    assert b["window"].left == 2 * axis - a["window"].right
+    assert b["window"].right == 2 * axis - a["window"].left
+    assert (b["window"].bottom, b["window"].top) == (a["window"].bottom, a["window"].top)
+
+
+def test_window_holds_both_gates_and_contacts():
+    drawing = Drawing("pair_probe")
+    pair = switch_dummy(drawing, SWITCH, DUMMY, 0, 0, NETS, window_to=3000)
+    window = pair["window"]
+    for box in gate_boxes(pair["switch"]) + gate_boxes(pair["dummy"]) + [pair["clock"], pair["clock_n"]]:
+        assert window.left <= box.left and box.right <= window.right and box.top <= window.top
+    assert window.top == 3000
+
+
+@pytest.mark.parametrize("switch, dummy, message", [
+    (Mos(NMOS, 0.45, 0.13, 3), DUMMY, "even finger count"),
+    (SWITCH, Mos(NMOS, 0.3, 0.13, 2), "half of 2"),
+    (SWITCH, Mos(NMOS, 0.2, 0.13, 1), "width and length"),
+    (SWITCH, Mos(NMOS, 0.15, 0.15, 1), "width and length"),
+    (SWITCH, Mos("sg13_lv_pmos", 0.15, 0.13, 1), "device type"),
+])
+def test_bad_pairs_are_refused(switch, dummy, message):
+    print(f"refusing switch {switch} with dummy {dummy}")
+    with pytest.raises(ValueError, match=message):
+        check_pair(switch, dummy)
+
+
+def test_pair_needs_sized_devices():
+    with pytest.raises(TypeError):
+        check_pair(SWITCH, (0.15, 0.13))
