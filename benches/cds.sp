@@ -5,7 +5,7 @@ Dual memory CDS offset, gain error and input headroom
 .param order=0 signal=0
 .param pedestal=1u vref=0.4 bias=1.1u
 .param sample_a={t0+order*frame} sample_b={t0+(1-order)*frame}
-.param read_a={t0+frame+250n+order*250n} read_b={t0+frame+250n+(1-order)*250n}
+.param reading_a={t0+frame+250n+order*250n} reading_b={t0+frame+250n+(1-order)*250n}
 .param step={t0+frame/2}
 
 * Both cells sample together until warm, so that the operating point has no floating node.
@@ -33,7 +33,7 @@ Vsamp_a_n samp_a_n 0 PWL(0 0 {warm} 0 {warm+1n} {vdd}
 Vin_a in_a 0 PWL(0 {vdd} {warm+10n} {vdd} {warm+11n} 0
 + {prior_a-3n} 0 {prior_a-2n} {vdd} {prior_a+window+10n} {vdd} {prior_a+window+11n} 0
 + {sample_a-3n} 0 {sample_a-2n} {vdd} {sample_a+window+10n} {vdd} {sample_a+window+11n} 0)
-Vread_a read_a 0 PWL(0 0 {read_a} 0 {read_a+1n} {vdd} {read_a+200n} {vdd} {read_a+201n} 0)
+Vread_a read_a 0 PWL(0 0 {reading_a} 0 {reading_a+1n} {vdd} {reading_a+200n} {vdd} {reading_a+201n} 0)
 
 * Cell B clocks
 Vsamp_b samp_b 0 PWL(0 {vdd} {warm} {vdd} {warm+1n} 0
@@ -45,7 +45,7 @@ Vsamp_b_n samp_b_n 0 PWL(0 0 {warm} 0 {warm+1n} {vdd}
 Vin_b in_b 0 PWL(0 {vdd} {warm+10n} {vdd} {warm+11n} 0
 + {prior_b-3n} 0 {prior_b-2n} {vdd} {prior_b+window+10n} {vdd} {prior_b+window+11n} 0
 + {sample_b-3n} 0 {sample_b-2n} {vdd} {sample_b+window+10n} {vdd} {sample_b+window+11n} 0)
-Vread_b read_b 0 PWL(0 0 {read_b} 0 {read_b+1n} {vdd} {read_b+200n} {vdd} {read_b+201n} 0)
+Vread_b read_b 0 PWL(0 0 {reading_b} 0 {reading_b+1n} {vdd} {reading_b+200n} {vdd} {reading_b+201n} 0)
 
 * Park, low from each sampling edge until 3 ns before the input switch opens
 Vpark park 0 PWL(0 {vdd}
@@ -74,7 +74,8 @@ let run = 0
 * Read windows are the last 100 ns of each read, with t0 = 1 us
 * first read, of the cell sampled first: 11.35 us to 11.45 us
 * second read, of the cell sampled second: 11.60 us to 11.70 us
-* the input node is watched from 10 ns before the frame to its end
+
+* A measure keeps seven digits, 1 pA of a 1 uA read, so each read is measured above 1 uA
 
 * Run both sampling orders at equal input
 foreach order 0 1
@@ -82,12 +83,13 @@ foreach order 0 1
   alterparam signal = 0
   reset
   tran 1n 11.75u
-  meas tran held_first avg i(vcolumn) from=11.35u to=11.45u
-  meas tran held_second avg i(vcolumn) from=11.60u to=11.70u
-  meas tran iin_peak max v(iin) from=0.99u to=11.75u
-  let {$results}.held[2 * {$results}.run] = -held_first
-  let {$results}.held[2 * {$results}.run + 1] = -held_second
-  let {$results}.offsets[{$results}.run] = (1 - 2 * $order) * (held_first - held_second)
+  let excess = -i(vcolumn) - 1u
+  meas tran excess_first avg excess from=11.35u to=11.45u
+  meas tran excess_second avg excess from=11.60u to=11.70u
+  meas tran iin_peak max v(iin)
+  let {$results}.held[2 * {$results}.run] = excess_first + 1u
+  let {$results}.held[2 * {$results}.run + 1] = excess_second + 1u
+  let {$results}.offsets[{$results}.run] = (1 - 2 * $order) * (excess_second - excess_first)
   let {$results}.peaks[{$results}.run] = iin_peak
   let {$results}.run = {$results}.run + 1
   destroy $curplot
@@ -102,12 +104,13 @@ foreach signal 50n 100n 150n 200n
   alterparam signal = $signal
   reset
   tran 1n 11.75u
-  meas tran held_first avg i(vcolumn) from=11.35u to=11.45u
-  meas tran held_second avg i(vcolumn) from=11.60u to=11.70u
-  meas tran iin_peak max v(iin) from=0.99u to=11.75u
-  let {$results}.held[2 * {$results}.run] = -held_first
-  let {$results}.held[2 * {$results}.run + 1] = -held_second
-  let {$results}.cds[{$results}.point] = held_first - held_second
+  let excess = -i(vcolumn) - 1u
+  meas tran excess_first avg excess from=11.35u to=11.45u
+  meas tran excess_second avg excess from=11.60u to=11.70u
+  meas tran iin_peak max v(iin)
+  let {$results}.held[2 * {$results}.run] = excess_first + 1u
+  let {$results}.held[2 * {$results}.run + 1] = excess_second + 1u
+  let {$results}.cds[{$results}.point] = excess_second - excess_first
   let {$results}.peaks[{$results}.run] = iin_peak
   let {$results}.run = {$results}.run + 1
   let {$results}.point = {$results}.point + 1

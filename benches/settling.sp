@@ -7,7 +7,7 @@ Dual memory settling error and sampling time constants
 .param cell=0 before=1u after=1.2u
 .param bias=1.1u vref=0.4
 .param finish={t0+frame+200n} start={finish-window}
-.param read={t0+frame+250n} step={t0+frame/2}
+.param reading={t0+frame+250n} step={t0+frame/2}
 .param high_a={vdd*(1-cell)} high_b={vdd*cell}
 
 * Both cells sample together until warm, so that the operating point has no floating node.
@@ -34,7 +34,7 @@ Vsamp_a_n samp_a_n 0 PWL(0 0 {warm} 0 {warm+1n} {vdd}
 Vin_a in_a 0 PWL(0 {vdd} {warm+10n} {vdd} {warm+11n} 0
 + {t0-3n} 0 {t0-2n} {high_a} {t0+prior+10n} {high_a} {t0+prior+11n} 0
 + {start-3n} 0 {start-2n} {high_a} {finish+10n} {high_a} {finish+11n} 0)
-Vread_a read_a 0 PWL(0 0 {read} 0 {read+1n} {high_a} {read+200n} {high_a} {read+201n} 0)
+Vread_a read_a 0 PWL(0 0 {reading} 0 {reading+1n} {high_a} {reading+200n} {high_a} {reading+201n} 0)
 
 * Cell B clocks
 Vsamp_b samp_b 0 PWL(0 {vdd} {warm} {vdd} {warm+1n} 0
@@ -46,7 +46,7 @@ Vsamp_b_n samp_b_n 0 PWL(0 0 {warm} 0 {warm+1n} {vdd}
 Vin_b in_b 0 PWL(0 {vdd} {warm+10n} {vdd} {warm+11n} 0
 + {t0-3n} 0 {t0-2n} {high_b} {t0+prior+10n} {high_b} {t0+prior+11n} 0
 + {start-3n} 0 {start-2n} {high_b} {finish+10n} {high_b} {finish+11n} 0)
-Vread_b read_b 0 PWL(0 0 {read} 0 {read+1n} {high_b} {read+200n} {high_b} {read+201n} 0)
+Vread_b read_b 0 PWL(0 0 {reading} 0 {reading+1n} {high_b} {reading+200n} {high_b} {reading+201n} 0)
 
 * Park, low from each sampling edge until 3 ns before the input switch opens
 Vpark park 0 PWL(0 {vdd}
@@ -69,6 +69,8 @@ let down = 0
 
 * The read window is the last 100 ns of the read, 11.35 us to 11.45 us with t0 = 1 us
 
+* A measure keeps seven digits, 1 pA of a 1 uA read, so each read is measured above 1 uA
+
 * Run step up in each cell, windows of 2 us (reference), 200 ns, 15 ns and 30 ns
 foreach cell 0 1
   foreach window 2u 200n 15n 30n
@@ -78,8 +80,9 @@ foreach cell 0 1
     alterparam after = 1.2u
     reset
     tran 1n 11.5u
-    meas tran held avg i(vcolumn) from=11.35u to=11.45u
-    let {$results}.rising[{$results}.up] = -held
+    let excess = -i(vcolumn) - 1u
+    meas tran excess_held avg excess from=11.35u to=11.45u
+    let {$results}.rising[{$results}.up] = excess_held + 1u
     let {$results}.up = {$results}.up + 1
     destroy $curplot
   end
@@ -94,8 +97,9 @@ foreach cell 0 1
     alterparam after = 1u
     reset
     tran 1n 11.5u
-    meas tran held avg i(vcolumn) from=11.35u to=11.45u
-    let {$results}.falling[{$results}.down] = -held
+    let excess = -i(vcolumn) - 1u
+    meas tran excess_held avg excess from=11.35u to=11.45u
+    let {$results}.falling[{$results}.down] = excess_held + 1u
     let {$results}.down = {$results}.down + 1
     destroy $curplot
   end

@@ -11,7 +11,7 @@ from baymem.sizing.corners import CORNERS  # noqa: E402
 from baymem.sizing.lookup import COLUMNS, TABLE_FOLDER, table_path  # noqa: E402
 
 MODEL = "sg13_lv_nmos"
-LENGTHS_UM = (0.13, 0.25, 0.5, 1, 2, 4, 8)
+LENGTHS_UM = (0.13, 0.25, 0.5, 1, 1.4, 1.7, 2, 2.5, 4, 8)
 
 # Mm and the bias diode are about 0.5 um wide, and the kit's narrow-width effects are strong.
 # Tables swept at 1 um put Mm's gate current 13 to 27 % low, so the sweep uses their width.

@@ -9,9 +9,13 @@ CELLS = ("a", "b")
 
 
 def sizes():
-    """Memory and cascode transistors, the first cut of the plan until baymem.sizing takes over."""
+    """Memory and cascode transistors, until baymem.sizing takes over."""
+
+    # Mm keeps the plan's gate area of about 1 um2 at a wider W/L than the first cut (0.5 um / 2 um).
+    # The first cut's gate sits at 0.46 V at ss_cold and 1.2 uA, above the 0.45 V that the input
+    # switch needs, and a 200 nA step then lifts iin over 0.75 V.
     return {
-        "memory": Mos("sg13_lv_nmos", w=0.5, l=2.0),
+        "memory": Mos("sg13_lv_nmos", w=0.6, l=1.7),
         "cascode": Mos("sg13_lv_nmos", w=1.0, l=1.0),
     }
 
@@ -29,14 +33,18 @@ HOLD = Mim(w=2.5, l=2.5)
 
 def copier(cell, memory, cascode):
     """One switched-current copier with its T-switch, dummy, input and read switches."""
-    store, middle, drain, inner = f"store_{cell}", f"middle_{cell}", f"drain_{cell}", f"memory_drain_{cell}"
+    store, drain, inner = f"store_{cell}", f"drain_{cell}", f"memory_drain_{cell}"
     samp, samp_n = f"samp_{cell}", f"samp_{cell}_n"
+
+    # Put the T-switch midpoint on vhold itself, with no hold switch between them.
+    # The sampling cell then drives vhold through its own midpoint, so vhold is at the sampling
+    # voltage when the series switches open. A hold switch on samp_n left vhold floating while a
+    # cell sampled, about 150 mV low at ff_hot, and closed onto it while Ss1 was still conducting.
     return [
         element(f"memory_{cell}", memory, d=inner, g=store, s="vss", b="vss"),
         element(f"cascode_{cell}", cascode, d=drain, g="vcas", s=inner, b="vss"),
-        element(f"series_store_{cell}", SERIES, d=middle, g=samp, s=store, b="vss"),
-        element(f"series_drain_{cell}", SERIES, d=drain, g=samp, s=middle, b="vss"),
-        element(f"hold_tie_{cell}", FINGER, d=middle, g=samp_n, s="vhold", b="vss"),
+        element(f"series_store_{cell}", SERIES, d="vhold", g=samp, s=store, b="vss"),
+        element(f"series_drain_{cell}", SERIES, d=drain, g=samp, s="vhold", b="vss"),
         element(f"dummy_{cell}", FINGER, d=store, g=samp_n, s=store, b="vss"),
         element(f"input_{cell}", INPUT, d="iin", g=f"in_{cell}", s=drain, b="vss"),
         element(f"read_{cell}", READ, d="col", g=f"read_{cell}", s=drain, b="vss"),
@@ -47,7 +55,7 @@ def copier(cell, memory, cascode):
 def park(memory, cascode):
     """The park switch into a replica of the copier, whose gate is the hold net."""
 
-    # Open the replica's diode with park, so that the replica cannot drain vhold while a cell samples
+    # Open the replica's diode with park. Closed, it would sink part of the sampled current from vhold.
     return [
         element("park", INPUT, d="iin", g="park", s="replica_drain", b="vss"),
         element("replica_memory", memory, d="replica_memory_drain", g="vhold", s="vss", b="vss"),

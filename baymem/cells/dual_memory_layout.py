@@ -194,12 +194,12 @@ class Layout:
         n = lambda device, terminal: self.net(f"{device}_{cell}", terminal)
         left = HALF_START
         wires = {}
-        for name in ("hold_tie", "series_drain", "input", "read"):
+        for name in ("series_drain", "input", "read"):
             device = self.device(f"{name}_{cell}")
             placed = place_row(draw, side, f"{name}_{cell}", device, left + 410, ROW_SWITCH, "MX")
             self.placed[f"{name}_{cell}"] = placed
-            near_terminal = {"hold_tie": "s", "series_drain": "d", "input": "s", "read": "s"}[name]
-            far_terminal = {"hold_tie": "d", "series_drain": "s", "input": "d", "read": "d"}[name]
+            near_terminal = {"series_drain": "d", "input": "s", "read": "s"}[name]
+            far_terminal = {"series_drain": "s", "input": "d", "read": "d"}[name]
             swap = name in ("input",)
             wires[name] = wire_mos(draw, placed, {"gate": n(name, "g"), "far": n(name, far_terminal),
                                                   "near": n(name, near_terminal)},
@@ -213,20 +213,10 @@ class Layout:
         draw.rect("Metal1", min(b.left for b in drains), strap.bottom, max(b.right for b in drains), strap.top,
                   n("read", "s"))
 
-        # Join the middle straps along the top
-        middles = [wires[name]["far"] for name in ("hold_tie", "series_drain")]
-        draw.rect("Metal1", min(b.left for b in middles), middles[0].bottom, max(b.right for b in middles),
-                  middles[0].top, n("hold_tie", "d"))
-
         # Rise from each gate to its track
-        for name, track in (("hold_tie", "samp_n.own"), ("series_drain", "samp.own"), ("input", "in.own"),
-                            ("read", "read.own")):
+        for name, track in (("series_drain", "samp.own"), ("input", "in.own"), ("read", "read.own")):
             pad = wires[name]["gate"]
             self.stack_to_track(Side(), pad.center_x, pad.center_y, track, n(name, "g"))
-
-        # Tie the hold switch to the vhold track
-        hold = wires["hold_tie"]["near"]
-        self.stack_to_track(Side(), hold.center_x, hold.center_y, "vhold", "vhold")
 
         # Take the input and read switches to the top tracks
         top = wires["input"]["far"]
@@ -236,17 +226,21 @@ class Layout:
         column = wires["read"]["far"]
         self.stack_to_track(Side(), column.center_x, column.center_y, TOP_TRACKS[1], "col")
 
-        # Carry the middle node up from the storage row
+        # Carry the T-switch midpoint up from the storage row, over the vhold track
+        hold = n("series_drain", "s")
         mid = lower["mid"]
-        middle_top = middles[0]
-        far_strips = [box for index, box in sorted(strips(self.placed[f"series_drain_{cell}"]).items()) if index % 2 == 0]
-        x = min(far_strips, key=lambda box: abs(box.center_x - mid.center_x)).center_x
+        hold_top = wires["series_drain"]["far"]
+        drain_switch = self.placed[f"series_drain_{cell}"]
+        far_strips = [box for index, box in sorted(strips(drain_switch).items()) if index % 2 == 0]
+        x = min(far_strips, key=lambda box: (abs(box.center_x - mid.center_x), side.x(box.center_x))).center_x
         if not mid.left <= x <= mid.right:
-            draw.rect("Metal1", min(mid.left, x - 150), mid.bottom, max(mid.right, x + 150), mid.top, n("hold_tie", "d"))
-        draw.stack(x, mid.center_y, "Metal1", "Metal3", n("hold_tie", "d"), last="v")
-        draw.stack(x, middle_top.center_y, "Metal1", "Metal3", n("hold_tie", "d"), last="v")
-        draw.rect("Metal3", x - 100, mid.center_y, x + 100, middle_top.center_y, n("hold_tie", "d"))
-        self.risers.append((side.mirrored, x, mid.center_y, middle_top.center_y, f"middle_{cell}"))
+            draw.rect("Metal1", min(mid.left, x - 150), mid.bottom, max(mid.right, x + 150), mid.top, hold)
+        draw.stack(x, mid.center_y, "Metal1", "Metal3", hold, last="v")
+        draw.stack(x, hold_top.center_y, "Metal1", "Metal3", hold, last="v")
+        draw.rect("Metal3", x - 100, mid.center_y, x + 100, hold_top.center_y, hold)
+        draw.via("Via2", x, track_y("vhold"), hold, ("mh", "v"))
+        self.landings.append((x, track_y("vhold"), hold))
+        self.risers.append((side.mirrored, x, mid.center_y, hold_top.center_y, f"vhold_{cell}"))
 
         # Carry the drain node up from the cascode
         drain = lower["drain"]
@@ -293,9 +287,16 @@ class Layout:
         # Place the park switch and the diode switch above the tracks
         park_left = axis - (410 + width_of(NMOS, park) + DEVICE_GAP + 70 + 410 + width_of(NMOS, diode) + 410) // 2
         park_left -= park_left % 5
+
+        # Keep the park gate's riser clear of the replica's gate riser below it
+        replica_gate = memory_wires["gate"].center_x
+        while abs(park_left + 410 - 260 - replica_gate) < 520:
+            park_left += 10
         placed = place_row(draw, side, "park", park, park_left + 410, ROW_SWITCH, "MX")
         park_wires = wire_mos(draw, placed, {"gate": "park", "far": "iin", "near": self.net("park", "s")},
                               "bottom", "left", swap=True)
+        if abs(park_wires["gate"].center_x - replica_gate) < 520:
+            raise RuntimeError("the park gate riser runs too close to the replica gate riser")
         diode_left = park_left + 410 + width_of(NMOS, park) + DEVICE_GAP + 70 + 410
         placed = place_row(draw, side, "replica_diode", diode, diode_left, ROW_SWITCH, "MX")
         diode_wires = wire_mos(draw, placed, {"gate": "park", "far": "vhold", "near": self.net("replica_diode", "d")},
@@ -345,7 +346,7 @@ class Layout:
                 for x in (-RING_WIDTH // 2, inner_right + RING_WIDTH // 2):
                     draw.via("Via1", x, y, "vss", ("s", "h"))
             elif name == "vhold":
-                start = min(r[1] for r in self.risers if r[4] == "vhold") - 300
+                start = min(r[1] for r in self.risers if r[4].startswith("vhold")) - 300
                 draw.rect("Metal2", start, y - 100, 2 * axis - start, y + 100, "vhold")
             elif "." not in name:
                 draw.rect("Metal2", left, y - 100, right, y + 100, name)
@@ -432,10 +433,11 @@ class Layout:
         reach = CROSSOVER_STEP + 100 + 100 + 210
         candidates = list(range(axis + reach, right_limit, 10)) + list(range(axis - reach, left_limit, -10))
         # A vhold riser is a free spot too, since the drop joins its net there
-        hold_risers = sorted((riser[1] for riser in self.risers if riser[4] == "vhold" and riser[1] > axis + reach),
+        hold_risers = sorted((riser[1] for riser in self.risers if riser[4].startswith("vhold") and riser[1] > axis + reach),
                              key=lambda x: x - axis)
         candidates = hold_risers + candidates
-        free = [x for x in candidates if all(abs(riser[1] - x) >= 520 or riser[4] == "vhold" for riser in self.risers)]
+        free = [x for x in candidates
+                if all(abs(riser[1] - x) >= 520 or riser[4].startswith("vhold") for riser in self.risers)]
         if not free:
             raise RuntimeError("no room for the vhold drop beside the crossovers")
         drop = free[0]
