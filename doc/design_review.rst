@@ -32,9 +32,10 @@ Findings
      - critical
      - The sampling switch is a T-switch. While the cell holds, Sk ties its
        midpoint to ``vhold``, so the switch on the storage side sees almost no
-       voltage. Mm is 0.5 um / 2 um, a quarter of the first cut's gate area at
-       the same W/L. The offset, gain and mismatch rows run on the nominal
-       frame, and the mismatch row runs at all three corners.
+       voltage. Mm is drawn with a quarter of the first cut's gate area. The
+       offset, gain and mismatch rows run on the nominal frame, and the
+       mismatch row runs at all three corners. The cell as built differs from
+       the plan in two ways, which the next section explains.
      - ``signoff run signoff/dual_memory.toml``, rows ``offset`` and
        ``gain_error`` of the cds bench (nominal frame, extracted netlist,
        tt, ss_cold and ff_hot). ``tests/test_netlist.py`` checks the T-switch
@@ -47,7 +48,8 @@ Findings
      - The budget is corrected. The sizing tables carry gate current per
        area, and sizing treats it as a constraint.
      - ``tests/test_sizing.py`` checks the gate current per area in the
-       tables. The droop bench belongs to a later step.
+       tables, and the sizing of Mm holds its gate current at ff_hot. The
+       droop bench belongs to a later step.
    * - R3
      - A horizontal clock line is its own mirror image. In a plainly
        mirrored cell, A's own clocks and B's own clocks lie on different
@@ -132,6 +134,42 @@ The review also found that the clock-exchange fault must exchange ``in``,
 alone leaves a cell's input switch driving a node where its current has no
 path, the run crashes, and a crash is no catch. The fault is built in a
 later step and stands on the pending list until then.
+
+Changes from the plan found by simulation
+-----------------------------------------
+
+The schematic runs of the cds and settling benches, made with ``signoff sim
+... --schematic`` while the cell was first built, showed two misses in the
+plan's circuit. Neither was fixed by easing a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 40 35
+
+   * - Change
+     - Failing case
+     - What the cell does instead
+   * - No hold switch Sk. The T-switch midpoint is the ``vhold`` net itself.
+     - With Sk on ``samp_n``, ``vhold`` floats on its hold capacitor while a
+       cell samples and sags about 150 mV at ff_hot. Sk closes on the edge on
+       which Ss1 opens, so the storage node is briefly pulled toward the low
+       ``vhold``. The settling error at ff_hot was 2.90 %, against 0.5 %.
+     - The sampling cell drives ``vhold`` to its own gate voltage through Ss1
+       and Ss2, and the replica holds it there while both cells hold. The
+       midpoint therefore sits at the sampling voltage during every hold, as
+       R1 asks, and the settling error fell to about 0.001 %.
+   * - Mm is 0.6 um / 1.7 um instead of 0.5 um / 2 um, with about the same
+       gate area.
+     - At ss_cold and 1.2 uA the gate of a 0.5 um / 2 um Mm sits near
+       0.47 V, above the 0.45 V that the NMOS switches need. The input switch
+       then dropped 145 mV and ``iin`` reached 0.752 V, against 0.75 V.
+     - The gate sits lower at the slow corner and ``iin`` peaks near 0.56 V.
+       The price is a narrower cascode window at ff_hot, where the CDS gain
+       error rose to about 0.95 % against 2 %.
+
+The plan also gives Mm's gate voltage as 0.32 to 0.44 V over the corners. The
+kit's models put the first-cut Mm at 0.46 V at ss_cold and 1.1 uA, so that
+range does not hold, and the sizing code carries the headroom rule instead.
 
 TopMetal2 over the storage plates
 ---------------------------------

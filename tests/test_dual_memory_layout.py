@@ -30,7 +30,8 @@ def test_devices_of_b_mirror_those_of_a(drawn):
     instances = cell.drawing.design.instances
     pairs = [name[:-2] for name in instances if name.endswith("_a")]
     print(f"{len(pairs)} device pairs about x = {cell.axis} nm")
-    assert len(pairs) == 9
+    expected = [element.name[:-2] for element in dual_memory_layout.dual_memory.devices() if element.name.endswith("_a")]
+    assert sorted(pairs) == sorted(expected)
     for base in pairs:
         a, b = instances[f"{base}_a"], instances[f"{base}_b"]
         left = 2 * cell.axis - b.bbox[1][0]

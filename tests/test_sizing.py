@@ -16,8 +16,12 @@ from baymem.devices import Mos  # noqa: E402
 from baymem.sizing import (  # noqa: E402
     CASCODE,
     CORNER_NAMES,
+    FAST,
     KIT,
+    LARGEST_CURRENT,
+    MEMORY,
     NOMINAL,
+    SLOW,
     TABLE_FOLDER,
     Point,
     Requirement,
@@ -40,6 +44,9 @@ from baymem.sizing import ngspice  # noqa: E402
 GM_TOLERANCE = 0.05
 VGS_TOLERANCE = 0.010
 
+# Mm as the transistor-level simulation of the cell settled it
+SIMULATED_MEMORY = Mos("sg13_lv_nmos", w=0.6, l=1.7)
+
 
 def progress(message):
     print(message, flush=True)
@@ -53,9 +60,9 @@ def tables():
 # Table against a direct operating point
 
 
-def operating_point(device, current, vds, folder):
+def operating_point(device, current, vds, folder, corner_name=NOMINAL):
     """Run ngspice on one device at a forced drain current and return (Vgs, gm, ID)."""
-    nominal = corner(NOMINAL)
+    chosen = corner(corner_name)
     library = ngspice.model_library()
 
     # Force the drain current
@@ -63,9 +70,9 @@ def operating_point(device, current, vds, folder):
     # so the gate settles where the two match while vd holds the drain
     netlist = "\n".join(
         [
-            f"* {device.model} at {current * 1e6:g} uA, corner {nominal.name}",
-            f".lib {library} {nominal.section}",
-            f".temp {nominal.temp:g}",
+            f"* {device.model} at {current * 1e6:g} uA, corner {chosen.name}",
+            f".lib {library} {chosen.section}",
+            f".temp {chosen.temp:g}",
             f"vd d 0 {vds:g}",
             f"ibias g 0 {current:g}",
             "fsense g 0 vd 1",
@@ -92,34 +99,52 @@ def operating_point(device, current, vds, folder):
     return columns["vgs"][0], columns["gm"][0], columns["id"][0]
 
 
-def test_memory_point_matches_ngspice(tmp_path, tables):
+@pytest.mark.parametrize("corner_name", CORNER_NAMES)
+def test_memory_point_matches_ngspice(tmp_path, tables, corner_name):
     sized = size_memory(tables=tables)
     device = sized.device
     current = sized.requirement.current
-    progress(f"Mm sized to W {device.w:g} um, L {device.l:g} um, checking {NOMINAL} against ngspice in {tmp_path}")
+    progress(
+        f"Mm sized to W {device.w:g} um, L {device.l:g} um, checking {corner_name} at {current * 1e6:g} uA"
+        f" against ngspice in {tmp_path}"
+    )
 
-    vgs, gm, drain = operating_point(device, current, tables[NOMINAL].vds, tmp_path)
+    vgs, gm, drain = operating_point(device, current, tables[corner_name].vds, tmp_path, corner_name)
     progress(f"  ngspice: Vgs {vgs:.4f} V, gm {gm * 1e6:.3f} uS at {drain * 1e6:.4f} uA")
-    progress(f"  table:   Vgs {sized.vgs(NOMINAL):.4f} V, gm {sized.gm(NOMINAL) * 1e6:.3f} uS")
+    progress(f"  table:   Vgs {sized.vgs(corner_name):.4f} V, gm {sized.gm(corner_name) * 1e6:.3f} uS")
 
     assert drain == pytest.approx(current, rel=1e-3)
-    assert abs(sized.vgs(NOMINAL) - vgs) <= VGS_TOLERANCE
-    assert abs(sized.gm(NOMINAL) / gm - 1) <= GM_TOLERANCE
+    assert abs(sized.vgs(corner_name) - vgs) <= VGS_TOLERANCE
+    assert abs(sized.gm(corner_name) / gm - 1) <= GM_TOLERANCE
 
 
 # Sizes of the three plan devices
 
 
-def test_plan_devices_land_near_first_cut(tables):
-    memory = size_memory(tables=tables)
+def test_tables_hold_the_generator_lengths(tables):
+    generator = (REPOSITORY / "tools" / "gmid_tables.py").read_text()
+    line = next(line for line in generator.splitlines() if line.startswith("LENGTHS_UM = "))
+    lengths = tuple(float(value) for value in line.split("(", 1)[1].rstrip(")").split(","))
+    progress(f"generator lengths {lengths}, table lengths {tables[NOMINAL].lengths}")
+    for name in CORNER_NAMES:
+        assert tables[name].lengths == lengths
+
+
+def test_memory_is_the_simulated_size(tables):
+    sized = size_memory(tables=tables)
+    for line in sized.report():
+        progress(line)
+    progress(f"cell simulation settled Mm at W {SIMULATED_MEMORY.w:g} um, L {SIMULATED_MEMORY.l:g} um")
+    assert sized.device == SIMULATED_MEMORY
+
+
+def test_cascode_and_bias_sizes(tables):
     cascode = size_cascode(tables=tables)
     bias = size_cascode_bias(tables=tables)
-    for sized in (memory, cascode, bias):
+    for sized in (cascode, bias):
         for line in sized.report():
             progress(line)
 
-    assert memory.device.l == 2 and 0.45 <= memory.device.w <= 0.6
-    assert 0.9 <= memory.device.gate_area <= 1.2
     assert cascode.device.l == 1 and 0.85 <= cascode.device.w <= 1.1
     assert bias.device.l == 8 and 0.45 <= bias.device.w <= 0.55
 
@@ -127,12 +152,70 @@ def test_plan_devices_land_near_first_cut(tables):
 def test_memory_meets_its_requirements(tables):
     sized = size_memory(tables=tables)
     requirement = sized.requirement
-    progress(f"Mm worst gain {sized.worst_gain}, largest gate current {sized.largest_gate_current}")
+    progress(f"Mm at {requirement.current * 1e6:g} uA: Vgs {sized.vgs(SLOW):.4f} V at {SLOW},")
+    progress(f"  worst gain {sized.worst_gain}, gate current {sized.gate_current(FAST) * 1e12:.2f} pA at {FAST}")
 
+    assert requirement.current == LARGEST_CURRENT == pytest.approx(1.2e-6)
+    assert requirement.gm_over_id is None
+    assert sized.vgs(SLOW) <= requirement.max_vgs_slow == 0.45
+    assert abs(sized.gate_current(FAST)) <= requirement.max_gate_current_fast
     assert sized.worst_gain[1] >= requirement.min_gain
-    assert abs(sized.gate_current("ff_hot")) <= requirement.max_gate_current_fast
-    assert sized.vgs("ss_cold") <= requirement.max_vgs_slow
-    assert sized.point(NOMINAL).gm_over_id == pytest.approx(requirement.gm_over_id, rel=0.02)
+
+
+def test_memory_width_is_the_narrowest_with_headroom(tables):
+    sized = size_memory(tables=tables)
+    device = sized.device
+    narrower = Mos(device.model, round(device.w - 0.01, 6), device.l)
+    point = tables[SLOW].at_current_density(device.l, sized.requirement.current / narrower.w)
+    progress(f"Mm at W {narrower.w:g} um would sit at {point.vgs:.4f} V at {SLOW}")
+    assert point.vgs > sized.requirement.max_vgs_slow
+
+
+# Requirements just past their limits
+
+
+def memory_beside(tables, length):
+    """Mm at one other table length with its headroom width, gate current left unchecked."""
+    return size(replace(MEMORY, lengths=(length,), max_gate_current_fast=None), tables=tables)
+
+
+def tightened(tables, case):
+    """A Mm requirement moved just past the point where the sized Mm sits at its edge."""
+    sized = size_memory(tables=tables)
+    lengths = tables[NOMINAL].lengths
+    longer = lengths[lengths.index(sized.device.l) + 1]
+    if case == "Vgs limit 0.44 V":
+        return replace(MEMORY, max_vgs_slow=0.44)
+    if case == "gate current just under Mm's own":
+        return replace(MEMORY, max_gate_current_fast=0.98 * abs(sized.gate_current(FAST)))
+    if case == "gate current just over the next longer length's":
+        return replace(MEMORY, max_gate_current_fast=1.02 * abs(memory_beside(tables, longer).gate_current(FAST)))
+    if case == "gain just over Mm's worst":
+        return replace(MEMORY, min_gain=1.02 * sized.worst_gain[1])
+    raise ValueError(f"unknown case {case!r}")
+
+
+@pytest.mark.parametrize(
+    "case",
+    [
+        "Vgs limit 0.44 V",
+        "gate current just under Mm's own",
+        "gate current just over the next longer length's",
+        "gain just over Mm's worst",
+    ],
+)
+def test_requirement_past_its_limit_moves_memory(tables, case):
+    baseline = size_memory(tables=tables).device
+    requirement = tightened(tables, case)
+    progress(f"{case}: Vgs {requirement.max_vgs_slow:g} V, gain {requirement.min_gain:.2f},"
+             f" gate current {requirement.max_gate_current_fast * 1e12:.3f} pA")
+    try:
+        moved = size(requirement, tables=tables)
+    except SizingError as error:
+        progress(f"  refused: {str(error).splitlines()[0]}")
+        return
+    progress(f"  moved from W {baseline.w:g} / L {baseline.l:g} um to W {moved.device.w:g} / L {moved.device.l:g} um")
+    assert moved.device != baseline
 
 
 # Refusals
@@ -344,3 +427,17 @@ def test_shortest_length_in_both_orders(tables):
     falling = replace(CASCODE, lengths=(4, 2, 1, 0.5))
     assert size(rising, tables=tables).device == size(falling, tables=tables).device
     assert size(rising, tables=tables).device.l == 1
+
+
+def test_longest_length_in_both_orders(tables):
+    progress("Mm with candidate lengths 1.4, 1.7, 2 um given rising and falling")
+    rising = replace(MEMORY, lengths=(1.4, 1.7, 2))
+    falling = replace(MEMORY, lengths=(2, 1.7, 1.4))
+    assert size(rising, tables=tables).device == size(falling, tables=tables).device
+    assert size(rising, tables=tables).device.l == 1.7
+
+
+def test_unknown_pick_is_refused():
+    progress("pick 'widest'")
+    with pytest.raises(ValueError, match="pick must be one of shortest, longest"):
+        Requirement("Mm", 1.2e-6, max_vgs_slow=0.45, pick="widest")

@@ -1,15 +1,15 @@
 """Cascode bias"""
 
-from baymem.devices import Mos
 from baymem.netlist import Circuit, element
+from baymem.sizing import size_cascode_bias
 
 NAME = "cascode_bias"
 PORTS = ("vcas", "vss")
 
 
 def sizes():
-    """Bias diode, the first cut of the plan until baymem.sizing takes over."""
-    return {"diode": Mos("sg13_lv_nmos", w=0.5, l=8.0)}
+    """Bias diode as baymem.sizing sizes it."""
+    return {"diode": size_cascode_bias().device}
 
 
 def devices():

@@ -2,6 +2,7 @@
 
 from baymem.devices import Mim, Mos
 from baymem.netlist import Circuit, element
+from baymem.sizing import size_cascode, size_memory
 
 NAME = "dual_memory"
 PORTS = ("vss", "iin", "col", "vcas", "samp_a", "samp_a_n", "samp_b", "samp_b_n", "in_a", "in_b", "read_a", "read_b", "park")
@@ -9,14 +10,10 @@ CELLS = ("a", "b")
 
 
 def sizes():
-    """Memory and cascode transistors, until baymem.sizing takes over."""
-
-    # Mm keeps the plan's gate area of about 1 um2 at a wider W/L than the first cut (0.5 um / 2 um).
-    # The first cut's gate sits at 0.46 V at ss_cold and 1.2 uA, above the 0.45 V that the input
-    # switch needs, and a 200 nA step then lifts iin over 0.75 V.
+    """Memory and cascode transistors as baymem.sizing sizes them."""
     return {
-        "memory": Mos("sg13_lv_nmos", w=0.6, l=1.7),
-        "cascode": Mos("sg13_lv_nmos", w=1.0, l=1.0),
+        "memory": size_memory().device,
+        "cascode": size_cascode().device,
     }
 
 

@@ -3,7 +3,18 @@
 from .corners import CORNER_NAMES, CORNERS, FAST, NOMINAL, SLOW, Corner, corner
 from .design import Requirement, Sized, SizingError, greatest, least, size
 from .lookup import TABLE_FOLDER, Point, Table, TableError, load_table, load_tables
-from .memory import CASCODE, CASCODE_BIAS, DESIGN_CURRENT, MEMORY, size_cascode, size_cascode_bias, size_memory
+from .memory import (
+    CASCODE,
+    CASCODE_BIAS,
+    DESIGN_CURRENT,
+    LARGEST_CURRENT,
+    MEMORY,
+    PEDESTAL_CURRENT,
+    SIGNAL_CURRENT,
+    size_cascode,
+    size_cascode_bias,
+    size_memory,
+)
 from .ngspice import KIT, SimulationError
 
 __all__ = [
@@ -15,10 +26,13 @@ __all__ = [
     "DESIGN_CURRENT",
     "FAST",
     "KIT",
+    "LARGEST_CURRENT",
     "MEMORY",
     "NOMINAL",
+    "PEDESTAL_CURRENT",
     "Point",
     "Requirement",
+    "SIGNAL_CURRENT",
     "SLOW",
     "SimulationError",
     "Sized",

@@ -13,6 +13,7 @@ FINGER_STEP_UM = 0.01
 MIN_FINGER_UM = 0.15
 MIN_LENGTH_UM = 0.13
 TABLE_MODEL = "sg13_lv_nmos"
+PICKS = ("shortest", "longest")
 
 
 class SizingError(ValueError):
@@ -27,7 +28,8 @@ class Requirement:
     max_vgs_slow is the headroom limit on Vgs at the slow corner. It sets the width when
     gm_over_id is absent and is checked otherwise. min_gain bounds gm/gds at every corner,
     max_gate_current_fast bounds the gate current at the fast corner. lengths lists the
-    candidate gate lengths in um, all table lengths when empty.
+    candidate gate lengths in um, all table lengths when empty. pick chooses among the lengths
+    that meet every requirement, the shortest or the longest.
     """
 
     device: str
@@ -38,6 +40,7 @@ class Requirement:
     max_gate_current_fast: float | None = None
     fingers: int = 1
     lengths: tuple = ()
+    pick: str = "shortest"
     model: str = TABLE_MODEL
 
     def __post_init__(self):
@@ -59,6 +62,8 @@ class Requirement:
             )
         if self.fingers < 1:
             raise ValueError(f"{self.device}: finger count must be at least 1, got {self.fingers}")
+        if self.pick not in PICKS:
+            raise ValueError(f"{self.device}: pick must be one of {', '.join(PICKS)}, got {self.pick!r}")
         for length in self.lengths:
             if length < MIN_LENGTH_UM - 1e-9 or abs(length / GRID_UM - round(length / GRID_UM)) > 1e-6:
                 raise ValueError(f"{self.device}: candidate L {length} um is under 0.13 um or off the 5 nm grid")
@@ -192,13 +197,13 @@ def _try_length(requirement, tables, length):
 
 
 def size(requirement, kit=KIT, tables=None):
-    """The shortest candidate length, and its width, that meets every requirement."""
+    """The shortest or longest candidate length, and its width, that meets every requirement."""
     if tables is None:
         tables = load_tables(kit)
     available = tables[NOMINAL].lengths
-    lengths = sorted(set(requirement.lengths or available))
+    lengths = sorted(set(requirement.lengths or available), reverse=requirement.pick == "longest")
 
-    # Try lengths from the shortest up and keep the first that passes
+    # Try lengths in the order of the pick and keep the first that passes
     reasons = []
     for length in lengths:
         outcome = _try_length(requirement, tables, length)

@@ -3,21 +3,31 @@
 from .design import Requirement, size
 from .ngspice import KIT
 
-# Current through Mm, Mc and the bias diode at the design point
+# Cell currents, the sensor's pedestal and its largest signal
+PEDESTAL_CURRENT = 1.0e-6
+SIGNAL_CURRENT = 0.2e-6
+LARGEST_CURRENT = PEDESTAL_CURRENT + SIGNAL_CURRENT
+
+# Current through Mc and the bias diode at the design point
 DESIGN_CURRENT = 1.1e-6
 
 # Mm stores the sample on its gate
+# Its width is the narrowest that meets the headroom. Every disturbance of the storage node
+# becomes a current error through gm, so Mm gets no more gm than the headroom forces on it.
 MEMORY = Requirement(
     device="Mm",
-    current=DESIGN_CURRENT,
-    # Moderate inversion, a balance of current matching against gm
-    gm_over_id=10.5,
-    # The plan's 0.44 V is out of reach, the tables put its first cut at 0.463 V
-    max_vgs_slow=0.47,
-    # At 10.5 /V a 1 um length reaches only 12.9 at ff_hot
-    min_gain=14.0,
-    # Mm takes 3.5 pA of the plan's 5 pA storage leakage budget at ff_hot, the rest is left to the switch
-    max_gate_current_fast=3.5e-12,
+    # Headroom and gate current are worst at the top of the signal range
+    current=LARGEST_CURRENT,
+    # The switches that pass the storage node stay conducting at ss_cold only up to about 0.45 V
+    max_vgs_slow=0.45,
+    # Behind Mc's gain of at least 20 this keeps the gds term of the CDS gain error at 0.5 %.
+    # The tables hold the drain at 0.2 V and do not see the narrow cascode window at ff_hot.
+    min_gain=10.0,
+    # Mm takes 3 pA of the plan's 5 pA net storage leakage at ff_hot, the T-switch and dummy keep 2 pA
+    max_gate_current_fast=3.0e-12,
+    # The longest length that passes has the largest gate area and so the least flicker noise
+    # over a frame, which the plan lists as a risk of the small Mm
+    pick="longest",
 )
 
 # Mc holds the drain of Mm while its gate sits at vcas
