@@ -104,7 +104,7 @@ def test_own_clocks_lie_on_mirrored_tracks(drawn):
               "samp.other": "samp_{}", "in.own": "in_{}", "in.other": "in_{}", "read.own": "read_{}",
               "read.other": "read_{}"}
     for track, port in probes.items():
-        y = dual_memory_layout.track_y(track) / 1000
+        y = cell.track_y(track) / 1000
         left = nets.at("Metal2", 1.0, y)
         right = nets.at("Metal2", 2 * cell.axis / 1000 - 1.0, y)
         own = track.endswith("own")

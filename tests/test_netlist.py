@@ -209,9 +209,11 @@ Rsense iin vss 1k
 Ecopy copy vss iin vss 1
 Ssample_a copy held_a samp_a vss sampler_a
 Chold_a held_a vss 1p
+Rleak_a held_a vss {leak_a}
 Bread_a col vss I = v(read_a) > {vdd / 2} ? {gain_a} * v(held_a) / 1k + {offset_a} : 0
 Ssample_b copy held_b samp_b vss sampler_b
 Chold_b held_b vss 1p
+Rleak_b held_b vss {leak_b}
 Bread_b col vss I = v(read_b) > {vdd / 2} ? {gain_b} * v(held_b) / 1k + {offset_b} : 0
 .model sampler_a sw vt={vdd / 2} vh=0 ron={tau_a / 1p} roff=1e15
 .model sampler_b sw vt={vdd / 2} vh=0 ron={tau_b / 1p} roff=1e15
@@ -229,7 +231,7 @@ def run_bench(tmp_path, bench, **values):
 
     # Put vdd and the stand-ins after the title, as signoff puts the cells
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-    settings = " ".join(f"{name}={value}" for name, value in {"vdd": 1.2, **values}.items())
+    settings = " ".join(f"{name}={value}" for name, value in {"vdd": 1.2, "leak_a": 1e18, "leak_b": 1e18, **values}.items())
     deck = tmp_path / f"{bench}.sp"
     deck.write_text(f"{title}\n.param {settings}\n{STAND_INS}\n{body}")
 
@@ -271,3 +273,26 @@ def test_settling_arithmetic_on_known_cells(tmp_path):
     assert figures["tau_a_ns"] == pytest.approx(40, rel=0.01)
     assert figures["tau_b_ns"] == pytest.approx(20, rel=0.01)
     assert figures["tau_ratio"] == pytest.approx(2.0, rel=0.01)
+
+
+@pytest.mark.parametrize("leaky", ["a", "b"])
+def test_cds_takes_the_larger_order(tmp_path, leaky):
+    # A leak of 1 ms on one hold capacitor makes the two sampling orders differ, since the cell
+    # sampled first holds about 10 us longer; the figure must be the larger magnitude whichever cell leaks
+    leaks = {"leak_a": 1e18, "leak_b": 1e18, f"leak_{leaky}": 1e9}
+    figures = run_bench(tmp_path, "cds", gain_a=1, offset_a=0, gain_b=1, offset_b=0, tau_a=1e-9, tau_b=1e-9, **leaks)
+    first, second = abs(figures["offset_na"]), abs(figures["offset_b_first_na"])
+    print(f"leak on {leaky}: |A first| {first:.3f} nA, |B first| {second:.3f} nA")
+    assert abs(first - second) > 5
+    assert figures["offset_abs_na"] == pytest.approx(max(first, second), abs=1e-3)
+
+    # Check the larger droop against the hand value of 1 uA x (1 - exp(-10.25 us / 1 ms)), near 10.2 nA
+    assert max(first, second) == pytest.approx(1e3 * (1 - math.exp(-10.25e-6 / 1e-3)), rel=0.1)
+
+
+@pytest.mark.parametrize("tau_a, tau_b", [(40e-9, 20e-9), (20e-9, 40e-9)])
+def test_settling_takes_the_slower_cell(tmp_path, tau_a, tau_b):
+    figures = run_bench(tmp_path, "settling", gain_a=1, offset_a=0, gain_b=1, offset_b=0, tau_a=tau_a, tau_b=tau_b)
+    print(f"tau {tau_a * 1e9:.0f} / {tau_b * 1e9:.0f} ns: error {figures['error_pct']:.4f} %")
+    assert figures["error_pct"] == pytest.approx(100 * math.exp(-200e-9 / max(tau_a, tau_b)), rel=0.01)
+    assert figures["tau_ratio"] == pytest.approx(tau_a / tau_b, rel=0.01)

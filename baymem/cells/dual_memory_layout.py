@@ -39,11 +39,8 @@ CAP_LEFT = 1620
 CAP_BOTTOM = 0
 HOLD_CAP_BOTTOM = 8100
 
-
-def track_y(name):
-    if name == "vcas":
-        return TRACK_FIRST
-    return TRACK_FIRST + TRACK_PITCH * TRACKS.index(name)
+# From the cascode's width to the first track: strap, Via1 pad, spacing and half a track
+CASCODE_CLEARANCE = 20 + 630 + 190 + 210 + 100
 
 
 def clock_net(track, cell):
@@ -86,6 +83,24 @@ class Layout:
         self.landings = []
         self.placed = {}
 
+        # Lift everything above the storage row when a taller cascode needs it
+        cascode = self.device("cascode_a")
+        needed = ROW_STORE + int(round(cascode.w * 1000)) + CASCODE_CLEARANCE
+        lift = max(0, needed - TRACK_FIRST)
+        lift += -lift % 10
+        self.lift = lift
+        self.track_first = TRACK_FIRST + lift
+        self.row_switch = ROW_SWITCH + lift
+        self.top_tracks = tuple(y + lift for y in TOP_TRACKS)
+        self.inner_top = INNER_TOP + lift
+        self.hold_cap_bottom = HOLD_CAP_BOTTOM + lift
+
+    def track_y(self, name):
+        """Height of a Metal2 track, or of the vcas line on Metal4."""
+        if name == "vcas":
+            return self.track_first
+        return self.track_first + TRACK_PITCH * TRACKS.index(name)
+
     def device(self, name):
         return self.devices[name].device
 
@@ -100,7 +115,7 @@ class Layout:
         """
         draw = self.drawing
         mapped = side.x(x)
-        target = track_y(track) if isinstance(track, str) else track
+        target = self.track_y(track) if isinstance(track, str) else track
         if abs(y - target) < 300:
             draw.via("Via1", mapped, target, net, ("s", "h"))
             return
@@ -129,7 +144,7 @@ class Layout:
         pair = switch_dummy(draw, switch, dummy, HALF_START, ROW_STORE - 20,
                             {"store": store, "mid": n("series_store", "d"), "clock": n("series_store", "g"),
                              "clock_n": n("dummy", "g")},
-                            side=side, window_to=track_y("samp.own") + 100,
+                            side=side, window_to=self.track_y("samp.own") + 100,
                             names=(f"series_store_{cell}", f"dummy_{cell}"))
         self.windows[cell] = pair["window"]
         pair_right = HALF_START + switch_dummy_width(switch, dummy)
@@ -196,7 +211,7 @@ class Layout:
         wires = {}
         for name in ("series_drain", "input", "read"):
             device = self.device(f"{name}_{cell}")
-            placed = place_row(draw, side, f"{name}_{cell}", device, left + 410, ROW_SWITCH, "MX")
+            placed = place_row(draw, side, f"{name}_{cell}", device, left + 410, self.row_switch, "MX")
             self.placed[f"{name}_{cell}"] = placed
             near_terminal = {"series_drain": "d", "input": "s", "read": "s"}[name]
             far_terminal = {"series_drain": "s", "input": "d", "read": "d"}[name]
@@ -222,9 +237,9 @@ class Layout:
         top = wires["input"]["far"]
         x = top.left + 80 if not side.mirrored else top.right - 80
         draw.via("Via1", x, top.center_y, "iin", ("s", "v"))
-        draw.rect("Metal2", x - 100, top.center_y, x + 100, TOP_TRACKS[0], "iin")
+        draw.rect("Metal2", x - 100, top.center_y, x + 100, self.top_tracks[0], "iin")
         column = wires["read"]["far"]
-        self.stack_to_track(Side(), column.center_x, column.center_y, TOP_TRACKS[1], "col")
+        self.stack_to_track(Side(), column.center_x, column.center_y, self.top_tracks[1], "col")
 
         # Carry the T-switch midpoint up from the storage row, over the vhold track
         hold = n("series_drain", "s")
@@ -238,8 +253,8 @@ class Layout:
         draw.stack(x, mid.center_y, "Metal1", "Metal3", hold, last="v")
         draw.stack(x, hold_top.center_y, "Metal1", "Metal3", hold, last="v")
         draw.rect("Metal3", x - 100, mid.center_y, x + 100, hold_top.center_y, hold)
-        draw.via("Via2", x, track_y("vhold"), hold, ("mh", "v"))
-        self.landings.append((x, track_y("vhold"), hold))
+        draw.via("Via2", x, self.track_y("vhold"), hold, ("mh", "v"))
+        self.landings.append((x, self.track_y("vhold"), hold))
         self.risers.append((side.mirrored, x, mid.center_y, hold_top.center_y, f"vhold_{cell}"))
 
         # Carry the drain node up from the cascode
@@ -292,13 +307,13 @@ class Layout:
         replica_gate = memory_wires["gate"].center_x
         while abs(park_left + 410 - 260 - replica_gate) < 520:
             park_left += 10
-        placed = place_row(draw, side, "park", park, park_left + 410, ROW_SWITCH, "MX")
+        placed = place_row(draw, side, "park", park, park_left + 410, self.row_switch, "MX")
         park_wires = wire_mos(draw, placed, {"gate": "park", "far": "iin", "near": self.net("park", "s")},
                               "bottom", "left", swap=True)
         if abs(park_wires["gate"].center_x - replica_gate) < 520:
             raise RuntimeError("the park gate riser runs too close to the replica gate riser")
         diode_left = park_left + 410 + width_of(NMOS, park) + DEVICE_GAP + 70 + 410
-        placed = place_row(draw, side, "replica_diode", diode, diode_left, ROW_SWITCH, "MX")
+        placed = place_row(draw, side, "replica_diode", diode, diode_left, self.row_switch, "MX")
         diode_wires = wire_mos(draw, placed, {"gate": "park", "far": "vhold", "near": self.net("replica_diode", "d")},
                                "bottom", "right")
         drains = (park_wires["near"], diode_wires["near"])
@@ -313,7 +328,7 @@ class Layout:
         # Take the park switch to iin and the diode switch to vhold
         top = park_wires["far"]
         draw.via("Via1", top.left + 80, top.center_y, "iin", ("s", "v"))
-        draw.rect("Metal2", top.left - 20, top.center_y, top.left + 180, TOP_TRACKS[0], "iin")
+        draw.rect("Metal2", top.left - 20, top.center_y, top.left + 180, self.top_tracks[0], "iin")
         hold = diode_wires["far"]
         self.stack_to_track(side, hold.center_x, hold.center_y, "vhold", "vhold")
 
@@ -340,7 +355,7 @@ class Layout:
         draw = self.drawing
         edge = inner_right - 150
         for name in TRACKS:
-            y = track_y(name)
+            y = self.track_y(name)
             if name == "vss":
                 draw.rect("Metal2", left, y - 100, right, y + 100, "vss")
                 for x in (-RING_WIDTH // 2, inner_right + RING_WIDTH // 2):
@@ -353,7 +368,7 @@ class Layout:
 
         # Swap each pair of own and other tracks twice
         for own, other in PAIRS:
-            low, high = track_y(own), track_y(other)
+            low, high = self.track_y(own), self.track_y(other)
             a_own, b_own = clock_net(own, "a"), clock_net(own, "b")
             # a_own runs on the own track left of the axis and on the other track right of it
             positions = [axis - CROSSOVER_STEP, axis, axis + CROSSOVER_STEP]
@@ -415,7 +430,7 @@ class Layout:
         hold_width = int(round(hold.w * 1000))
         left = axis - hold_width // 2 - bottom_margin
         left -= left % 5
-        placed = draw.place("cap_cmim", hold, "hold_cap", left, HOLD_CAP_BOTTOM - bottom_margin)
+        placed = draw.place("cap_cmim", hold, "hold_cap", left, self.hold_cap_bottom - bottom_margin)
         top_plate = Box.of(placed.pins["TOP"].xy)
         plate = Box.of(placed.pins["BOT"].xy)
         strap_bottom = plate.bottom
@@ -443,7 +458,7 @@ class Layout:
         drop = free[0]
         draw.rect("Metal5", min(axis, drop) - 100, island_y - 100, max(axis, drop) + 100, island_y + 100, "vhold")
         draw.via("Via4", drop, island_y, "vhold", ("v", "s"))
-        target = track_y("vhold")
+        target = self.track_y("vhold")
         draw.rect("Metal4", drop - 100, min(island_y, target) - 100, drop + 100, max(island_y, target) + 100, "vhold")
         draw.via("Via3", drop, target, "vhold", ("s", "v"))
         self.risers.append((False, drop, island_y, target, "vhold"))
@@ -511,14 +526,14 @@ class Layout:
 
         # Close the ring and run the tracks across
         inner_right = 2 * axis
-        ring = ring_ptap(draw, Box(0, 0, inner_right, INNER_TOP), "vss")
+        ring = ring_ptap(draw, Box(0, 0, inner_right, self.inner_top), "vss")
         outer = ring["outer"]
         left = outer.left
         right = inner_right + 100 + 2 * CROSSOVER_STEP + 400
         self.tracks(left, right, axis, inner_right)
-        for y, net in zip(TOP_TRACKS, ("iin", "col")):
+        for y, net in zip(self.top_tracks, ("iin", "col")):
             draw.rect("Metal2", left, y - 100, right, y + 100, net)
-        draw.rect(BIAS_LAYER, left, track_y("vcas") - 100, right, track_y("vcas") + 100, "vcas")
+        draw.rect(BIAS_LAYER, left, self.track_y("vcas") - 100, right, self.track_y("vcas") + 100, "vcas")
         self.capacitors(axis)
         self.shield(axis)
         self.ring = ring
@@ -530,11 +545,11 @@ class Layout:
             if name == "vss" or name == "vhold":
                 continue
             net = clock_net(name, "a") if "." in name else name
-            y = track_y(name)
+            y = self.track_y(name)
             draw.label(net, "Metal2", Box(left, y - 100, label_right, y + 100))
-        for y, net in zip(TOP_TRACKS, ("iin", "col")):
+        for y, net in zip(self.top_tracks, ("iin", "col")):
             draw.label(net, "Metal2", Box(left, y - 100, label_right, y + 100))
-        y = track_y("vcas")
+        y = self.track_y("vcas")
         draw.label("vcas", BIAS_LAYER, Box(left, y - 100, label_right, y + 100))
         bar = ring["bars"][0]
         draw.label("vss", "Metal1", Box(bar.left + 200, bar.bottom + 200, bar.left + 600, bar.top - 200))
