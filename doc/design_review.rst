@@ -158,14 +158,16 @@ plan's circuit. Neither was fixed by easing a limit.
        and Ss2, and the replica holds it there while both cells hold. The
        midpoint therefore sits at the sampling voltage during every hold, as
        R1 asks, and the settling error fell to about 0.001 %.
-   * - Mm is 0.6 um / 1.7 um instead of 0.5 um / 2 um, with about the same
-       gate area.
+   * - Mm is 0.59 um / 1.7 um instead of 0.5 um / 2 um. The runs were made at
+       0.6 um / 1.7 um, and the sizing code, which holds Mm's gate at 0.45 V
+       or less at ss_cold and 1.2 uA, gives 0.59 um.
      - At ss_cold and 1.2 uA the gate of a 0.5 um / 2 um Mm sits near
        0.47 V, above the 0.45 V that the NMOS switches need. The input switch
        then dropped 145 mV and ``iin`` reached 0.752 V, against 0.75 V.
-     - The gate sits lower at the slow corner and ``iin`` peaks near 0.56 V.
-       The price is a narrower cascode window at ff_hot, where the CDS gain
-       error rose to about 0.95 % against 2 %.
+     - The gate sits lower at the slow corner and ``iin`` peaked near 0.56 V
+       on the schematic. The price is a narrower cascode window at ff_hot,
+       where the CDS gain error rose to about 0.95 % on the schematic against
+       2 %.
 
 The plan also gives Mm's gate voltage as 0.32 to 0.44 V over the corners. The
 kit's models put the first-cut Mm at 0.46 V at ss_cold and 1.1 uA, so that
@@ -174,14 +176,24 @@ range does not hold, and the sizing code carries the headroom rule instead.
 TopMetal2 over the storage plates
 ---------------------------------
 
-This case came from a second reading of the plan (issue 7, case 1), and
-nothing was simulated for it. The storage node is the top plate of each
-capacitor, on TopMetal1. The grounded Metal5 plate shields it only from
-wires below. A TopMetal2 wire that the chip team routes over the cell would
-couple into one storage node, and a signal edge between the two samples
-would then read as offset. A cell extracted alone shows none of this.
+This case came from a second reading of the plan (issue 7, case 1). The
+storage node is the top plate of each capacitor, on TopMetal1. The grounded
+Metal5 plate shields it only from wires below. A TopMetal2 wire that the chip
+team routes over the cell would couple into one storage node, and a signal
+edge between the two samples would then read as offset. A cell extracted
+alone shows none of this.
 
-The fix is a TopMetal2 plate on ``vss`` over both capacitors, drawn inside
-the cell, so that the extraction sees it and the LEF of a later step
-carries it. ``tests/test_dual_memory_layout.py`` checks the plate, and the
-extraction in ``signoff run signoff/dual_memory.toml`` includes it.
+The case held. One ngspice run of the cds deck at tt on the schematic of
+commit c5f913f, with 0.2 fF added from ``store_a`` to a node that steps by
+1.2 V at 6 us, between the two samples, gave an offset of -25.0 nA with A
+sampled first, against -1.6 nA in the other order and a limit of 10 nA.
+That run was made once for this page and is not part of the benches.
+
+The fix is a TopMetal2 plate on ``vss`` over both capacitors and the hold
+capacitor, drawn inside the cell, so the extraction sees it and no wire of
+the chip team can run on TopMetal2 over the plates. The plate reaches
+``vss`` through a TopMetal1 island above each storage plate, mirrored, so
+both plates see the same neighbours. ``tests/test_dual_memory_layout.py``
+checks that the plate covers every MIM and lies on ``vss``, and the
+extraction in ``signoff run signoff/dual_memory.toml`` includes it. The LEF
+of a later step must show TopMetal2 as taken over the whole cell.

@@ -147,3 +147,20 @@ def test_cascode_bias_has_its_ring_and_ports():
     assert set(nets.labels()) == {"vcas", "vss"}
     active = region(layout, "Activ", cell.ring["outer"].klayout())
     assert len([polygon for polygon in active.each() if polygon.holes() == 1]) == 1
+
+
+def test_layout_refuses_a_dummy_that_is_not_half():
+    devices = dual_memory_layout.dual_memory.devices()
+    switch = next(element for element in devices if element.name == "series_store_a")
+    changed = [element if element.name != "dummy_a" else
+               element.__class__(element.name, switch.device, element.nets) for element in devices]
+    print("dummy_a drawn as large as the switch")
+    with pytest.raises(ValueError, match="half of 2"):
+        dual_memory_layout.build(changed)
+
+
+def test_layout_refuses_a_missing_device():
+    devices = [element for element in dual_memory_layout.dual_memory.devices() if element.name != "replica_diode"]
+    print("replica_diode left out")
+    with pytest.raises(ValueError, match="replica_diode"):
+        dual_memory_layout.build(devices)

@@ -71,11 +71,21 @@ def place_row(drawing, side, name, device, left, strip_bottom, transform="R0"):
     return side.place(drawing, NMOS, device, name, left, bottom, transform)
 
 
+# Devices that the floorplan places
+REQUIRED = [f"{name}_{cell}" for cell in ("a", "b") for name in
+            ("memory", "cascode", "series_store", "series_drain", "dummy", "input", "read", "storage")] + \
+           ["park", "replica_memory", "replica_cascode", "replica_diode", "hold_cap"]
+
+
 class Layout:
     """The dual memory drawn from the netlist's devices."""
 
-    def __init__(self):
-        self.devices = {element.name: element for element in dual_memory.devices()}
+    def __init__(self, devices=None):
+        found = dual_memory.devices() if devices is None else devices
+        self.devices = {element.name: element for element in found}
+        missing = [name for name in REQUIRED if name not in self.devices]
+        if missing:
+            raise ValueError(f"the dual memory layout needs the devices {', '.join(missing)}")
         self.drawing = Drawing(dual_memory.NAME)
         self.windows = {}
         self.half_right = 0
@@ -556,6 +566,6 @@ class Layout:
         return self
 
 
-def build():
-    """Draw the cell and return the layout object."""
-    return Layout().draw()
+def build(devices=None):
+    """Draw the cell from its devices, the netlist's by default, and return the layout object."""
+    return Layout(devices).draw()
