@@ -38,36 +38,25 @@ def pad(metal, center, direction, netname=None):
     """A landing pad as wide as a minimum wire and long enough for the area rule.
 
     direction "h" or "v" runs the pad along a wire of that direction, so a via can sit on a
-    minimum-width track without widening it; "s" gives a square pad.
+    minimum-width track without widening it; "mh" and "mv" do the same with the least length,
+    where the wire itself meets the area rule; "s" gives a square pad.
     """
     if direction == "s":
         return square(center, pad_half(metal), metal, netname)
-    if direction in ("mh", "mv"):
-        return minimal_pad(metal, center, direction[1], netname)
+
     # Metal1 needs 10 nm around a Via1 on every side, the upper metals 5 nm
     side_enclosure = 10 if metal == "Metal1" else 5
     width = max(RULES[f"{metal}.width"], RULES["Via.size"] + 2 * side_enclosure)
     length = RULES["Via.size"] + 2 * RULES["Via.enclosure"]
-    area = RULES.get(f"{metal}.area", 0)
-    while width * length < area:
-        length += 2 * RULES["grid"]
+
+    # Lengthen a lone pad to the area rule; "mh" and "mv" sit on a wire that gives the area
+    if direction in ("h", "v"):
+        area = RULES.get(f"{metal}.area", 0)
+        while width * length < area:
+            length += 2 * RULES["grid"]
     x, y = int(center[0]), int(center[1])
     half_w, half_l = width // 2, length // 2
-    if direction == "h":
-        box = [[x - half_l, y - half_w], [x + half_l, y + half_w]]
-    else:
-        box = [[x - half_w, y - half_l], [x + half_w, y + half_l]]
-    return Rect(xy=box, layer=[metal, "drawing"], netname=netname)
-
-
-def minimal_pad(metal, center, direction, netname=None):
-    """The least enclosure of a via on a wire that gives the area itself."""
-    side_enclosure = 10 if metal == "Metal1" else 5
-    width = max(RULES[f"{metal}.width"], RULES["Via.size"] + 2 * side_enclosure)
-    length = RULES["Via.size"] + 2 * RULES["Via.enclosure"]
-    x, y = int(center[0]), int(center[1])
-    half_w, half_l = width // 2, length // 2
-    if direction == "h":
+    if direction in ("h", "mh"):
         box = [[x - half_l, y - half_w], [x + half_l, y + half_w]]
     else:
         box = [[x - half_w, y - half_l], [x + half_w, y + half_l]]
