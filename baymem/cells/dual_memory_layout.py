@@ -59,9 +59,9 @@ def strip_offset(kind, device, transform):
     """Distance from the box bottom to the lowest diffusion strip, for a transform."""
     probe = instance(kind, device, "probe", transform)
     height = TEMPLATES[kind].size(probe.params)[1]
-    strips = [pin.xy for name, pin in TEMPLATES[kind].pins(probe.params).items() if name.startswith("SD")]
-    lowest = min(min(xy[0][1], xy[1][1]) for xy in strips)
-    highest = max(max(xy[0][1], xy[1][1]) for xy in strips)
+    found = [pin.xy for name, pin in TEMPLATES[kind].pins(probe.params).items() if name.startswith("SD")]
+    lowest = min(min(xy[0][1], xy[1][1]) for xy in found)
+    highest = max(max(xy[0][1], xy[1][1]) for xy in found)
     return lowest if transform in ("R0", "MY") else height - highest
 
 
@@ -92,13 +92,14 @@ class Layout:
         self.risers = []
         self.landings = []
         self.placed = {}
+        self.store_via = {}
+        self.plates = []
 
         # Lift everything above the storage row when a taller cascode needs it
         cascode = self.device("cascode_a")
         needed = ROW_STORE + int(round(cascode.w * 1000)) + CASCODE_CLEARANCE
         lift = max(0, needed - TRACK_FIRST)
         lift += -lift % 10
-        self.lift = lift
         self.track_first = TRACK_FIRST + lift
         self.row_switch = ROW_SWITCH + lift
         self.top_tracks = tuple(y + lift for y in TOP_TRACKS)
@@ -117,30 +118,26 @@ class Layout:
     def net(self, name, terminal):
         return self.devices[name].net[terminal]
 
-    def stack_to_track(self, side, x, y, track, net):
-        """Rise from a Metal1 pad to a Metal2 track on Metal3.
+    def stack_to_track(self, x, y, track, net):
+        """Rise from a Metal1 pad at a drawn point to a Metal2 track on Metal3.
 
-        A pad that already lies on its track gets a Via1 alone, and a riser that lands beside
-        another of its net's vias on the same track shares that via.
+        A riser that lands beside another of its net's vias on the same track shares that via,
+        and one to the vcas line lands on Metal4.
         """
         draw = self.drawing
-        mapped = side.x(x)
         target = self.track_y(track) if isinstance(track, str) else track
-        if abs(y - target) < 300:
-            draw.via("Via1", mapped, target, net, ("s", "h"))
-            return
-        draw.stack(mapped, y, "Metal1", "Metal3", net, first="s", last="v")
+        draw.stack(x, y, "Metal1", "Metal3", net, first="s", last="v")
         low, high = sorted((y, target))
-        draw.rect("Metal3", mapped - 100, low - 100, mapped + 100, high + 100, net)
-        shared = [x0 for x0, y0, n0 in self.landings if y0 == target and n0 == net and abs(x0 - mapped) < 500]
+        draw.rect("Metal3", x - 100, low - 100, x + 100, high + 100, net)
+        shared = [x0 for x0, y0, n0 in self.landings if y0 == target and n0 == net and abs(x0 - x) < 500]
         if track == "vcas":
-            draw.via("Via3", mapped, target, net, ("s", "h"))
+            draw.via("Via3", x, target, net, ("s", "h"))
         elif shared:
-            draw.rect("Metal3", min(shared[0], mapped) - 100, target - 100, max(shared[0], mapped) + 100, target + 100, net)
+            draw.rect("Metal3", min(shared[0], x) - 100, target - 100, max(shared[0], x) + 100, target + 100, net)
         else:
-            draw.via("Via2", mapped, target, net, ("mh", "v"))
-            self.landings.append((mapped, target, net))
-        self.risers.append((side.mirrored, mapped, low, high, net))
+            draw.via("Via2", x, target, net, ("mh", "v"))
+            self.landings.append((x, target, net))
+        self.risers.append((x, low, high, net))
 
     def storage_half(self, side, cell):
         """Row of the storage node: switch with dummy, memory and cascode."""
@@ -181,7 +178,6 @@ class Layout:
         far_end = strap.left if not side.mirrored else strap.right
         low, high = side.span(STORE_VIA_X - 150, side.x(far_end))
         draw.rect("Metal1", low, strap.bottom, high, strap.top, store)
-        self.store_via = getattr(self, "store_via", {})
         self.store_via[cell] = (via_x, via_y)
 
         # Draw the cascode, its source strap low
@@ -207,9 +203,9 @@ class Layout:
         draw.rect("Metal1", jog_low, lower.bottom, jog_high, upper.top, inner)
 
         # Rise from each gate to its track
-        self.stack_to_track(Side(), pair["clock_n"].center_x, pair["clock_n"].center_y, "samp_n.own", n("dummy", "g"))
-        self.stack_to_track(Side(), pair["clock"].center_x, pair["clock"].center_y, "samp.own", n("series_store", "g"))
-        self.stack_to_track(Side(), cascode_wires["gate"].center_x, cascode_wires["gate"].center_y, "vcas", "vcas")
+        self.stack_to_track(pair["clock_n"].center_x, pair["clock_n"].center_y, "samp_n.own", n("dummy", "g"))
+        self.stack_to_track(pair["clock"].center_x, pair["clock"].center_y, "samp.own", n("series_store", "g"))
+        self.stack_to_track(cascode_wires["gate"].center_x, cascode_wires["gate"].center_y, "vcas", "vcas")
         self.half_right = max(self.half_right, cascode_left + width_of(NMOS, cascode) + 410)
         return {"mid": pair["mid"], "drain": cascode_wires["near"]}
 
@@ -241,7 +237,7 @@ class Layout:
         # Rise from each gate to its track
         for name, track in (("series_drain", "samp.own"), ("input", "in.own"), ("read", "read.own")):
             pad = wires[name]["gate"]
-            self.stack_to_track(Side(), pad.center_x, pad.center_y, track, n(name, "g"))
+            self.stack_to_track(pad.center_x, pad.center_y, track, n(name, "g"))
 
         # Take the input and read switches to the top tracks
         top = wires["input"]["far"]
@@ -249,7 +245,7 @@ class Layout:
         draw.via("Via1", x, top.center_y, "iin", ("s", "v"))
         draw.rect("Metal2", x - 100, top.center_y, x + 100, self.top_tracks[0], "iin")
         column = wires["read"]["far"]
-        self.stack_to_track(Side(), column.center_x, column.center_y, self.top_tracks[1], "col")
+        self.stack_to_track(column.center_x, column.center_y, self.top_tracks[1], "col")
 
         # Carry the T-switch midpoint up from the storage row, over the vhold track
         hold = n("series_drain", "s")
@@ -265,7 +261,7 @@ class Layout:
         draw.rect("Metal3", x - 100, mid.center_y, x + 100, hold_top.center_y, hold)
         draw.via("Via2", x, self.track_y("vhold"), hold, ("mh", "v"))
         self.landings.append((x, self.track_y("vhold"), hold))
-        self.risers.append((side.mirrored, x, mid.center_y, hold_top.center_y, f"vhold_{cell}"))
+        self.risers.append((x, mid.center_y, hold_top.center_y, f"vhold_{cell}"))
 
         # Carry the drain node up from the cascode
         drain = lower["drain"]
@@ -274,9 +270,9 @@ class Layout:
         draw.stack(x, drain.center_y, "Metal1", "Metal3", n("read", "s"), last="v")
         draw.stack(x, strap.center_y, "Metal1", "Metal3", n("read", "s"), last="v")
         draw.rect("Metal3", x - 100, drain.center_y, x + 100, strap.center_y, n("read", "s"))
-        self.risers.append((side.mirrored, x, drain.center_y, strap.center_y, f"drain_{cell}"))
+        self.risers.append((x, drain.center_y, strap.center_y, f"drain_{cell}"))
 
-    def center(self, lower_row, upper_row, axis):
+    def center(self, axis):
         """Park switch and replica on the mirror axis."""
         draw = self.drawing
         side = Side()
@@ -330,17 +326,17 @@ class Layout:
         draw.rect("Metal1", drains[0].left, drains[0].bottom, drains[1].right, drains[0].top, self.net("park", "s"))
 
         # Rise from the gates
-        self.stack_to_track(side, memory_wires["gate"].center_x, memory_wires["gate"].center_y, "vhold", "vhold")
-        self.stack_to_track(side, cascode_wires["gate"].center_x, cascode_wires["gate"].center_y, "vcas", "vcas")
-        self.stack_to_track(side, park_wires["gate"].center_x, park_wires["gate"].center_y, "park", "park")
-        self.stack_to_track(side, diode_wires["gate"].center_x, diode_wires["gate"].center_y, "park", "park")
+        self.stack_to_track(memory_wires["gate"].center_x, memory_wires["gate"].center_y, "vhold", "vhold")
+        self.stack_to_track(cascode_wires["gate"].center_x, cascode_wires["gate"].center_y, "vcas", "vcas")
+        self.stack_to_track(park_wires["gate"].center_x, park_wires["gate"].center_y, "park", "park")
+        self.stack_to_track(diode_wires["gate"].center_x, diode_wires["gate"].center_y, "park", "park")
 
         # Take the park switch to iin and the diode switch to vhold
         top = park_wires["far"]
         draw.via("Via1", top.left + 80, top.center_y, "iin", ("s", "v"))
         draw.rect("Metal2", top.left - 20, top.center_y, top.left + 180, self.top_tracks[0], "iin")
         hold = diode_wires["far"]
-        self.stack_to_track(side, hold.center_x, hold.center_y, "vhold", "vhold")
+        self.stack_to_track(hold.center_x, hold.center_y, "vhold", "vhold")
 
         # Carry the replica drain up across the tracks
         low_strap = cascode_wires["near"]
@@ -352,10 +348,11 @@ class Layout:
         draw.stack(x, low_strap.center_y, "Metal1", "Metal3", self.net("park", "s"), last="v")
         draw.stack(x, high_strap.center_y, "Metal1", "Metal3", self.net("park", "s"), last="v")
         draw.rect("Metal3", x - 100, low_strap.center_y, x + 100, high_strap.center_y, self.net("park", "s"))
-        self.risers.append((False, x, low_strap.center_y, high_strap.center_y, "replica_drain"))
+        self.risers.append((x, low_strap.center_y, high_strap.center_y, "replica_drain"))
+
         # Report the span of the axis column, its risers included
-        center_x = [riser[1] for riser in self.risers if not riser[4].endswith(("_a", "_b", "_a_n", "_b_n"))
-                    and abs(riser[1] - axis) < total]
+        center_x = [riser[0] for riser in self.risers if not riser[3].endswith(("_a", "_b", "_a_n", "_b_n"))
+                    and abs(riser[0] - axis) < total]
         span_left = min([left, park_left] + [x - 400 for x in center_x])
         span_right = max([left + total, diode_left + width_of(NMOS, diode) + 410] + [x + 400 for x in center_x])
         return {"left": int(span_left), "right": int(span_right)}
@@ -371,7 +368,7 @@ class Layout:
                 for x in (-RING_WIDTH // 2, inner_right + RING_WIDTH // 2):
                     draw.via("Via1", x, y, "vss", ("s", "h"))
             elif name == "vhold":
-                start = min(r[1] for r in self.risers if r[4].startswith("vhold")) - 300
+                start = min(riser[0] for riser in self.risers if riser[3].startswith("vhold")) - 300
                 draw.rect("Metal2", start, y - 100, 2 * axis - start, y + 100, "vhold")
             elif "." not in name:
                 draw.rect("Metal2", left, y - 100, right, y + 100, name)
@@ -433,7 +430,7 @@ class Layout:
             # Tie the bottom plate to the ring below it
             for x in (plate.left + 1200, plate.right - 1200):
                 draw.stack(x, -RING_WIDTH // 2, "Metal1", "Metal5", "vss")
-            self.plates = getattr(self, "plates", []) + [plate]
+            self.plates.append(plate)
 
         # Place the hold capacitor and tie its plate to both storage plates
         hold = self.device("hold_cap")
@@ -458,11 +455,11 @@ class Layout:
         reach = CROSSOVER_STEP + 100 + 100 + 210
         candidates = list(range(axis + reach, right_limit, 10)) + list(range(axis - reach, left_limit, -10))
         # A vhold riser is a free spot too, since the drop joins its net there
-        hold_risers = sorted((riser[1] for riser in self.risers if riser[4].startswith("vhold") and riser[1] > axis + reach),
+        hold_risers = sorted((riser[0] for riser in self.risers if riser[3].startswith("vhold") and riser[0] > axis + reach),
                              key=lambda x: x - axis)
         candidates = hold_risers + candidates
         free = [x for x in candidates
-                if all(abs(riser[1] - x) >= 520 or riser[4].startswith("vhold") for riser in self.risers)]
+                if all(abs(riser[0] - x) >= 520 or riser[3].startswith("vhold") for riser in self.risers)]
         if not free:
             raise RuntimeError("no room for the vhold drop beside the crossovers")
         drop = free[0]
@@ -471,7 +468,7 @@ class Layout:
         target = self.track_y("vhold")
         draw.rect("Metal4", drop - 100, min(island_y, target) - 100, drop + 100, max(island_y, target) + 100, "vhold")
         draw.via("Via3", drop, target, "vhold", ("s", "v"))
-        self.risers.append((False, drop, island_y, target, "vhold"))
+        self.risers.append((drop, island_y, target, "vhold"))
         draw.via("Via2", drop, target, "vhold", ("h", "s"))
 
     def shield(self, axis):
@@ -532,7 +529,7 @@ class Layout:
         # Draw half B as the mirror image
         lower_b = self.storage_half(Side(axis), "b")
         self.switch_half(Side(axis), "b", lower_b)
-        self.center_span = self.center(None, None, axis)
+        self.center_span = self.center(axis)
 
         # Close the ring and run the tracks across
         inner_right = 2 * axis
