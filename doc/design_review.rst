@@ -87,7 +87,8 @@ Findings
        sampling windows. Figures of inner nodes go in a separate deck that no
        fault depends on.
      - The cds and settling benches measure at the ports only, with
-       ``tau_ratio`` taken from held-current errors. The fault entries belong
+       ``tau_ratio`` taken from held-current errors, and the design row
+       ``tau_balance`` holds it between 0.9 and 1.1. The fault entries belong
        to a later step.
    * - R6
      - At ss, -20 C and 1.08 V a narrow input switch saturates at the pixel
@@ -99,8 +100,9 @@ Findings
        ``in_x`` by 3 ns, make before break. The cds bench prints
        ``iin_max_v``, and a design row holds it at 0.75 V or less.
      - ``tests/test_netlist.py`` checks that Si and the park switch are
-       1.2 um wide, and the cds bench prints ``iin_max_v``. Its design row
-       belongs to a later step.
+       1.2 um wide. The cds bench prints ``iin_max_v``, and the design row
+       ``input_headroom`` of ``signoff/dual_memory.toml`` holds it at 0.75 V
+       at every corner on the extracted netlist.
    * - R7
      - The extraction cross-check compared only the total storage-node
        capacitance of klayout-pex and Magic. The clock couplings that matter
