@@ -201,11 +201,14 @@ def test_element_keeps_terminal_order():
 #
 # The benches are run on ideal stand-ins for the two cells, whose held currents are known exactly.
 # Each memory samples a buffered copy of v(iin) = 1 kohm x iin through a switch of R C = tau and reads
-# it back as a current gain x v / 1 kohm + offset into col. These stand-ins serve this test only.
+# it back as a current gain x v / 1 kohm + offset into col. A leak across either hold capacitor makes
+# the two sampling orders differ, and a kick of extra input current while order is 1 moves the highest
+# input voltage into an early run. These stand-ins serve this test only.
 
 STAND_INS = """
 .subckt dual_memory vss iin col vcas samp_a samp_a_n samp_b samp_b_n in_a in_b read_a read_b park
 Rsense iin vss 1k
+Ikick vss iin {kick * order}
 Ecopy copy vss iin vss 1
 Ssample_a copy held_a samp_a vss sampler_a
 Chold_a held_a vss 1p
@@ -231,7 +234,7 @@ def run_bench(tmp_path, bench, **values):
 
     # Put vdd and the stand-ins after the title, as signoff puts the cells
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-    settings = " ".join(f"{name}={value}" for name, value in {"vdd": 1.2, "leak_a": 1e18, "leak_b": 1e18, **values}.items())
+    settings = " ".join(f"{name}={value}" for name, value in {"vdd": 1.2, "leak_a": 1e18, "leak_b": 1e18, "kick": 0, "order": 0, **values}.items())
     deck = tmp_path / f"{bench}.sp"
     deck.write_text(f"{title}\n.param {settings}\n{STAND_INS}\n{body}")
 
@@ -296,3 +299,12 @@ def test_settling_takes_the_slower_cell(tmp_path, tau_a, tau_b):
     print(f"tau {tau_a * 1e9:.0f} / {tau_b * 1e9:.0f} ns: error {figures['error_pct']:.4f} %")
     assert figures["error_pct"] == pytest.approx(100 * math.exp(-200e-9 / max(tau_a, tau_b)), rel=0.01)
     assert figures["tau_ratio"] == pytest.approx(tau_a / tau_b, rel=0.01)
+
+
+def test_input_peak_found_in_an_early_run(tmp_path):
+    # 500 nA more into iin while B samples first puts the highest input voltage, 1 kohm x 1.5 uA,
+    # in the second run of six, where the plain case has it in the last
+    figures = run_bench(tmp_path, "cds", gain_a=1, offset_a=0, gain_b=1, offset_b=0, tau_a=1e-9, tau_b=1e-9,
+                        kick=500e-9)
+    print(f"iin peak {figures['iin_max_v'] * 1e3:.4f} mV")
+    assert figures["iin_max_v"] == pytest.approx(1.5e-3, rel=1e-3)
