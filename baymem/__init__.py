@@ -1,1 +1,1 @@
-"""Baymem layout primitives and pixel current memory on IHP SG13G2."""
+"""Baymem layout primitives and pixel current memory"""

@@ -9,11 +9,8 @@ from pathlib import Path
 
 import pytest
 
-REPOSITORY = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(REPOSITORY))
-
-from baymem.devices import Mos  # noqa: E402
-from baymem.sizing import (  # noqa: E402
+from baymem.devices import Mos
+from baymem.sizing import (
     CASCODE,
     CORNER_NAMES,
     FAST,
@@ -39,7 +36,9 @@ from baymem.sizing import (  # noqa: E402
     size_cascode_bias,
     size_memory,
 )
-from baymem.sizing import ngspice  # noqa: E402
+from baymem.sizing import ngspice
+
+REPOSITORY = Path(__file__).resolve().parents[1]
 
 GM_TOLERANCE = 0.05
 VGS_TOLERANCE = 0.010
