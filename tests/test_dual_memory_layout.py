@@ -5,7 +5,6 @@ import pytest
 
 from baymem.cells import cascode_bias_layout, dual_memory_layout
 from baymem.layout.connectivity import Nets
-from baymem.layout.drawing import Box
 from baymem.tech import LAYERS
 
 MIRRORED = {"R0": "MY", "MX": "R180"}

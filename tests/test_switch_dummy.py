@@ -5,7 +5,6 @@ import pytest
 from baymem.devices import Mos
 from baymem.layout.drawing import Box, Drawing, Side
 from baymem.primitives.switch_dummy import check_pair, switch_dummy
-from baymem.tech.templates import TEMPLATES
 
 NMOS = "sg13_lv_nmos"
 SWITCH = Mos(NMOS, 0.3, 0.13, 2)

@@ -1,10 +1,9 @@
 """Cascode bias layout"""
 
 from baymem.cells import cascode_bias
-from baymem.layout.drawing import Box, Drawing, Side
+from baymem.layout.drawing import Box, Drawing
 from baymem.layout.mos import wire_mos
 from baymem.primitives.ring_ptap import ring_ptap
-from baymem.tech.templates import TEMPLATES, instance
 
 NMOS = "sg13_lv_nmos"
 MARGIN = 700
@@ -22,8 +21,6 @@ class Layout:
         diode = self.devices["diode"]
 
         # Place the diode and join its gate to its drain
-        params = instance(NMOS, diode.device, "probe").params
-        width, height = TEMPLATES[NMOS].size(params)
         placed = draw.place(NMOS, diode.device, "diode", MARGIN + 410, MARGIN + 400)
         wires = wire_mos(draw, placed, {"gate": "vcas", "far": "vss", "near": "vcas"}, "top", "left")
         gate, drain = wires["gate"], wires["near"]

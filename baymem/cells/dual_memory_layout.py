@@ -9,6 +9,7 @@ from baymem.primitives.switch_dummy import switch_dummy
 from baymem.primitives.switch_dummy import width as switch_dummy_width
 from baymem.tech import RULES
 from baymem.tech.templates import TEMPLATES, instance
+from baymem.tech.templates import width as width_of
 
 NMOS = "sg13_lv_nmos"
 
@@ -49,10 +50,6 @@ def clock_net(track, cell):
     base, owner = track.split(".")
     port = {"samp_n": "samp_{}_n", "samp": "samp_{}", "in": "in_{}", "read": "read_{}"}[base]
     return port.format(cell if owner == "own" else other)
-
-
-def width_of(kind, device):
-    return TEMPLATES[kind].size(instance(kind, device, "probe").params)[0]
 
 
 def strip_offset(kind, device, transform):

@@ -6,9 +6,9 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Rect
 
 from baymem.layout import export
-from baymem.tech import RULES, VIAS
-from baymem.tech.grids import PLACEMENT_PITCH, pad_half, placement_grid, via_shapes
-from baymem.tech.templates import TEMPLATES, instance
+from baymem.tech import VIAS
+from baymem.tech.grids import PLACEMENT_PITCH, placement_grid, via_shapes
+from baymem.tech.templates import TEMPLATES, instance, width
 
 
 class Box:
@@ -70,9 +70,9 @@ class Drawing:
         if left % PLACEMENT_PITCH or bottom % PLACEMENT_PITCH:
             raise ValueError(f"{name} at ({left}, {bottom}) is off the {PLACEMENT_PITCH} nm placement grid")
         inst = instance(kind, device, name, transform)
-        width, height = TEMPLATES[kind].size(inst.params)
-        x = left + (width if transform in ("MY", "R180") else 0)
-        y = bottom + (height if transform in ("MX", "R180") else 0)
+        size_x, size_y = TEMPLATES[kind].size(inst.params)
+        x = left + (size_x if transform in ("MY", "R180") else 0)
+        y = bottom + (size_y if transform in ("MX", "R180") else 0)
         self.design.place(inst, self.grid, mn=[x // PLACEMENT_PITCH, y // PLACEMENT_PITCH])
         return inst
 
@@ -91,9 +91,6 @@ class Drawing:
         for shape in via_shapes(cut, (x, y), net, directions):
             shape.name = self._name("via")
             self.design.append(shape)
-        bottom, top = VIAS[cut]
-        half = max(pad_half(bottom), pad_half(top))
-        return Box(x - half, y - half, x + half, y + half)
 
     def stack(self, x, y, bottom, top, net=None, first="s", last="s"):
         """Vias from one metal up to another at a point, square pads between."""
@@ -157,11 +154,5 @@ class Side:
 
     def place(self, drawing, kind, device, name, left, bottom, transform="R0"):
         """Place a PCell given its box corner in half-A coordinates."""
-        from baymem.tech.templates import TEMPLATES, instance
-        width, _ = TEMPLATES[kind].size(instance(kind, device, name).params)
-        mapped_left, _ = self.span(left, left + width)
+        mapped_left, _ = self.span(left, left + width(kind, device))
         return drawing.place(kind, device, name, mapped_left, bottom, self.transform(transform))
-
-    def rect(self, drawing, layer, left, bottom, right, top, net=None):
-        mapped_left, mapped_right = self.span(left, right)
-        return drawing.rect(layer, mapped_left, bottom, mapped_right, top, net)

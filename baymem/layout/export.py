@@ -1,5 +1,7 @@
 """laygo2 design to KLayout export"""
 
+import os
+
 import klayout.db as db
 import numpy as np
 
@@ -88,7 +90,6 @@ def to_layout(design, labels):
 
 def write_gds(layout, path):
     """Write the layout with the PCell variants as plain cells."""
-    import os
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     options = db.SaveLayoutOptions()
     options.format = "GDS2"

@@ -3,7 +3,7 @@
 from baymem.devices import Mos
 from baymem.layout.drawing import Box, Side
 from baymem.layout.mos import wire_mos
-from baymem.tech.templates import TEMPLATES, instance
+from baymem.tech.templates import width as drawn_width
 
 # Spacing between the dummy's box and the switch's box, in nm
 GAP = 620
@@ -27,9 +27,7 @@ def check_pair(switch, dummy):
 def width(switch, dummy):
     """Width in nm of the pair with both gate contacts."""
     check_pair(switch, dummy)
-    sizes = [TEMPLATES["sg13_lv_nmos"].size(instance("sg13_lv_nmos", device, "probe").params)[0]
-             for device in (dummy, switch)]
-    return 480 + sizes[0] + GAP + sizes[1] + 480
+    return 480 + drawn_width("sg13_lv_nmos", dummy) + GAP + drawn_width("sg13_lv_nmos", switch) + 480
 
 
 def switch_dummy(drawing, switch, dummy, left, bottom, nets, side=None, window_to=None, names=("switch", "dummy")):
@@ -42,7 +40,7 @@ def switch_dummy(drawing, switch, dummy, left, bottom, nets, side=None, window_t
     """
     check_pair(switch, dummy)
     side = side or Side()
-    dummy_width = TEMPLATES["sg13_lv_nmos"].size(instance("sg13_lv_nmos", dummy, "probe").params)[0]
+    dummy_width = drawn_width("sg13_lv_nmos", dummy)
 
     # Place the dummy with its contact on the outer end
     dummy_left = left + 480

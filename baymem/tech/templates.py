@@ -98,9 +98,14 @@ def template(kind):
 TEMPLATES = {kind: template(kind) for kind in DEVICES}
 
 
+def width(kind, device):
+    """Box width in nm of a sized device or a tap as its PCell draws it."""
+    return int(TEMPLATES[kind].size(parameters(device, kind))[0])
+
+
 def instance(kind, device, name, transform="R0"):
     """A laygo2 instance of a sized device or a tap, not yet placed."""
     return TEMPLATES[kind].generate(name=name, transform=transform, params=parameters(device, kind))
 
 
-__all__ = ["TEMPLATES", "instance", "drawn", "scratch_layout"]
+__all__ = ["TEMPLATES", "instance", "drawn", "scratch_layout", "width"]
