@@ -1,0 +1,51 @@
+"""Cell netlists and layouts"""
+
+import argparse
+from pathlib import Path
+
+from baymem.cells import cascode_bias, cascode_bias_layout, dual_memory, dual_memory_layout
+from baymem.layout.export import write_gds
+
+ROOT = Path(__file__).resolve().parents[1]
+GENERATOR = "python -m baymem.build netlists"
+
+# Cells in build order, each as its schematic and its layout module
+CELLS = (
+    (dual_memory, dual_memory_layout),
+    (cascode_bias, cascode_bias_layout),
+)
+
+
+def netlists(folder=ROOT / "build" / "netlist"):
+    """Write each cell's schematic netlist into folder."""
+    for schematic, _ in CELLS:
+        path = schematic.circuit().write(Path(folder) / f"{schematic.NAME}.spice", GENERATOR)
+        print(f"wrote {shown(path)} ({len(schematic.devices())} devices)")
+
+
+def layouts(folder=ROOT / "build" / "gds"):
+    """Draw each cell and stream it to GDS in folder."""
+    for _, layout in CELLS:
+        drawn = layout.build()
+        path = Path(write_gds(drawn.drawing.layout(), str(Path(folder) / f"{drawn.drawing.name}.gds")))
+        box = drawn.boundary
+        print(f"wrote {shown(path)} ({box.width / 1000:.2f} um x {box.height / 1000:.2f} um)")
+
+
+def shown(path):
+    """Return path relative to the clone when it lies inside it."""
+    path = path.resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m baymem.build", description="Write netlists or layouts of every cell.")
+    parser.add_argument("what", choices=("netlists", "layouts"))
+    arguments = parser.parse_args(argv)
+
+    # Run the step asked for
+    {"netlists": netlists, "layouts": layouts}[arguments.what]()
+
+
+if __name__ == "__main__":
+    main()
