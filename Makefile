@@ -27,13 +27,13 @@ $(INSTALLED): pyproject.toml | $(PYTHON)
 # Write every netlist
 netlists: $(INSTALLED)
 	@echo "build: netlists into build/netlist"
-	$(PYTHON) -m baymem.cells
+	$(PYTHON) -m baymem.build netlists
 	ls -l build/netlist/*.spice
 
 # Draw every layout
 layouts: $(INSTALLED)
 	@echo "build: layouts into build/gds"
-	$(PYTHON) -m baymem.layout
+	$(PYTHON) -m baymem.build layouts
 	ls -l build/gds/*.gds
 
 # Sign off the dual memory cell
@@ -44,7 +44,7 @@ signoff: netlists layouts
 test: netlists layouts
 	@echo "test: pytest"
 	@mkdir -p build
-	@status=0; $(PYTHON) -m pytest -q tests || status=$$?; echo $$status > build/pytest.status; exit $$status
+	@status=0; $(PYTHON) -m pytest -q -rxX tests || status=$$?; echo $$status > build/pytest.status; exit $$status
 	$(if $(CONFIGS),,@echo "signoff: no configuration found in signoff/" >&2; exit 1)
 	$(foreach config,$(CONFIGS),$(call run_signoff,$(config))$(newline))
 

@@ -15,6 +15,8 @@ make test
 
 `make test` does the same set-up and builds, runs pytest on `tests/`, and then runs `signoff run` on every configuration in `signoff/` whole, one after the other. It prints each run's output as it comes, keeps a copy in `build/logs`, and prints each run's wall time in seconds.
 
+Two lists tell you what is not met yet. pytest marks each listed miss of the tests as an expected failure, and `make test` prints the reason of every one of them in pytest's short summary. The figures and parts of the plan that are not met or not built stand in `signoff/pending`, which `.ci/run` prints before the tests. In each run, signoff prints every failed item that the list holds open with the reason written there.
+
 While you work, `make netlists`, `make layouts`, `make signoff` and `make clean` run one step each. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
 
 ## Verdicts
@@ -27,7 +29,7 @@ You need these installed on the machine. They are not part of the project, and `
 
 | tool | used for |
 |---|---|
-| `signoff` | signs off every configuration in `signoff/` with DRC, LVS, extraction and the benches at each corner |
+| `signoff` | signs off every configuration in `signoff/` with DRC, LVS, R-C extraction and the benches at each corner |
 | ngspice | benches and the gm/ID tables |
 | KLayout | the kit's DRC deck, run by signoff |
 | Magic | extraction, run by signoff |
@@ -43,20 +45,31 @@ You need these installed on the machine. They are not part of the project, and `
 
 ## Folders
 
+These folders hold the project as it stands.
+
 | folder | contents |
 |---|---|
 | `baymem/tech/` | layers, rules, SG13_dev PCell loading, laygo2 templates and grids |
-| `baymem/layout/` | laygo2-to-KLayout export, LEF writer |
+| `baymem/layout/` | laygo2-to-KLayout export, drawing helpers and net extraction of drawn layouts |
 | `baymem/sizing/` | gm/ID tables and sizing |
+| `baymem/primitives/` | the layout primitives drawn so far, `switch_dummy` and `ring_ptap` |
+| `baymem/cells/` | schematics and layouts of `dual_memory` and `cascode_bias` |
 | `baymem/netlist.py` | SPICE writer |
-| `baymem/primitives/` | the eight layout primitives |
-| `baymem/cells/` | `dual_memory`, `cascode_bias`, `temp_monitor` |
-| `baymem/checks/` | own rule check (ring, shield), coupling table |
+| `baymem/build.py` | writes every netlist (`python -m baymem.build netlists`) and draws every layout (`... layouts`) |
 | `benches/` | ngspice decks |
-| `models/` | Verilog-A |
 | `signoff/` | configurations, locked limits, pending list |
-| `tests/` | pytest, with `cases/` (own inputs), `fixtures/` (files from elsewhere) and `faults/` (planted-fault patches) |
+| `tests/` | pytest, with `cases/` for the project's own inputs |
 | `tools/` | table generators |
-| `doc/` | user guide, datasheets, design review table |
-| `lef/` | committed LEF views |
+| `doc/` | cell note and design review table |
 | `build/` | generated netlists, GDS, extracted netlists and simulation output, not committed |
+
+Later steps of the plan add these. They do not exist yet.
+
+| folder | contents | step that adds it |
+|---|---|---|
+| `baymem/checks/` | own rule check (ring, shield), coupling table | full sign-off of the dual memory |
+| `tests/faults/` | planted-fault patches | full sign-off of the dual memory |
+| `tests/fixtures/` | files taken from elsewhere | the first test that needs one |
+| the other six primitives in `baymem/primitives/` | pairs, cascode mirror, MIM pair, n-well ring, npn array | the primitive library |
+| `lef/`, `models/` | committed LEF views, Verilog-A model | hand-over views |
+| `temp_monitor` in `baymem/cells/` | PTAT temperature monitor | temperature monitor |
