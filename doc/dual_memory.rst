@@ -102,21 +102,59 @@ two gates. The windows of A and B are exact images.
 Results
 -------
 
-These figures come from ``signoff run signoff/dual_memory.toml`` on the
-extracted netlists, run by ``.ci/run`` on a clean clone at commit ac28ff5.
+``signoff run signoff/dual_memory.toml`` extracts both cells with wire
+resistance and capacitance (``parasitics = "rc"``), as the specification
+asks, and runs every bench on those netlists at tt, ss_cold and ff_hot.
+Magic gives ``dual_memory`` 189 resistors, 94 of them on ``vss``, 19 on
+``vhold`` and 7 on each storage net, and ``cascode_bias`` 5. The wiring
+capacitance is the same 115.95 fF as with capacitance alone.
 
-==============  ===========  ========  ========  ========
-row             limit        tt        ss_cold   ff_hot
-==============  ===========  ========  ========  ========
-offset          10 nA        1.86      0.98      3.19
-settling        0.5 %        0.0004    0.00003   0.0008
-gain_error      2 %          0.33      0.99      1.20
-input_headroom  0.75 V       0.447     0.511     0.392
-tau_balance     0.9 to 1.1   0.992     0.986     0.992
-area            400 um2      376.07
-==============  ===========  ========  ========  ========
+The table gives each row with capacitance-only extraction (c) and with R-C
+extraction (rc). Both come from ``make signoff`` on a clean clone, the c
+figures at commit bf8583d (the last commit before the change) and the rc
+figures at commit ab8e4ee. The c figures equal those of the CI run at
+ac28ff5 that the first cut reported.
 
-The two sampling orders give offsets of 1.86 nA and -1.19 nA at tt, so about
-0.34 nA of the offset comes from the difference between the two cells and
-the rest from the age of the older sample. DRC and LVS pass on both cells.
+==============  ==========  =======  =======  =========  ==========  =========  ==========
+row             limit       tt c     tt rc    ss_cold c  ss_cold rc  ff_hot c   ff_hot rc
+==============  ==========  =======  =======  =========  ==========  =========  ==========
+offset          10 nA       1.864    1.890    0.982      0.992       3.193      3.227
+settling        0.5 %       0.00041  0.00148  0.00003    0.00010     0.00077    0.00065
+gain_error      2 %         0.334    0.339    0.992      0.997       1.201      1.204
+input_headroom  0.75 V      0.447    0.447    0.511      0.511       0.392      0.392
+tau_balance     0.9 to 1.1  0.992    0.992    0.986      0.986       0.992      0.992
+area            400 um2     376.07   376.07
+==============  ==========  =======  =======  =========  ==========  =========  ==========
+
+The wire resistance raises the offset and the gain error by 0.3 % to 1.5 %
+of their values and leaves the headroom and the time-constant balance
+within 0.02 %. The settling error changes by up to a factor of 3.6, but
+from 0.8 pA to 3.0 pA of the 200 nA step at tt, and that change is
+numerical. The tt settling deck run again by hand with reltol 1e-6 in place
+of the deck's 1e-5 gave 0.00021 % on the c netlist and 0.00010 % on the rc
+netlist, and moved tau_ratio by less than 0.01 %. The row holds with a
+margin of more than 300 times either way.
+
+The two sampling orders give offsets of 1.890 nA and -1.189 nA at tt (rc), so
+about 0.35 nA of the offset comes from the difference between the two cells
+and the rest from the age of the older sample. DRC and LVS pass on both cells.
 The rows that are not built yet stand in ``signoff/pending``.
+
+The R-C netlist makes the benches about twice as slow. Each cds run took
+about 165 s in place of 75 s, and each settling run about 240 s in place of
+120 s. The whole signoff run took these times, each on a clean clone.
+
+==================================  ====================  ====================
+run                                 c, commit bf8583d     rc, commit ab8e4ee
+==================================  ====================  ====================
+``make signoff``, 8 cores           136 s                 253 s
+``signoff run``, 2 cores (taskset)  338 s                 653 s
+==================================  ====================  ====================
+
+The two-core rc figure comes from a whole ``.ci/run`` with an empty HOME,
+pinned to two cores, which took 704 s and gave the same figures as the
+eight-core run. One transient of the nominal frame costs about 27 s of one
+core on the rc netlist. By that count, and not by a run, the 40 samples at
+three corners of the Monte Carlo row alone would take about 27 minutes on
+two cores, so the decks of the full sign-off must be shortened to keep all
+signoff runs within 30 minutes.
