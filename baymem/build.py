@@ -38,13 +38,16 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
+STEPS = {"netlists": netlists, "layouts": layouts}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m baymem.build", description="Write netlists or layouts of every cell.")
-    parser.add_argument("what", choices=("netlists", "layouts"))
+    parser.add_argument("what", choices=STEPS)
     arguments = parser.parse_args(argv)
 
     # Run the step asked for
-    {"netlists": netlists, "layouts": layouts}[arguments.what]()
+    STEPS[arguments.what]()
 
 
 if __name__ == "__main__":

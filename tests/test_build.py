@@ -11,7 +11,7 @@ from baymem import build
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Layers below the cells, each with the packages it must not import
+# Layers below the cells, and the modules they must not import
 BELOW_CELLS = ("tech", "layout", "sizing", "primitives")
 ABOVE = ("baymem.cells", "baymem.build")
 
