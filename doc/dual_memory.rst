@@ -135,6 +135,14 @@ of the deck's 1e-5 gave 0.00021 % on the c netlist and 0.00010 % on the rc
 netlist, and moved tau_ratio by less than 0.01 %. The row holds with a
 margin of more than 300 times either way.
 
+Magic does not always name the pieces of a net alike. In the CI run at
+commit 699ad3a, which drew the same layout, it gave the two pieces of
+``col`` each other's names, with the same resistors to the same read
+switches. That renaming alone moved the offset and the gain error by up to
+0.06 %, the other rows by less than 0.01 %, and the settling figure at
+ff_hot from 0.00065 % to 0.00149 %. Differences of that size between runs
+are numerical.
+
 The two sampling orders give offsets of 1.890 nA and -1.189 nA at tt (rc), so
 about 0.35 nA of the offset comes from the difference between the two cells
 and the rest from the age of the older sample. DRC and LVS pass on both cells.
