@@ -1,6 +1,7 @@
 """Cell netlists and layouts"""
 
 import argparse
+import json
 from pathlib import Path
 
 from baymem.cells import cascode_bias, cascode_bias_layout, dual_memory, dual_memory_layout
@@ -30,6 +31,23 @@ def layouts(folder=ROOT / "build" / "gds"):
         path = Path(write_gds(drawn.drawing.layout(), str(Path(folder) / f"{drawn.drawing.name}.gds")))
         box = drawn.boundary
         print(f"wrote {shown(path)} ({box.width / 1000:.2f} um x {box.height / 1000:.2f} um)")
+
+        # Write the keep-out windows and storage points for the structure check
+        if hasattr(drawn, "windows"):
+            written = write_sidecar(drawn, path.with_name(f"{drawn.drawing.name}.structure.json"))
+            print(f"wrote {shown(written)} ({len(drawn.windows)} keep-out windows)")
+
+
+def write_sidecar(drawn, path):
+    """Write a cell's keep-out windows and storage via points, in nm, as JSON."""
+    data = {
+        "cell": drawn.drawing.name,
+        "windows": {cell: [box.left, box.bottom, box.right, box.top] for cell, box in sorted(drawn.windows.items())},
+        "storage": {cell: {"layer": "Metal1", "x": x, "y": y} for cell, (x, y) in sorted(drawn.store_via.items())},
+    }
+    path = Path(path)
+    path.write_text(json.dumps(data, indent=2) + "\n")
+    return path
 
 
 def shown(path):

@@ -4,7 +4,8 @@ import pytest
 
 from baymem.devices import Mos
 from baymem.layout.drawing import Box, Drawing, Side
-from baymem.primitives.switch_dummy import check_pair, switch_dummy
+from baymem.primitives.switch_dummy import check_pair, riser_pads, switch_dummy
+from baymem.tech.grids import pad_half, via_shapes
 
 NMOS = "sg13_lv_nmos"
 SWITCH = Mos(NMOS, 0.3, 0.13, 2)
@@ -34,7 +35,7 @@ def test_dummy_is_exactly_half_the_switch():
     assert switch_params["l"] == dummy_params["l"]
 
 
-@pytest.mark.parametrize("axis", [6000, 9000])
+@pytest.mark.parametrize("axis", [6000, 9000, 6005])
 def test_windows_mirror_exactly(axis):
     drawing = Drawing("pair_probe")
     a = switch_dummy(drawing, SWITCH, DUMMY, 0, 0, NETS, window_to=3000)
@@ -53,6 +54,33 @@ def test_window_holds_both_gates_and_contacts():
     for box in gate_boxes(pair["switch"]) + gate_boxes(pair["dummy"]) + [pair["clock"], pair["clock_n"]]:
         assert window.left <= box.left and box.right <= window.right and box.top <= window.top
     assert window.top == 3000
+
+
+@pytest.mark.parametrize("side", [Side(), Side(6005)])
+def test_window_covers_the_riser_pads_on_both_gates(side):
+    drawing = Drawing("pair_probe")
+    pair = switch_dummy(drawing, SWITCH, DUMMY, 0, 0, NETS, side=side, window_to=3000)
+    window = pair["window"]
+    print("window", window)
+
+    # Draw a Metal1 to Metal3 stack on each gate contact as the cell does
+    for contact in (pair["clock"], pair["clock_n"]):
+        for cut in ("Via1", "Via2"):
+            for shape in via_shapes(cut, (contact.center_x, contact.center_y)):
+                pad = Box.of(shape.xy)
+                print(cut, shape.layer[0], pad)
+                assert window.left <= pad.left and pad.right <= window.right
+                assert window.bottom <= pad.bottom and pad.top <= window.top
+
+
+@pytest.mark.parametrize("contact", [Box(1000, 500, 1300, 800), Box(1000, 500, 1301, 801)])
+def test_riser_pads_round_outward_about_the_exact_centre(contact):
+    pads = riser_pads(contact)
+    print(contact, pads)
+    assert pads.left + pads.right >= contact.left + contact.right - 1
+    assert pads.left + pads.right <= contact.left + contact.right + 1
+    assert pads.width == 2 * pad_half("Metal2") + (contact.left + contact.right) % 2
+    assert pads.height == 2 * pad_half("Metal2") + (contact.bottom + contact.top) % 2
 
 
 @pytest.mark.parametrize("switch, dummy, message", [

@@ -38,7 +38,7 @@ CENTER_GAP = 600
 CROSSOVER_STEP = 620
 CAP_LEFT = 1620
 CAP_BOTTOM = 0
-HOLD_CAP_BOTTOM = 8100
+HOLD_CAP_BOTTOM = 7900
 
 # From the cascode's width to the first track: strap, Via1 pad, spacing and half a track
 CASCODE_CLEARANCE = 20 + 630 + 190 + 210 + 100

@@ -3,10 +3,14 @@
 from baymem.devices import Mos
 from baymem.layout.drawing import Box, Side
 from baymem.layout.mos import wire_mos
+from baymem.tech.grids import pad_half
 from baymem.tech.templates import width as drawn_width
 
 # Spacing between the dummy's box and the switch's box, in nm
 GAP = 620
+
+# Metals that a gate riser's via stack lands on inside the window
+RISER_METALS = ("Metal1", "Metal2", "Metal3")
 
 
 def check_pair(switch, dummy):
@@ -35,8 +39,9 @@ def switch_dummy(drawing, switch, dummy, left, bottom, nets, side=None, window_t
 
     nets holds store, mid, clock (switch gate) and clock_n (dummy gate). The switch's middle
     strips and both strips of the dummy join on a storage strap below, the switch's outer strips
-    on a strap above. The keep-out window spans both gates and their contacts, up to window_to
-    when given. Returns the straps, gate pads and the window.
+    on a strap above. The keep-out window spans both gates, their contacts and the square landing
+    pads of a via stack centred on each contact, up to window_to when given. Returns the straps,
+    gate pads and the window.
     """
     check_pair(switch, dummy)
     side = side or Side()
@@ -66,6 +71,27 @@ def switch_dummy(drawing, switch, dummy, left, bottom, nets, side=None, window_t
                  max(dummy_wires["extent"].top, switch_wires["extent"].top))
     if window_to is not None:
         extent = Box(extent.left, extent.bottom, extent.right, max(extent.top, window_to))
+
+    # Widen the window over the riser pads on both gate contacts
+    window = extent
+    for contact in (dummy_wires["gate"], switch_wires["gate"]):
+        pads = riser_pads(contact)
+        window = Box(min(window.left, pads.left), min(window.bottom, pads.bottom), max(window.right, pads.right),
+                     max(window.top, pads.top))
     return {"store": strap, "mid": switch_wires["near"], "clock": switch_wires["gate"], "clock_n": dummy_wires["gate"],
-            "window": extent, "extent": Box(extent.left, strap.bottom, extent.right, extent.top),
+            "window": window, "extent": Box(extent.left, strap.bottom, extent.right, extent.top),
             "switch": placed_switch, "dummy": placed_dummy}
+
+
+def riser_pads(contact):
+    """The box that the via pads of a riser on a gate contact may cover.
+
+    Each pad is taken as the largest square landing pad of the riser's metals. The riser is drawn
+    at the contact's centre, rounded down to the nm. The box is rounded outward from the exact
+    centre, so that the windows of mirrored halves stay exact images.
+    """
+    half = max(pad_half(metal) for metal in RISER_METALS)
+    doubled_x = contact.left + contact.right
+    doubled_y = contact.bottom + contact.top
+    return Box((doubled_x - 2 * half) // 2, (doubled_y - 2 * half) // 2, -((-doubled_x - 2 * half) // 2),
+               -((-doubled_y - 2 * half) // 2))

@@ -1,0 +1,1 @@
+"""Own checks of layouts and extracted netlists"""
