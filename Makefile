@@ -24,6 +24,21 @@ $(INSTALLED): pyproject.toml | $(PYTHON)
 	$(PYTHON) -m pip install --disable-pip-version-check --progress-bar off --editable '.[test]'
 	touch $@
 
+# Create the klayout-pex environment
+#
+# klayout-pex needs Python 3.12, which this machine has under pyenv but not
+# on the PATH. Give KPEX_PYTHON to use another interpreter.
+KPEX_VENV := .venv-kpex
+KPEX := $(KPEX_VENV)/bin/kpex
+KPEX_PYTHON ?= /root/.pyenv/versions/3.12.1/bin/python
+
+.PHONY: kpex
+kpex: $(KPEX)
+
+$(KPEX):
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install --disable-pip-version-check --progress-bar off 'klayout-pex==0.6.12'
+
 # Write every netlist
 netlists: $(INSTALLED)
 	@echo "build: netlists into build/netlist"
@@ -36,12 +51,18 @@ layouts: $(INSTALLED)
 	$(PYTHON) -m baymem.build layouts
 	ls -l build/gds/*.gds
 
+# Check the guard ring and the clock shields of the dual memory
+.PHONY: check-structure
+check-structure: layouts
+	@echo "check: guard ring and shields of build/gds/dual_memory.gds"
+	$(PYTHON) -m baymem.checks.structure build/gds/dual_memory.gds
+
 # Sign off the dual memory cell
-signoff: netlists layouts
+signoff: netlists layouts kpex
 	$(call run_signoff,signoff/dual_memory.toml)
 
 # Test, then sign off every configuration
-test: netlists layouts
+test: netlists layouts kpex
 	@echo "test: pytest"
 	@mkdir -p build
 	@status=0; $(PYTHON) -m pytest -q -rxX tests || status=$$?; echo $$status > build/pytest.status; exit $$status
