@@ -1,0 +1,184 @@
+"""Mismatch, frame and droop bench tests"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = "ihp-sg13g2"
+
+# Hand values of the nominal frame, from the plan
+PEDESTAL = 1e-6
+READ_LENGTH = 200e-9
+FRAME = 10e-6
+BIAS = 1.1e-6
+COLUMN_PIXELS = 16
+HOLD = 20e-6
+
+# Stand-ins
+#
+# Each memory samples a buffered copy of v(iin) = 1 kohm x iin through a switch of R C = tau and reads
+# it back as a current gain x v / 1 kohm + offset into col. A small current into a hold capacitor makes
+# that cell's held current drift at a known rate while it holds. The bias diode is a resistor, so all
+# of the bias current flows in it. These stand-ins serve this test only.
+
+STAND_INS = """
+.subckt dual_memory vss iin col vcas samp_a samp_a_n samp_b samp_b_n in_a in_b read_a read_b park
+Rsense iin vss 1k
+Ecopy copy vss iin vss 1
+Ssample_a copy held_a samp_a vss sampler_a
+Chold_a held_a vss 1p
+Idrift_a vss held_a {drift_a}
+Bread_a col vss I = v(read_a) > {vdd / 2} ? {gain_a} * v(held_a) / 1k + {offset_a} : 0
+Ssample_b copy held_b samp_b vss sampler_b
+Chold_b held_b vss 1p
+Idrift_b vss held_b {drift_b}
+Bread_b col vss I = v(read_b) > {vdd / 2} ? {gain_b} * v(held_b) / 1k + {offset_b} : 0
+.model sampler_a sw vt={vdd / 2} vh=0 ron={tau / 1p} roff=1e15
+.model sampler_b sw vt={vdd / 2} vh=0 ron={tau / 1p} roff=1e15
+.ends dual_memory
+.subckt cascode_bias vcas vss
+Rbias vcas vss 100k
+.ends cascode_bias
+"""
+
+# Header of a typical-corner run, as signoff writes it, for the transistor-level check
+TYPICAL_SECTIONS = [
+    ("cornerMOSlv.lib", "mos_tt"),
+    ("cornerMOShv.lib", "mos_tt"),
+    ("cornerRES.lib", "res_typ"),
+    ("cornerCAP.lib", "cap_typ"),
+    ("cornerHBT.lib", "hbt_typ"),
+    ("cornerDIO.lib", "dio_tt"),
+]
+
+
+def progress(message):
+    print(message, flush=True)
+
+
+def run_deck(folder, bench, head, start_file=None):
+    """Run a bench deck with head put after its title, and return its printed figures."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the PATH, so the bench cannot run"
+
+    # Put the head after the title, as signoff puts the cells
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    deck = folder / f"{bench}.sp"
+    deck.write_text(f"{title}\n{head}\n{body}")
+
+    # Run it, with the kit's start-up file only where the kit models are needed
+    command = [ngspice, "-b", deck.name]
+    if start_file is None:
+        command.insert(2, "-n")
+    else:
+        shutil.copy(start_file, folder / ".spiceinit")
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / f"{bench}.log").write_text(log)
+    assert done.returncode == 0, log[-2000:]
+    assert not re.search(r"(?m)^\s*Error", log), log[-2000:]
+
+    # Read every figure printed as name = value
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+    progress(f"{bench}: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()))
+    return figures
+
+
+def run_on_stand_ins(folder, bench, **values):
+    """Run a bench deck on the stand-ins with the given cell values."""
+    settings = {"vdd": 1.2, "gain_a": 1, "gain_b": 1, "offset_a": 0, "offset_b": 0,
+                "drift_a": 0, "drift_b": 0, "tau": 1e-9, **values}
+    line = " ".join(f"{name}={value:.6g}" for name, value in settings.items())
+    progress(f"{bench}: ngspice on ideal stand-ins with {line}")
+    return run_deck(folder, bench, f".param {line}\n{STAND_INS}")
+
+
+def drift(droop_na):
+    """Current into a 1 pF hold capacitor that moves its 1 kohm read by droop_na in 20 us."""
+    return droop_na * 1e-9 * 1e3 * 1e-12 / HOLD
+
+
+# Mismatch deck
+
+
+@pytest.mark.parametrize("offset_a, offset_b", [(0, -3e-9), (-3e-9, 0)])
+def test_mismatch_offset_is_b_minus_a(tmp_path, offset_a, offset_b):
+    # Check the sign with the low cell first in one case and second in the other
+    figures = run_on_stand_ins(tmp_path, "mismatch", offset_a=offset_a, offset_b=offset_b)
+    assert figures["offset_na"] == pytest.approx((offset_b - offset_a) * 1e9, abs=0.01)
+    assert figures["iin_max_v"] == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_mismatch_voids_a_dead_cell(tmp_path):
+    # Check that a cell that reads nothing gives no figures, never an offset of zero
+    figures = run_on_stand_ins(tmp_path, "mismatch", gain_a=0)
+    assert not {"offset_na", "iin_max_v"} & set(figures)
+
+
+# Frame deck
+
+
+@pytest.mark.parametrize("gain", [1, 2])
+def test_frame_sum_on_known_cells(tmp_path, gain):
+    # Add the sensor, six reads of gain x 1 uA for 200 ns in 30 us, and the bias over 16 pixels
+    figures = run_on_stand_ins(tmp_path, "frame", gain_a=gain, gain_b=gain)
+    read = 2 * gain * PEDESTAL * READ_LENGTH / FRAME
+    expected = PEDESTAL + read + BIAS / COLUMN_PIXELS
+    progress(f"frame: gain {gain}, hand sum {expected * 1e6:.5f} uA")
+    assert figures["read_ua"] == pytest.approx(read * 1e6, rel=1e-3)
+    assert figures["bias_share_ua"] == pytest.approx(BIAS / COLUMN_PIXELS * 1e6, rel=1e-4)
+    assert figures["supply_ua"] == pytest.approx(expected * 1e6, rel=1e-4)
+
+
+def test_frame_voids_a_dead_cell(tmp_path):
+    # Check that a cell that reads nothing gives no supply figure, which would read low
+    figures = run_on_stand_ins(tmp_path, "frame", gain_b=0)
+    assert "supply_ua" not in figures
+
+
+def test_frame_matches_hand_sum_on_the_cell(tmp_path):
+    # Run the transistor-level cell at tt on the schematic netlists that make builds
+    netlists = [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in ("dual_memory", "cascode_bias")]
+    missing = [str(path) for path in netlists if not path.is_file()]
+    assert not missing, f"netlists missing, run make netlists first: {', '.join(missing)}"
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set, so the kit models cannot be found"
+    models = Path(root) / KIT / "libs.tech" / "ngspice"
+    assert (models / ".spiceinit").is_file(), f"kit start-up file missing under {models}"
+
+    # Write the corner header and the cells
+    lines = [f".lib {models / 'models' / name} {section}" for name, section in TYPICAL_SECTIONS]
+    lines += [f".include {models / 'models' / 'sg13g2_bondpad.lib'}", ".temp 27", ".param vdd=1.2"]
+    lines += [f".include {path}" for path in netlists]
+    progress("frame: transistor-level cell at tt, schematic netlists")
+    figures = run_deck(tmp_path, "frame", "\n".join(lines), start_file=models / ".spiceinit")
+
+    # Compare with the pedestal plus two 1 uA reads of 200 ns per 10 us frame plus the bias share.
+    # A read term doubled or of the wrong sign moves the sum by 3.6 % or 7 %, the bias share doubled by 6 %.
+    expected = PEDESTAL + 2 * PEDESTAL * READ_LENGTH / FRAME + BIAS / COLUMN_PIXELS
+    progress(f"frame: printed {figures['supply_ua']:.5f} uA, hand sum {expected * 1e6:.5f} uA")
+    assert figures["supply_ua"] == pytest.approx(expected * 1e6, rel=0.005)
+
+
+# Droop deck
+
+
+@pytest.mark.parametrize("droop_a, droop_b", [(-7, 5), (5, -7), (-2, -9), (10.2, 3)])
+def test_droop_takes_the_larger_magnitude(tmp_path, droop_a, droop_b):
+    # Check the larger magnitude in either cell and of either sign, and one case just past 10 nA
+    figures = run_on_stand_ins(tmp_path, "droop", drift_a=drift(droop_a), drift_b=drift(droop_b))
+    assert figures["droop_a_na"] == pytest.approx(droop_a, abs=0.01)
+    assert figures["droop_b_na"] == pytest.approx(droop_b, abs=0.01)
+    assert figures["droop_abs_na"] == pytest.approx(max(abs(droop_a), abs(droop_b)), abs=0.01)
+
+
+def test_droop_voids_a_dead_cell(tmp_path):
+    # Check that a cell that reads nothing gives no droop, never a droop of zero
+    figures = run_on_stand_ins(tmp_path, "droop", gain_a=0)
+    assert "droop_abs_na" not in figures
