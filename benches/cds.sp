@@ -56,7 +56,12 @@ Vpark park 0 PWL(0 {vdd}
 
 * Held charge leaks by pA, so abstol and chgtol sit far below their defaults,
 * which move the offset by about 1 nA
-.option reltol=1e-5 abstol=1e-15 chgtol=1e-18 method=gear
+.option reltol=1e-4 abstol=1e-15 chgtol=1e-18 method=gear
+
+* Every tran caps its step at 20 ns, and reltol is 1e-4 where the settling deck keeps 1e-5.
+* Against reltol 1e-5 with ngspice's default step cap of 1 ns, this runs about three times
+* faster and moved the offset by at most 0.03 nA and the gain error by at most 0.04 % at tt
+* and ff_hot (hand runs on the R-C netlist of commit a098646)
 
 .control
 set num_threads=1
@@ -82,7 +87,7 @@ foreach order 0 1
   alterparam order = $order
   alterparam signal = 0
   reset
-  tran 1n 11.75u
+  tran 1n 11.75u 0 20n
   let excess = -i(vcolumn) - 1u
   meas tran excess_first avg excess from=11.35u to=11.45u
   meas tran excess_second avg excess from=11.60u to=11.70u
@@ -103,7 +108,7 @@ foreach signal 50n 100n 150n 200n
   alterparam order = 0
   alterparam signal = $signal
   reset
-  tran 1n 11.75u
+  tran 1n 11.75u 0 20n
   let excess = -i(vcolumn) - 1u
   meas tran excess_first avg excess from=11.35u to=11.45u
   meas tran excess_second avg excess from=11.60u to=11.70u

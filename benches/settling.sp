@@ -1,13 +1,16 @@
 Dual memory settling error and sampling time constants
 
-* One cell samples a prior level at t0, the input steps half a frame later,
-* and the cell samples again in a window that ends where the nominal second sample ends.
+* One cell samples a prior level at t0, the input steps half a spacing later,
+* and the cell samples again in a window that ends one spacing and 200 ns after t0.
 * Every window ends at the same instant, so that each sample is held equally long before its read.
-.param t0=1u frame=10u prior=200n window=200n
+* The spacing is 2.5 us rather than the 10 us frame. The drain node of the holding cell has
+* fallen long before the next window opens, as it has in a frame, and each run takes a third
+* of the time.
+.param t0=1u spacing=2.5u prior=200n window=200n
 .param cell=0 before=1u after=1.2u
 .param bias=1.1u vref=0.4
-.param finish={t0+frame+200n} start={finish-window}
-.param reading={t0+frame+250n} step={t0+frame/2}
+.param finish={t0+spacing+200n} start={finish-window}
+.param reading={t0+spacing+250n} step={t0+spacing/2}
 .param high_a={vdd*(1-cell)} high_b={vdd*cell}
 
 * Both cells sample together until warm, so that the operating point has no floating node.
@@ -54,7 +57,13 @@ Vpark park 0 PWL(0 {vdd}
 + {start} {vdd} {start+1n} 0 {finish+7n} 0 {finish+8n} {vdd})
 
 * Held charge leaks by pA, so abstol and chgtol sit far below their defaults
-.option reltol=1e-5 abstol=1e-15 chgtol=1e-18 method=gear
+.option reltol=1e-4 abstol=1e-15 chgtol=1e-18 method=gear
+
+* Every tran caps its step at 2 ns. A 5 ns cap put the ideal stand-ins of tests/test_netlist.py
+* 3 % off their hand figures. Against reltol 1e-5 with the 1 ns cap, these settings halve the
+* run time at tt and raise the numerical floor of error_pct from about 0.002 % to 0.012 % of
+* the step, 40 times under the limit, and moved tau_ratio by 0.0006 (hand runs on the R-C
+* netlist of commit a098646)
 
 .control
 set num_threads=1
@@ -67,7 +76,7 @@ let falling = vector(4)
 let up = 0
 let down = 0
 
-* The read window is the last 100 ns of the read, 11.35 us to 11.45 us with t0 = 1 us
+* The read window is the last 100 ns of the read, 3.85 us to 3.95 us with t0 = 1 us
 
 * A measure keeps seven digits, 1 pA of a 1 uA read, so each read is measured above 1 uA
 
@@ -79,9 +88,9 @@ foreach cell 0 1
     alterparam before = 1u
     alterparam after = 1.2u
     reset
-    tran 1n 11.5u
+    tran 1n 4u 0 2n
     let excess = -i(vcolumn) - 1u
-    meas tran excess_held avg excess from=11.35u to=11.45u
+    meas tran excess_held avg excess from=3.85u to=3.95u
     let {$results}.rising[{$results}.up] = excess_held + 1u
     let {$results}.up = {$results}.up + 1
     destroy $curplot
@@ -96,9 +105,9 @@ foreach cell 0 1
     alterparam before = 1.2u
     alterparam after = 1u
     reset
-    tran 1n 11.5u
+    tran 1n 4u 0 2n
     let excess = -i(vcolumn) - 1u
-    meas tran excess_held avg excess from=11.35u to=11.45u
+    meas tran excess_held avg excess from=3.85u to=3.95u
     let {$results}.falling[{$results}.down] = excess_held + 1u
     let {$results}.down = {$results}.down + 1
     destroy $curplot
