@@ -3,11 +3,16 @@ Design review
 
 This table holds the findings of the design review of the plan, R1 to R9,
 each with the case that failed, its severity, the fix that went into the
-design and the test or signoff run that covers it. Use it to find the check
+design and the tests and signoff items that cover it. Use it to find the check
 that guards a finding before you change the part it concerns. The rows were
 written from the review's report, and no run was made for this page, so it
-gives no figures. The covering tests and runs are those of the first step,
-and where a cover belongs to a later step the row says so.
+gives no figures. The figures are in ``doc/dual_memory.rst``.
+
+Each cover is named in literal text. A path names a file, ``path::name`` a
+test in it, ``spec:``, ``bench:`` and ``fault:`` an entry of
+``signoff/dual_memory.toml`` or of the limits it includes, and ``make``
+a target of the Makefile. ``tests/test_design_review.py`` reads this table
+and fails when a row names no cover or a cover that does not exist.
 
 Findings
 --------
@@ -36,10 +41,13 @@ Findings
        offset, gain and mismatch rows run on the nominal frame, and the
        mismatch row runs at all three corners. The cell as built differs from
        the plan in two ways, which the next section explains.
-     - ``signoff run signoff/dual_memory.toml``, rows ``offset`` and
-       ``gain_error`` of the cds bench (nominal frame, extracted netlist,
-       tt, ss_cold and ff_hot). ``tests/test_netlist.py`` checks the T-switch
-       and the size of Mm. The ``offset_sigma`` row belongs to a later step.
+     - ``spec:offset`` and ``spec:gain_error`` (``bench:cds``) and
+       ``spec:offset_sigma`` (``bench:mismatch``, 40 seeds at each corner),
+       all on the nominal frame and the extracted netlist at tt, ss_cold and
+       ff_hot. ``tests/test_netlist.py::test_t_switch_midpoint_is_vhold``
+       holds the T-switch, and
+       ``tests/test_sizing.py::test_memory_meets_its_requirements`` the
+       size of Mm.
    * - R2
      - The plan's droop allowance was wrong by a factor of 1000, and its
        budget left out the gate current of Mm. The droop row would have
@@ -47,9 +55,9 @@ Findings
      - major
      - The budget is corrected. The sizing tables carry gate current per
        area, and sizing treats it as a constraint.
-     - ``tests/test_sizing.py`` checks the gate current per area in the
-       tables, and the sizing of Mm holds its gate current at ff_hot. The
-       droop bench belongs to a later step.
+     - ``tests/test_sizing.py::test_memory_meets_its_requirements`` holds
+       Mm's gate current at ff_hot. The stretch row ``spec:droop``
+       (``bench:droop``) measures the droop after 20 us in each cell.
    * - R3
      - A horizontal clock line is its own mirror image. In a plainly
        mirrored cell, A's own clocks and B's own clocks lie on different
@@ -61,9 +69,10 @@ Findings
        track in its half. Drawing B as A turned by 180 degrees is the
        alternative. A design row holds the signed own-clock coupling
        difference at 20 aF or less.
-     - ``tests/test_dual_memory_layout.py`` checks that the own-clock tracks
-       are mirror images. The extracted coupling table and its 20 aF design
-       row belong to a later step.
+     - ``tests/test_dual_memory_layout.py::test_own_clocks_lie_on_mirrored_tracks``
+       holds the tracks. The design row ``spec:own_clock_coupling``
+       (``bench:coupling``) holds the difference at 20 aF on the extracted
+       netlist, and ``tests/test_coupling.py`` tests its arithmetic.
    * - R4
      - The shield rule asked for a grounded neighbour on both sides of every
        clock segment near a storage net. The dummy's gate lies between two
@@ -74,9 +83,12 @@ Findings
        ``switch_dummy`` primitive declares around its own gates. The A and B
        windows are exact images of each other. The planted shield fault
        removes a Metal2 shield inside the checked zone.
-     - ``tests/test_switch_dummy.py`` checks that the keep-out windows are
-       equal in A and B. The own rule check and its shield fault belong to a
-       later step.
+     - ``tests/test_switch_dummy.py::test_windows_mirror_exactly`` holds the
+       windows. ``make check-structure`` runs the rule, with its tests in
+       ``tests/test_structure.py``, and ``fault:shield_missing`` plants the
+       shield fault. That fault is not caught, because no clock of this
+       layout lies within 2 um of a storage net outside the windows, so no
+       shield lies in the checked zone. It stands in ``signoff/pending``.
    * - R5
      - Two planted faults were to be caught by figures read at the storage
        node. Under a layout fault a bench may probe only nets labelled in the
@@ -86,10 +98,10 @@ Findings
        ``tau_ratio`` comes from the held-current errors after 15 ns and 30 ns
        sampling windows. Figures of inner nodes go in a separate deck that no
        fault depends on.
-     - The cds and settling benches measure at the ports only, with
-       ``tau_ratio`` taken from held-current errors, and the design row
-       ``tau_balance`` holds it between 0.9 and 1.1. The fault entries belong
-       to a later step.
+     - ``bench:cds`` and ``bench:settling`` measure at the ports only, and
+       the design row ``spec:tau_balance`` holds ``tau_ratio`` between 0.9
+       and 1.1. ``fault:cap_halved`` and ``fault:dummy_removed`` are caught by
+       port figures.
    * - R6
      - At ss, -20 C and 1.08 V a narrow input switch saturates at the pixel
        current. The input node sits at the supply and overshoots above it
@@ -99,10 +111,10 @@ Findings
      - Si and the park switch are 1.2 um wide, and ``park`` overlaps each
        ``in_x`` by 3 ns, make before break. The cds bench prints
        ``iin_max_v``, and a design row holds it at 0.75 V or less.
-     - ``tests/test_netlist.py`` checks that Si and the park switch are
-       1.2 um wide. The cds bench prints ``iin_max_v``, and the design row
-       ``input_headroom`` of ``signoff/dual_memory.toml`` holds it at 0.75 V
-       at every corner on the extracted netlist.
+     - ``tests/test_netlist.py::test_input_and_park_switches_are_wide``
+       holds the switch widths, and the design row ``spec:input_headroom``
+       holds ``iin_max_v`` at 0.75 V at every corner on the extracted
+       netlist.
    * - R7
      - The extraction cross-check compared only the total storage-node
        capacitance of klayout-pex and Magic. The clock couplings that matter
@@ -113,14 +125,19 @@ Findings
        extractors within a factor of 1.5, and a missing entry or an unparsed
        line fails. One drawn test structure is compared with a hand
        calculation within 30 %.
-     - A later step, with the klayout-pex comparison.
+     - The design row ``spec:extraction_agreement`` (``bench:crosscheck``)
+       compares klayout-pex with Magic entry by entry, and
+       ``tests/test_crosscheck.py`` tests the comparison and the drawn
+       structure against its hand calculation.
    * - R8
      - With the read order fixed while the sampling order changes, the two
        holds differ by another 500 ns in one order, which adds offset at ff
        and 60 C.
      - minor
      - Reads follow the sampling order, as in the references.
-     - The cds bench, whose reads follow the sampling order.
+     - ``bench:cds``, whose reads follow the sampling order, and
+       ``tests/test_netlist.py::test_cds_takes_the_larger_order``, which
+       runs it on ideal stand-ins in both orders.
    * - R9
      - The plan sized three fault re-runs where it listed five, and gave no
        time for CI, so a run over the limit would have gone unseen.
@@ -128,14 +145,16 @@ Findings
      - Each fault names one row or one command. The time of each signoff
        run is printed, and all runs together must stay under 30 minutes on
        two cores.
-     - ``.ci/run`` prints the time of each signoff run through
-       ``make test``. The faults belong to a later step.
+     - ``.ci/run`` prints the time of each signoff run through ``make test``.
+       The five faults ``fault:dummy_removed``, ``fault:cap_halved``,
+       ``fault:clocks_exchanged``, ``fault:ring_segment_missing`` and
+       ``fault:shield_missing`` each name one row or one command.
 
 The review also found that the clock-exchange fault must exchange ``in``,
 ``samp`` and ``samp_n`` of the two cells together. Exchanging ``samp``
 alone leaves a cell's input switch driving a node where its current has no
-path, the run crashes, and a crash is no catch. The fault is built in a
-later step and stands on the pending list until then.
+path, the run crashes, and a crash is no catch. ``fault:clocks_exchanged``
+exchanges all three.
 
 Changes from the plan found by simulation
 -----------------------------------------

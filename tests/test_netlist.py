@@ -159,6 +159,20 @@ def test_dummy_sits_on_the_storage_node():
             assert device.net["g"] == f"samp_{cell}_n"
 
 
+def test_t_switch_midpoint_is_vhold():
+    print("dual_memory: each T-switch joins store and drain through vhold, both halves on samp")
+    devices = {device.name: device for device in dual_memory.devices()}
+    for cell in dual_memory.CELLS:
+        store_side, drain_side = devices[f"series_store_{cell}"], devices[f"series_drain_{cell}"]
+        assert {store_side.net["d"], store_side.net["s"]} == {f"store_{cell}", "vhold"}
+        assert {drain_side.net["d"], drain_side.net["s"]} == {f"drain_{cell}", "vhold"}
+        assert store_side.net["g"] == drain_side.net["g"] == f"samp_{cell}"
+
+    # Find no hold switch on the midpoint, which R1's first fix had
+    on_vhold = sorted(name for name, device in devices.items() if "vhold" in (device.net.get("d"), device.net.get("s")))
+    assert on_vhold == ["replica_diode", "series_drain_a", "series_drain_b", "series_store_a", "series_store_b"]
+
+
 def test_input_and_park_switches_are_wide():
     print("dual_memory: input and park switches are 1.2 um wide")
     devices = {device.name: device.device for device in dual_memory.devices()}
