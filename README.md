@@ -17,7 +17,7 @@ make test
 
 Two lists tell you what is not met yet. pytest marks each listed miss of the tests as an expected failure, and `make test` prints the reason of every one of them in pytest's short summary. The figures and parts of the plan that are not met or not built stand in `signoff/pending`, which `.ci/run` prints before the tests. In each run, signoff prints every failed item that the list holds open with the reason written there.
 
-While you work, `make netlists`, `make layouts`, `make signoff` and `make clean` run one step each. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
+While you work, `make netlists`, `make layouts`, `make kpex`, `make signoff` and `make clean` run one step each, and `make check-structure` runs the project's own layout rule check on the drawn `dual_memory`. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
 
 ## Verdicts
 
@@ -41,7 +41,7 @@ You need these installed on the machine. They are not part of the project, and `
 
 ## Python packages
 
-`make` installs laygo2 0.6.9, numpy, PyYAML, matplotlib, klayout 0.30 (the PyPI module of KLayout), psutil and pytest from PyPI. laygo2 needs numpy, PyYAML and matplotlib when it is imported but does not declare them, and the kit's PCell library warns when psutil is missing, so Baymem lists all four as its own dependencies. Every package that the plan names is served on PyPI, so none is replaced. klayout-pex, the second extractor, is served too and is used in a later step from its own Python 3.12 environment.
+`make` installs laygo2 0.6.9, numpy, PyYAML, matplotlib, klayout 0.30 (the PyPI module of KLayout), psutil and pytest from PyPI. laygo2 needs numpy, PyYAML and matplotlib when it is imported but does not declare them, and the kit's PCell library warns when psutil is missing, so Baymem lists all four as its own dependencies. Every package that the plan names is served on PyPI, so none is replaced. klayout-pex 0.6.12, the second extractor, needs Python 3.12, so `make kpex` installs it into its own environment `.venv-kpex` from `/root/.pyenv/versions/3.12.1/bin/python` (set `KPEX_PYTHON` to use another interpreter). `make`, `make signoff` and `make test` make that environment first.
 
 ## Folders
 
@@ -56,9 +56,10 @@ These folders hold the project as it stands.
 | `baymem/cells/` | schematics and layouts of `dual_memory` and `cascode_bias` |
 | `baymem/netlist.py` | SPICE writer |
 | `baymem/build.py` | writes every netlist (`python -m baymem.build netlists`) and draws every layout (`... layouts`) |
+| `baymem/checks/` | own layout rule check (ring, shields), coupling table, klayout-pex cross-check, design review covers |
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, locked limits, pending list |
-| `tests/` | pytest, with `cases/` for the project's own inputs |
+| `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for the planted-fault patches |
 | `tools/` | table generators |
 | `doc/` | cell note and design review table |
 | `build/` | generated netlists, GDS, extracted netlists and simulation output, not committed |
@@ -67,8 +68,6 @@ Later steps of the plan add these. They do not exist yet.
 
 | folder | contents | step that adds it |
 |---|---|---|
-| `baymem/checks/` | own rule check (ring, shield), coupling table | full sign-off of the dual memory |
-| `tests/faults/` | planted-fault patches | full sign-off of the dual memory |
 | `tests/fixtures/` | files taken from elsewhere | the first test that needs one |
 | the other six primitives in `baymem/primitives/` | pairs, cascode mirror, MIM pair, n-well ring, npn array | the primitive library |
 | `lef/`, `models/` | committed LEF views, Verilog-A model | hand-over views |
