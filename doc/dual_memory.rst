@@ -99,70 +99,178 @@ storage node's wiring on Metal1 to Metal4. Only the switch's and the dummy's
 own gate risers come nearer, inside the keep-out window that ``switch_dummy`` declares around the
 two gates. The windows of A and B are exact images.
 
+Benches
+-------
+
+Every bench is an ngspice deck in ``benches/`` that instantiates the two
+extracted cells by name. signoff runs each one at tt, ss_cold and ff_hot on
+the R-C netlist, and the Monte Carlo row runs the mismatch deck with 40 fixed
+seeds at each of the three corners.
+
+===========  ===================================================  ===============================  ===========================
+bench        what it runs                                         figures                          rows
+===========  ===================================================  ===============================  ===========================
+cds          the nominal frame in both sampling orders at equal   offset_abs_na, gain_error_pct,   offset, gain_error,
+             input, then signals of 0 to 200 nA                   iin_max_v                        input_headroom
+mismatch     the nominal frame once at equal input, A first       offset_na, iin_max_v             offset_sigma
+settling     200 nA steps with 200 ns and 2 us windows, then      error_pct, tau_ratio             settling, tau_balance
+             15 ns and 30 ns windows, in each cell
+frame        three nominal frames                                 supply_ua                        supply
+droop        a sample in each cell, read 250 ns and 20 us later   droop_abs_na                     droop (stretch)
+noise        seven noise runs of the nominal frame                cds_noise_na                     noise (stretch)
+coupling     the coupling table of the extracted netlist          own_difference_af                own_clock_coupling
+crosscheck   klayout-pex against Magic, entry by entry            worst_ratio                      extraction_agreement
+===========  ===================================================  ===============================  ===========================
+
+The whole run must stay within 30 minutes on two cores, so each deck runs
+with the loosest settings that leave its figures where the tight ones put
+them. Each deck's comment gives its own comparison. ``cds``, ``mismatch``,
+``frame`` and ``droop`` run with reltol 1e-4 and a 20 ns step cap. The
+``settling`` deck keeps a 2 ns cap, because its figures come from
+exponential settling, and spaces its two samples 2.5 us apart instead of a
+frame. The ``noise`` deck keeps reltol 1e-5 and places its white noise points
+only in the windows that sample or read.
+
+The frame bench counts the sensor stand-in, the read current and one
+sixteenth of the column's bias diode, since one ``cascode_bias`` serves the
+16 pixels of the column tile. The noise bench sizes its sources from a .noise
+analysis of cell A while it samples. Its 1/f part comes from trnoise, which
+ngspice draws afresh in every session whatever the seed, so the noise figure
+moves from run to run. Seven runs know the rms to about 29 %.
+
 Results
 -------
 
-``signoff run signoff/dual_memory.toml`` extracts both cells with wire
-resistance and capacitance (``parasitics = "rc"``), as the specification
-asks, and runs every bench on those netlists at tt, ss_cold and ff_hot.
-Magic gives ``dual_memory`` 189 resistors, 94 of them on ``vss``, 19 on
-``vhold`` and 7 on each storage net, and ``cascode_bias`` 5. The wiring
-capacitance is the same 115.95 fF as with capacitance alone.
+The figures below come from ``make signoff`` pinned to two cores
+(``taskset -c 0,1``) on a clean clone at commit 7343502. Every binding and
+design row holds at every corner. ``model_agreement`` and ``pattern`` have no
+bench yet and stand in ``signoff/pending``. Of the stretch rows, droop and
+noise are met and ``area_pitch15`` is missed.
 
-The table gives each row with capacitance-only extraction (c) and with R-C
-extraction (rc). Both come from ``make signoff`` on a clean clone, the c
-figures at commit bf8583d (the last commit before the change) and the rc
-figures at commit ab8e4ee. The c figures equal those of the CI run at
-ac28ff5 that the first cut reported.
+====================  ============  ========  ========  ========
+row                   limit         tt        ss_cold   ff_hot
+====================  ============  ========  ========  ========
+offset                10 nA         1.887     0.984     3.037
+offset_sigma          15 nA         1.482     1.162     2.194
+settling              0.5 %         0.0064    0.0001    0.0127
+supply                3 uA          1.109     1.109     1.109
+gain_error            2 %           0.387     1.003     1.177
+area                  400 um2       376.07
+input_headroom        0.75 V        0.447     0.511     0.392
+tau_balance           0.9 to 1.1    0.992     0.986     0.993
+own_clock_coupling    20 aF         0.03
+extraction_agreement  1.5           1.367
+droop (stretch)       10 nA         3.13      1.25      5.81
+noise (stretch)       10 nA         2.86      3.22      3.22
+area_pitch15          225 um2       376.07
+====================  ============  ========  ========  ========
 
-==============  ==========  =======  =======  =========  ==========  =========  ==========
-row             limit       tt c     tt rc    ss_cold c  ss_cold rc  ff_hot c   ff_hot rc
-==============  ==========  =======  =======  =========  ==========  =========  ==========
-offset          10 nA       1.864    1.890    0.982      0.992       3.193      3.227
-settling        0.5 %       0.00041  0.00148  0.00003    0.00010     0.00077    0.00065
-gain_error      2 %         0.334    0.339    0.992      0.997       1.201      1.204
-input_headroom  0.75 V      0.447    0.447    0.511      0.511       0.392      0.392
-tau_balance     0.9 to 1.1  0.992    0.992    0.986      0.986       0.992      0.992
-area            400 um2     376.07   376.07
-==============  ==========  =======  =======  =========  ==========  =========  ==========
+The offset with B sampled first is -1.118, -0.240 and -2.673 nA at the three
+corners. The settling figures lie at the numerical floor of the deck's
+reltol of 1e-4. The supply is the 1 uA pedestal, 0.041 uA of reads and
+0.069 uA of bias share. At ss_cold one of the 40 mismatch seeds lifts
+``iin`` to 0.69 V for about 50 ns after ``read_a`` falls, in a hand run of the
+mismatch deck, where the others stay under 0.52 V. No row is on that figure
+yet.
 
-The wire resistance raises the offset and the gain error by 0.3 % to 1.5 %
-of their values and leaves the headroom and the time-constant balance
-within 0.02 %. The settling error changes by up to a factor of 3.6, but
-from 0.8 pA to 3.0 pA of the 200 nA step at tt, and that change is
-numerical. The tt settling deck run again by hand with reltol 1e-6 in place
-of the deck's 1e-5 gave 0.00021 % on the c netlist and 0.00010 % on the rc
-netlist, and moved tau_ratio by less than 0.01 %. The row holds with a
-margin of more than 300 times either way.
+A second whole run of the same layout, at the working state just before
+commit 7343502, gave an offset of 1.832 and 3.121 nA at tt and ff_hot and a
+gain error of 0.385 and 1.184 %. Magic's naming and ordering of net pieces
+differs from run to run, and with reltol 1e-4 that moves the offset by up to
+0.08 nA between runs of one design.
 
-Magic does not always name the pieces of a net alike. In the CI run at
-commit 699ad3a, which drew the same layout, it gave the two pieces of
-``col`` each other's names, with the same resistors to the same read
-switches. That renaming alone moved the offset and the gain error by up to
-0.06 %, the other rows by less than 0.01 %, and the settling figure at
-ff_hot from 0.00065 % to 0.00149 %. Differences of that size between runs
-are numerical.
+Planted faults
+--------------
 
-The two sampling orders give offsets of 1.890 nA and -1.189 nA at tt (rc), so
-about 0.35 nA of the offset comes from the difference between the two cells
-and the rest from the age of the older sample. DRC and LVS pass on both cells.
-The rows that are not built yet stand in ``signoff/pending``.
+Each fault is a patch in ``tests/faults/`` that signoff plants in a copy of
+the project before it builds and runs the one row or command named. The
+fault figures come from the same run at commit 7343502.
 
-The R-C netlist makes the benches about twice as slow. Each cds run took
-about 165 s in place of 75 s, and each settling run about 240 s in place of
-120 s. The whole signoff run took these times, each on a clean clone.
+====================  ==========================================  ======================  ===========================  ===========================
+fault                 what the patch does                         caught by               without, tt / ss_cold / ff   with, tt / ss_cold / ff
+====================  ==========================================  ======================  ===========================  ===========================
+dummy_removed         takes cell A's dummy off its storage node   offset, 10 nA           1.89 / 0.98 / 3.04 nA        21.7 / 17.6 / 27.9 nA
+cap_halved            halves cell A's storage capacitor           tau_balance, 0.9..1.1   0.992 / 0.986 / 0.993        0.644 / 0.489 / 0.661
+clocks_exchanged      exchanges in, samp and samp_n of A and B    gain_error, 2 %         0.39 / 1.00 / 1.18 %         199.6 / 199.0 / 198.8 %
+ring_segment_missing  leaves out the ring's right-hand bar        make check-structure    passes                       ptap ring is not one closed loop
+shield_missing        leaves out the lowest Metal2 vss row        make check-structure    passes                       passes, not caught
+====================  ==========================================  ======================  ===========================  ===========================
 
-==================================  ====================  ====================
-run                                 c, commit bf8583d     rc, commit ab8e4ee
-==================================  ====================  ====================
-``make signoff``, 8 cores           136 s                 253 s
-``signoff run``, 2 cores (taskset)  338 s                 653 s
-==================================  ====================  ====================
+The dummy patch keeps the transistor with its source and drain on ``vss``,
+because a cell with no device on ``samp_a_n`` loses that port. The exchanged
+clocks give about 200 % and not the plan's 100 %, because the CDS slope turns
+to minus one. The dummy fault at ff_hot, 27.9 nA, lies above the plan's 13 to
+24 nA.
 
-The two-core rc figure comes from a whole ``.ci/run`` with an empty HOME,
-pinned to two cores, which took 704 s and gave the same figures as the
-eight-core run. One transient of the nominal frame costs about 27 s of one
-core on the rc netlist. By that count, and not by a run, the 40 samples at
-three corners of the Monte Carlo row alone would take about 27 minutes on
-two cores, so the decks of the full sign-off must be shortened to keep all
-signoff runs within 30 minutes.
+The shield fault is not caught. Outside the keep-out windows no clock of this
+layout lies within 2 um of a storage net on its own layer. The nearest is
+samp_b_n on Metal3 at 2.445 um, and the lowest Metal2 vss row lies 2.065 um
+from the storage via stack. The rule therefore holds by distance, the
+checked zone holds no shield, and removing the nearest one changes nothing
+that the rule asks. It stands in ``signoff/pending`` and in pytest as a
+listed miss. The square cell of the 15 um pitch brings clocks nearer.
+
+Own checks
+----------
+
+``make check-structure`` reads ``build/gds/dual_memory.gds`` with the
+keep-out windows and storage points that the layout step writes beside it
+(``dual_memory.structure.json``). It finds one ptap ring with one hole, 31
+gates and 3 MIMs inside the hole, and no clock segment within 2 um of a
+storage net outside the windows. The hold capacitor first reached 200 nm over
+the ring's top bar, and the check found it, so it now sits 200 nm lower.
+
+The coupling table of the extracted netlist gives these entries in aF, from
+the same run. Each cell's own edges after its sampling ends sum to
+-15.68 aF for A and -15.71 aF for B, so the own-clock difference is 0.03 aF.
+
+==========  =======  =======
+clock       store_a  store_b
+==========  =======  =======
+samp_a      75.05    11.59
+samp_a_n    58.17    16.72
+samp_b      8.54     77.09
+samp_b_n    9.88     60.25
+in_a        8.15     8.02
+in_b        5.03     9.21
+read_a      9.35     5.85
+read_b      2.48     10.34
+park        5.62     6.23
+==========  =======  =======
+
+klayout-pex 0.6.12 (2.5D engine) extracts the same layout, with the storage
+plates labelled in a copy so that it names them, and every entry above 5 aF
+agrees with Magic's within a ratio of 1.37 against the 1.5 limit. The drawn
+test structure, two Metal2 lines 20 um long and 0.21 um apart, gives
+2315 aF in klayout-pex against 2813 aF by hand (0.82). Magic 8.3.629, which
+signoff runs, gives 4553 aF (1.62), outside the 30 % window, and that test
+is a listed miss. klayout-pex refuses Magic versions before 8.3.679 because
+they count each sidewall twice, so the netlist that signoff simulates may
+overstate close same-layer coupling. The table above still agrees with
+klayout-pex within 1.37.
+
+Extraction with wire resistance
+-------------------------------
+
+signoff extracts both cells with wire resistance and capacitance
+(``parasitics = "rc"``). On the first cut, Magic gave ``dual_memory`` 189
+resistors and moved the offset and the gain error by 0.3 % to 1.5 % of their
+values against capacitance alone (``make signoff`` at bf8583d and ab8e4ee,
+settings of that time). The settling figure changed more, but at a level of
+a few pA that a reltol of 1e-6 showed to be numerical.
+
+Run time
+--------
+
+=================================  ======  ======
+run at commit 7343502, two cores   part    time
+=================================  ======  ======
+``signoff run``                    drc     64 s
+                                   spec    858 s
+                                   faults  242 s
+                                   whole   1101 s
+=================================  ======  ======
+
+The whole run took 18.4 minutes, inside the 30 minutes that all signoff runs
+may take on two cores. The mismatch deck takes about 7 s a sample on two
+loaded cores, so its 120 runs take about seven of those minutes.
