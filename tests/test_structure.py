@@ -158,37 +158,36 @@ def test_missing_label_fails(clean, tmp_path, port):
     assert status == 1 and f"missing labels: {port}" in output
 
 
-def test_storage_point_off_the_plates_fails(clean, tmp_path):
-    target = tmp_path / "dual_memory.gds"
+def check_edited_sidecar(clean, folder, edit):
+    """Run the check on a copy of the clean layout whose sidecar edit has changed."""
+    target = folder / "dual_memory.gds"
     shutil.copy(clean, target)
     data = json.loads(structure.sidecar_path(clean).read_text())
-    data["storage"]["b"]["y"] += 3000
+    edit(data)
     structure.sidecar_path(target).write_text(json.dumps(data))
-    status, output = run_check(target)
+    return run_check(target)
+
+
+def test_storage_point_off_the_plates_fails(clean, tmp_path):
+    def move(data):
+        data["storage"]["b"]["y"] += 3000
+    status, output = check_edited_sidecar(clean, tmp_path, move)
     assert status == 1 and "sidecar storage point of cell b" in output
 
 
 def test_sidecar_of_another_cell_fails(clean, tmp_path):
-    target = tmp_path / "dual_memory.gds"
-    shutil.copy(clean, target)
-    data = json.loads(structure.sidecar_path(clean).read_text())
-    data["cell"] = "cascode_bias"
-    structure.sidecar_path(target).write_text(json.dumps(data))
-    status, output = run_check(target)
+    def rename(data):
+        data["cell"] = "cascode_bias"
+    status, output = check_edited_sidecar(clean, tmp_path, rename)
     assert status == 1 and "written for cascode_bias" in output
 
 
 def test_windows_that_are_not_images_fail(clean, tmp_path):
-    target = tmp_path / "dual_memory.gds"
-    shutil.copy(clean, target)
-    data = json.loads(structure.sidecar_path(clean).read_text())
-    data["windows"]["b"][0] -= 10
-    structure.sidecar_path(target).write_text(json.dumps(data))
-    status, output = run_check(target)
+    def shift(data):
+        data["windows"]["b"][0] -= 10
+    status, output = check_edited_sidecar(clean, tmp_path, shift)
     assert status == 1 and "not mirror images" in output
 
-
-# Drawn cases of the ring rule
 
 def drawn(boxes, texts=()):
     """A layout of boxes given as (layer, left, bottom, right, top) in nm, and labels as (layer, name, x, y)."""
