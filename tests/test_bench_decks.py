@@ -1,12 +1,11 @@
 """Mismatch, frame and droop bench tests"""
 
 import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+import deck_runs
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = "ihp-sg13g2"
@@ -63,29 +62,7 @@ def progress(message):
 
 def run_deck(folder, bench, head, start_file=None):
     """Run a bench deck with head put after its title, and return its printed figures."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH, so the bench cannot run"
-
-    # Put the head after the title, as signoff puts the cells
-    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-    deck = folder / f"{bench}.sp"
-    deck.write_text(f"{title}\n{head}\n{body}")
-
-    # Run it, with the kit's start-up file only where the kit models are needed
-    command = [ngspice, "-b", deck.name]
-    if start_file is None:
-        command.insert(2, "-n")
-    else:
-        shutil.copy(start_file, folder / ".spiceinit")
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (folder / f"{bench}.log").write_text(log)
-    assert done.returncode == 0, log[-2000:]
-    assert not re.search(r"(?m)^\s*Error", log), log[-2000:]
-
-    # Read every figure printed as name = value
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+    figures = deck_runs.run_sound(folder, bench, deck_runs.with_head(bench, head), start_file)
     progress(f"{bench}: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()))
     return figures
 

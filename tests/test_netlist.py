@@ -2,13 +2,13 @@
 
 import math
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
+import deck_runs
 from baymem.cells import cascode_bias, dual_memory
 from baymem.devices import Mim, Mos
 from baymem.netlist import Circuit, NetlistError, element
@@ -243,23 +243,9 @@ Rbias vcas vss 100k
 
 def run_bench(tmp_path, bench, **values):
     """Run a bench deck on the stand-ins and return its printed figures."""
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on the PATH, so the bench arithmetic cannot be checked"
-
-    # Put vdd and the stand-ins after the title, as signoff puts the cells
-    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     settings = " ".join(f"{name}={value}" for name, value in {"vdd": 1.2, "leak_a": 1e18, "leak_b": 1e18, "kick": 0, "order": 0, **values}.items())
-    deck = tmp_path / f"{bench}.sp"
-    deck.write_text(f"{title}\n.param {settings}\n{STAND_INS}\n{body}")
-
-    # Run it with no start-up file, so that no kit model is loaded
     print(f"{bench}: ngspice on ideal stand-ins with {settings}")
-    done = subprocess.run([ngspice, "-b", "-n", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (tmp_path / f"{bench}.log").write_text(log)
-    assert done.returncode == 0, log[-2000:]
-    assert not re.search(r"(?m)^\s*Error", log), log[-2000:]
-    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
+    figures = deck_runs.run_sound(tmp_path, bench, deck_runs.with_head(bench, f".param {settings}\n{STAND_INS}"))
     print(f"{bench}: " + ", ".join(f"{name} {value:.6g}" for name, value in figures.items()))
     return figures
 

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+import deck_runs
 from baymem import build
 from baymem.sizing import NOMINAL, size_memory
 from baymem.sizing import ngspice
@@ -46,10 +47,6 @@ def deck_body(runs):
     return title, body
 
 
-def read_figures(log):
-    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log)}
-
-
 # Sizing of the cell against kT/C
 #
 # The deck runs with no noise transient on the schematic netlists at tt. Its white density is
@@ -76,7 +73,7 @@ def test_sizing_against_kt_over_c(tmp_path):
     ])
     progress("noise: .noise sizing of the schematic cell at tt")
     ngspice.run(f"{title}\n{header}\n{body}", tmp_path / "run", [])
-    figures = read_figures((tmp_path / "run" / ngspice.LOG).read_text())
+    figures = deck_runs.figures((tmp_path / "run" / ngspice.LOG).read_text())
     progress("noise: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
     assert "cds_noise_na" not in figures
 
@@ -137,24 +134,15 @@ READ_WINDOW = 100e-9
 
 def run_stand_ins(tmp_path, runs, stand_ins=STAND_INS, **values):
     """Run the noise deck on the stand-ins and return its printed figures and its log."""
-    simulator = shutil.which("ngspice")
-    assert simulator, "ngspice is not on the PATH, so the bench arithmetic cannot be checked"
-
-    # Put the settings and the stand-ins after the title, as signoff puts the cells
     title, body = deck_body(runs)
     settings = {"vdd": 1.2, "noise_ohm": NOISE_OHM, "noisy": 1, "sampler_ohm": TAU / 1e-12, "kf": KF, "gain": 1, **values}
     line = " ".join(f"{name}={value}" for name, value in settings.items())
-    deck = tmp_path / "noise.sp"
-    deck.write_text(f"{title}\n.option seed=1\n.param {line}\n{stand_ins}\n{body}")
 
-    # Run it with no start-up file, so that no kit model is loaded
+    # Put the settings and the stand-ins after the title, as signoff puts the cells
     progress(f"noise: ngspice on stand-ins, {runs} runs, {line}")
-    done = subprocess.run([simulator, "-b", "-n", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    (tmp_path / "noise.log").write_text(log)
-    figures = read_figures(log)
+    figures, log, status = deck_runs.run(tmp_path, "noise", f"{title}\n.option seed=1\n.param {line}\n{stand_ins}\n{body}")
     progress("noise: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
-    return figures, log, done.returncode
+    return figures, log, status
 
 
 def test_known_cell_sizing_and_spread(tmp_path):
