@@ -5,6 +5,7 @@ import json
 from pathlib import Path
 
 from baymem.cells import cascode_bias, cascode_bias_layout, dual_memory, dual_memory_layout
+from baymem.cells import primitives
 from baymem.layout.export import write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -14,14 +15,14 @@ GENERATOR = "python -m baymem.build netlists"
 CELLS = (
     (dual_memory, dual_memory_layout),
     (cascode_bias, cascode_bias_layout),
-)
+) + tuple((module, module) for module in primitives.modules())
 
 
 def netlists(folder=ROOT / "build" / "netlist"):
     """Write each cell's schematic netlist into folder."""
     for schematic, _ in CELLS:
         path = schematic.circuit().write(Path(folder) / f"{schematic.NAME}.spice", GENERATOR)
-        print(f"wrote {shown(path)} ({len(schematic.devices())} devices)")
+        print(f"wrote {shown(path)} ({len(schematic.circuit().members)} devices)")
 
 
 def layouts(folder=ROOT / "build" / "gds"):

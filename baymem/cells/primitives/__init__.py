@@ -1,0 +1,11 @@
+"""Signed-off cells of the primitive library"""
+
+from importlib import import_module
+
+# One cell a primitive, each named after the primitive it shows
+NAMES = ()
+
+
+def modules():
+    """The cell modules in build order, each with NAME, circuit() and build()."""
+    return tuple(import_module(f"{__name__}.{name}") for name in NAMES)
