@@ -11,7 +11,7 @@ INSTALLED := $(VENV)/.baymem-installed
 # Configurations to sign off, locked limits files left out
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test netlists layouts signoff clean
+.PHONY: all test netlists layouts pictures signoff clean
 
 all: netlists layouts signoff
 
@@ -57,12 +57,21 @@ check-structure: layouts
 	@echo "check: guard ring and shields of build/gds/dual_memory.gds"
 	$(PYTHON) -m baymem.checks.structure build/gds/dual_memory.gds
 
-# Sign off the dual memory cell
+# Draw a picture of every layout
+pictures: layouts
+	@echo "pictures: one PNG a layout into build/pictures"
+	@mkdir -p build/pictures
+	for gds in build/gds/*.gds; do \
+	    klayout -zz -r tools/picture.py -rd gds=$$gds -rd png=build/pictures/$$(basename $$gds .gds).png; \
+	done
+
+# Sign off every configuration
 signoff: netlists layouts kpex
-	$(call run_signoff,signoff/dual_memory.toml)
+	$(if $(CONFIGS),,@echo "signoff: no configuration found in signoff/" >&2; exit 1)
+	$(foreach config,$(CONFIGS),$(call run_signoff,$(config))$(newline))
 
 # Test, then sign off every configuration
-test: netlists layouts kpex
+test: netlists layouts pictures kpex
 	@echo "test: pytest"
 	@mkdir -p build
 	@status=0; $(PYTHON) -m pytest -q -rxX tests || status=$$?; echo $$status > build/pytest.status; exit $$status

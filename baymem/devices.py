@@ -61,3 +61,25 @@ class Mim:
     @property
     def area(self):
         return self.w * self.l
+
+
+# Emitter that the npn13G2 PCell draws, in um; the kit fixes both sides
+NPN_EMITTER = (0.9, 0.07)
+
+
+@dataclass(frozen=True)
+class Npn:
+    """An npn13G2 HBT with one emitter (Nx = 1), emitter length and width in um."""
+
+    emitter_length: float = NPN_EMITTER[0]
+    emitter_width: float = NPN_EMITTER[1]
+
+    def __post_init__(self):
+        length, width = NPN_EMITTER
+        if abs(self.emitter_length - length) > 1e-9 or abs(self.emitter_width - width) > 1e-9:
+            raise ValueError(f"the npn13G2 PCell draws only a {length} um x {width} um emitter, got "
+                             f"{self.emitter_length} um x {self.emitter_width} um; leave both sizes at their defaults")
+
+    @property
+    def model(self):
+        return "npn13G2"

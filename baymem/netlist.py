@@ -3,9 +3,9 @@
 import dataclasses
 import re
 
-from baymem.devices import Mim, Mos
+from baymem.devices import Mim, Mos, Npn
 
-TERMINALS = {Mos: ("d", "g", "s", "b"), Mim: ("top", "bottom")}
+TERMINALS = {Mos: ("d", "g", "s", "b"), Mim: ("top", "bottom"), Npn: ("c", "b", "e", "bn")}
 NAME = re.compile(r"[a-z][a-z0-9_]*")
 MULTIPLIERS = ("m", "mult", "multiplier")
 
@@ -40,6 +40,9 @@ class Element:
         nodes = " ".join(net[terminal] for terminal in TERMINALS[type(device)])
         if isinstance(device, Mos):
             return f"X{self.name} {nodes} {device.model} w={_micrometres(device.w)} l={_micrometres(device.l)} ng={device.fingers}"
+        if isinstance(device, Npn):
+            return (f"X{self.name} {nodes} {device.model} le={_micrometres(device.emitter_length)} "
+                    f"we={_micrometres(device.emitter_width)}")
         return f"X{self.name} {nodes} cap_cmim w={_micrometres(device.w)} l={_micrometres(device.l)}"
 
 
@@ -49,7 +52,7 @@ def element(name, device, **nets):
     # Refuse anything that is not sized
     _check_name("device", name)
     if type(device) not in TERMINALS:
-        raise NetlistError(f"device {name}: {type(device).__name__} is not a sized device; use baymem.devices.Mos or Mim")
+        raise NetlistError(f"device {name}: {type(device).__name__} is not a sized device; use baymem.devices.Mos, Mim or Npn")
 
     # Refuse multipliers, which layout and LVS would read as parallel copies
     if given := [key for key in nets if key.lower() in MULTIPLIERS]:

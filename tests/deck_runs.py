@@ -10,6 +10,16 @@ ROOT = Path(__file__).resolve().parents[1]
 KIT = "ihp-sg13g2"
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)$")
 
+# Library sections of a typical-corner run, as signoff writes them
+TYPICAL_SECTIONS = [
+    ("cornerMOSlv.lib", "mos_tt"),
+    ("cornerMOShv.lib", "mos_tt"),
+    ("cornerRES.lib", "res_typ"),
+    ("cornerCAP.lib", "cap_typ"),
+    ("cornerHBT.lib", "hbt_typ"),
+    ("cornerDIO.lib", "dio_tt"),
+]
+
 
 def with_head(bench, head):
     """The text of a bench deck with head put after its title, as signoff puts the cells."""

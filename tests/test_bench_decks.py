@@ -45,17 +45,6 @@ Rbias vcas vss 100k
 .ends cascode_bias
 """
 
-# Header of a typical-corner run, as signoff writes it, for the transistor-level check
-TYPICAL_SECTIONS = [
-    ("cornerMOSlv.lib", "mos_tt"),
-    ("cornerMOShv.lib", "mos_tt"),
-    ("cornerRES.lib", "res_typ"),
-    ("cornerCAP.lib", "cap_typ"),
-    ("cornerHBT.lib", "hbt_typ"),
-    ("cornerDIO.lib", "dio_tt"),
-]
-
-
 def progress(message):
     print(message, flush=True)
 
@@ -130,7 +119,7 @@ def test_frame_matches_hand_sum_on_the_cell(tmp_path):
     assert (models / ".spiceinit").is_file(), f"kit start-up file missing under {models}"
 
     # Write the corner header and the cells
-    lines = [f".lib {models / 'models' / name} {section}" for name, section in TYPICAL_SECTIONS]
+    lines = [f".lib {models / 'models' / name} {section}" for name, section in deck_runs.TYPICAL_SECTIONS]
     lines += [f".include {models / 'models' / 'sg13g2_bondpad.lib'}", ".temp 27", ".param vdd=1.2"]
     lines += [f".include {path}" for path in netlists]
     progress("frame: transistor-level cell at tt, schematic netlists")

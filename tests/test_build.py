@@ -8,12 +8,17 @@ from pathlib import Path
 import pytest
 
 from baymem import build
+from baymem.cells import primitives
 
 ROOT = Path(__file__).resolve().parents[1]
 
 # Layers below the cells, and the modules they must not import
 BELOW_CELLS = ("tech", "layout", "sizing", "primitives")
 ABOVE = ("baymem.cells", "baymem.build")
+
+# The primitives of the plan, section "Primitives"
+PLANNED_PRIMITIVES = ("pair_interdigitated", "pair_centroid", "mirror_cascode", "mim_pair", "switch_dummy", "ring_ptap",
+                      "ring_nwell", "npn_centroid")
 
 
 def imported_modules(path):
@@ -78,7 +83,17 @@ def test_import_check_fails_on_a_missing_folder(tmp_path):
 def test_netlists_go_to_the_folder_given(tmp_path):
     print("build.netlists: one netlist a cell in the folder given")
     build.netlists(tmp_path)
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["cascode_bias.spice", "dual_memory.spice"]
+    expected = ["cascode_bias.spice", "dual_memory.spice"] + [f"{name}.spice" for name in primitives.NAMES]
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(expected)
+
+
+def test_every_primitive_has_a_cell():
+    print("primitive cells: the eight primitives of the plan, each with a cell module")
+    assert sorted(primitives.NAMES) == sorted(PLANNED_PRIMITIVES)
+    for module in primitives.modules():
+        print(f"  {module.NAME}: ports {' '.join(module.PORTS)}")
+        assert module.circuit().name == module.NAME
+        assert module.circuit().ports == tuple(module.PORTS)
 
 
 def test_unknown_step_is_refused():

@@ -1,10 +1,14 @@
 """Switch and dummy tests"""
 
+import klayout.db as db
 import pytest
 
+from baymem.cells.dual_memory import FINGER, SERIES
+from baymem.cells.primitives import switch_dummy as cell
 from baymem.devices import Mos
 from baymem.layout.drawing import Box, Drawing, Side
 from baymem.primitives.switch_dummy import check_pair, riser_pads, switch_dummy
+from baymem.tech import LAYERS, TEXT_DATATYPE
 from baymem.tech.grids import pad_half, via_shapes
 
 NMOS = "sg13_lv_nmos"
@@ -99,3 +103,65 @@ def test_bad_pairs_are_refused(switch, dummy, message):
 def test_pair_needs_sized_devices():
     with pytest.raises(TypeError):
         check_pair(SWITCH, (0.15, 0.13))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"kit": "nokit"}, "unknown kit 'nokit'"),
+    ({"nets": {"store": "store", "mid": "mid", "clock": "clock"}}, "no clock_n"),
+    ({"nets": {**NETS, "mid": ""}}, "no mid"),
+    ({"switch": Mos(NMOS, 0.45, 0.13, 3)}, "even finger count"),
+    ({"dummy": Mos(NMOS, 0.3, 0.13, 2)}, "half of 2"),
+    ({"left": 3}, "off the 5 nm placement grid"),
+])
+def test_bad_calls_are_refused(change, message):
+    given = {"switch": SWITCH, "dummy": DUMMY, "left": 0, "bottom": 0, "nets": NETS, **change}
+    print(f"refusing a pair with {change}")
+    with pytest.raises(ValueError, match=message):
+        switch_dummy(Drawing("pair_probe"), **given)
+
+
+@pytest.fixture(scope="module")
+def signed_off():
+    print("drawing the switch_dummy cell")
+    built = cell.build()
+    return built, built.drawing.layout()
+
+
+def test_cell_uses_the_memory_switch_and_dummy():
+    sizes = {device.name: device.device for device in cell.devices()}
+    print("cell devices", sizes)
+    assert sizes == {"switch": SERIES, "dummy": FINGER}
+
+
+def test_cell_dummy_is_half_the_switch_in_drawn_gates(signed_off):
+    built, layout = signed_off
+    top = layout.top_cell()
+    gates = (db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["GatPoly"])))
+             & db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["Activ"])))).merged()
+
+    # Sort the drawn gates by the device box that holds them
+    found = {}
+    for name in ("switch", "dummy"):
+        box = db.Box(*map(int, built.drawing.design.instances[name].bbox.flatten()))
+        found[name] = [polygon.bbox() for polygon in (gates & db.Region(box)).each()]
+    print("drawn gates", found)
+
+    # Compare the counts and the size of every gate
+    assert len(found["switch"]) == 2 * len(found["dummy"]) == 2
+    sizes = {(box.width(), box.height()) for boxes in found.values() for box in boxes}
+    assert sizes == {(round(SERIES.l * 1000), round(SERIES.finger_width * 1000))}
+
+
+def test_cell_labels_every_port(signed_off):
+    _, layout = signed_off
+    top = layout.top_cell()
+    texts = {shape.text_string for shape in top.shapes(layout.layer(LAYERS["Metal1"][0], TEXT_DATATYPE)).each()
+             if shape.is_text()}
+    print("labels", sorted(texts))
+    assert texts == set(cell.PORTS)
+
+
+def test_cell_boundary_is_the_whole_cell(signed_off):
+    built, layout = signed_off
+    print("boundary", built.boundary, "drawn", layout.top_cell().bbox())
+    assert layout.top_cell().bbox() == built.boundary.klayout()

@@ -3,6 +3,7 @@
 from baymem.devices import Mos
 from baymem.layout.drawing import Box, Side
 from baymem.layout.mos import wire_mos
+from baymem.tech import KIT, require_kit
 from baymem.tech.grids import pad_half
 from baymem.tech.templates import width as drawn_width
 
@@ -11,6 +12,9 @@ GAP = 620
 
 # Metals that a gate riser's via stack lands on inside the window
 RISER_METALS = ("Metal1", "Metal2", "Metal3")
+
+# Nets that the caller names
+NETS = ("store", "mid", "clock", "clock_n")
 
 
 def check_pair(switch, dummy):
@@ -34,7 +38,8 @@ def width(switch, dummy):
     return 480 + drawn_width("sg13_lv_nmos", dummy) + GAP + drawn_width("sg13_lv_nmos", switch) + 480
 
 
-def switch_dummy(drawing, switch, dummy, left, bottom, nets, side=None, window_to=None, names=("switch", "dummy")):
+def switch_dummy(drawing, switch, dummy, left, bottom, nets, side=None, window_to=None, names=("switch", "dummy"),
+                 kit=KIT):
     """Draw the dummy and the switch side by side, gates facing up.
 
     nets holds store, mid, clock (switch gate) and clock_n (dummy gate). The switch's middle
@@ -43,7 +48,10 @@ def switch_dummy(drawing, switch, dummy, left, bottom, nets, side=None, window_t
     pads of a via stack centred on each contact, up to window_to when given. Returns the straps,
     gate pads and the window.
     """
+    require_kit(kit)
     check_pair(switch, dummy)
+    if missing := [net for net in NETS if not nets.get(net)]:
+        raise ValueError(f"nets has no {missing[0]}; name all of {', '.join(NETS)}")
     side = side or Side()
     dummy_width = drawn_width("sg13_lv_nmos", dummy)
 

@@ -6,7 +6,7 @@ from functools import lru_cache
 
 import klayout.db as db
 
-from baymem.devices import Mim, Mos
+from baymem.devices import Mim, Mos, Npn
 from baymem.tech import KIT, PCELL_LIBRARY, require_kit
 
 # PCell names and the device each draws
@@ -16,6 +16,7 @@ DEVICES = {
     "cap_cmim": "cmim",
     "ptap1": "ptap1",
     "ntap1": "ntap1",
+    "npn13G2": "npn13G2",
 }
 TAP_MINIMUM_UM = 0.78
 
@@ -72,6 +73,10 @@ def parameters(device, kind):
         if not isinstance(device, Mim):
             raise ValueError(f"a cap_cmim needs a Mim, got {device!r}")
         return {"w": microns(device.w), "l": microns(device.l)}
+    if kind == "npn13G2":
+        if not isinstance(device, Npn):
+            raise ValueError(f"an npn13G2 needs an Npn, got {device!r}")
+        return {"Nx": "1", "le": microns(device.emitter_length), "we": microns(device.emitter_width)}
     if kind in ("ptap1", "ntap1"):
         width, length = device
         if min(width, length) < TAP_MINIMUM_UM - 1e-9:

@@ -7,7 +7,7 @@ import numpy as np
 from laygo2.object.physical import Pin
 from laygo2.object.template import ParameterizedInstanceTemplate
 
-from baymem.tech import LAYERS, PCELL_LIBRARY
+from baymem.tech import LAYERS, PCELL_LIBRARY, PIN_DATATYPE
 from baymem.tech.pcell import DEVICES, parameters, scratch_layout, variant
 
 
@@ -71,8 +71,42 @@ def tap_pins(cell):
     return {"TAP": Pin(xy=box_nm(metal[0]), layer=["Metal1", "drawing"], netname="TAP")}
 
 
+# Layers that only the npn13G2 PCell draws, from the kit's layer map
+EMITTER_WINDOW = (33, 0)
+PCELL_TEXT = (63, 0)
+
+
+def npn_pins(cell):
+    """Collector, base and emitter of an npn13G2 PCell, and its emitter window.
+
+    The PCell names its pin shapes by texts on its TEXT layer. Each terminal is given as the drawn
+    metal that holds its pin shape, which is wider than the pin on the emitter.
+    """
+    layout = cell.layout()
+    index = layout.find_layer(*PCELL_TEXT)
+    texts = [] if index is None else [shape.text for shape in cell.each_shape(index) if shape.is_text()]
+    pins = {}
+    for metal in ("Metal1", "Metal2"):
+        for pin in shapes_on(cell, metal, PIN_DATATYPE):
+            names = [text.string for text in texts if text.string in ("C", "B", "E") and pin.contains(text.trans.disp)]
+            if len(names) != 1:
+                raise RuntimeError(f"npn13G2 PCell {cell.name}: pin shape {pin} on {metal} carries {names or 'no name'}")
+            holders = [box for box in shapes_on(cell, metal) if box.contains(pin.p1) and box.contains(pin.p2)]
+            if len(holders) != 1:
+                raise RuntimeError(f"npn13G2 PCell {cell.name}: pin {names[0]} lies in {len(holders)} {metal} shapes")
+            pins[names[0]] = Pin(xy=box_nm(holders[0]), layer=[metal, "drawing"], netname=names[0])
+
+    # Read the emitter window
+    index = layout.find_layer(*EMITTER_WINDOW)
+    windows = [] if index is None else [box.bbox() for box in db.Region(cell.begin_shapes_rec(index)).merged().each()]
+    if sorted(pins) != ["B", "C", "E"] or len(windows) != 1:
+        raise RuntimeError(f"npn13G2 PCell {cell.name} has pins {sorted(pins)} and {len(windows)} emitter windows")
+    pins["WINDOW"] = Pin(xy=box_nm(windows[0]), layer=["EmWind", "drawing"], netname="E")
+    return pins
+
+
 PIN_READERS = {"sg13_lv_nmos": mos_pins, "sg13_lv_pmos": mos_pins, "cap_cmim": cap_pins,
-               "ptap1": tap_pins, "ntap1": tap_pins}
+               "ptap1": tap_pins, "ntap1": tap_pins, "npn13G2": npn_pins}
 
 
 def template(kind):

@@ -3,7 +3,7 @@
 from importlib import import_module
 
 # One cell a primitive, each named after the primitive it shows
-NAMES = ()
+NAMES = ("mim_pair", "switch_dummy", "ring_ptap", "ring_nwell", "npn_centroid")
 
 
 def modules():

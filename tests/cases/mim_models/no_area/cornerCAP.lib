@@ -1,0 +1,4 @@
+* Corner file whose typical section sets no area term
+.LIB cap_typ
+.param cap_cpara  = 1.0
+.ENDL cap_typ

@@ -11,13 +11,13 @@ make
 make test
 ```
 
-`make` creates the virtual environment `.venv` if it is missing and installs Baymem into it with its test extra. It then writes every netlist to `build/netlist`, draws every layout into `build/gds` and runs `signoff run signoff/dual_memory.toml`.
+`make` creates the virtual environment `.venv` if it is missing and installs Baymem into it with its test extra. It then writes every netlist to `build/netlist`, draws every layout into `build/gds` and runs `signoff run` on every configuration in `signoff/`, `dual_memory.toml` for the memory cell and `primitives.toml` for the primitive library.
 
-`make test` does the same set-up and builds, runs pytest on `tests/`, and then runs `signoff run` on every configuration in `signoff/` whole, one after the other. It prints each run's output as it comes, keeps a copy in `build/logs`, and prints each run's wall time in seconds.
+`make test` does the same set-up and builds, draws a picture of every layout, runs pytest on `tests/`, and then runs `signoff run` on every configuration in `signoff/` whole, one after the other. It prints each run's output as it comes, keeps a copy in `build/logs`, and prints each run's wall time in seconds.
 
 Two lists tell you what is not met yet. pytest marks each listed miss of the tests as an expected failure, and `make test` prints the reason of every one of them in pytest's short summary. The figures and parts of the plan that are not met or not built stand in `signoff/pending`, which `.ci/run` prints before the tests. In each run, signoff prints every failed item that the list holds open with the reason written there.
 
-While you work, `make netlists`, `make layouts`, `make kpex`, `make signoff` and `make clean` run one step each, and `make check-structure` runs the project's own layout rule check on the drawn `dual_memory`. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
+While you work, `make netlists`, `make layouts`, `make pictures`, `make kpex`, `make signoff` and `make clean` run one step each, and `make check-structure` runs the project's own layout rule check on the drawn `dual_memory`. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
 
 ## Verdicts
 
