@@ -3,7 +3,8 @@
 from importlib import import_module
 
 # One cell a primitive, each named after the primitive it shows
-NAMES = ("mim_pair", "switch_dummy", "ring_ptap", "ring_nwell", "npn_centroid")
+NAMES = ("pair_interdigitated", "pair_centroid", "mirror_cascode", "mim_pair", "switch_dummy", "ring_ptap", "ring_nwell",
+         "npn_centroid")
 
 
 def modules():

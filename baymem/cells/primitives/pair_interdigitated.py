@@ -1,0 +1,90 @@
+"""Interdigitated pair cell"""
+
+from baymem.devices import Mos
+from baymem.layout.drawing import Box, Drawing
+from baymem.netlist import Circuit, element
+from baymem.primitives.pair_interdigitated import pair_interdigitated
+from baymem.primitives.ring_ptap import ring_ptap
+
+NAME = "pair_interdigitated"
+PORTS = ("drain_a", "drain_b", "gate_a", "gate_b", "source", "vss")
+
+# One half, 4 um / 1 um as eight fingers of 0.5 um, for about 10 uA
+HALF = Mos("sg13_lv_nmos", w=4.0, l=1.0, fingers=8)
+
+# Space in nm between the row and the ring
+MARGIN = 600
+LABEL = 200
+
+
+def devices():
+    """The two halves, each one device of eight fingers."""
+    return [element("a", HALF, d="drain_a", g="gate_a", s="source", b="vss"),
+            element("b", HALF, d="drain_b", g="gate_b", s="source", b="vss")]
+
+
+def pair_circuit(name):
+    """A pair cell of these two halves as a Circuit named name."""
+    made = Circuit(name, PORTS)
+    for device in devices():
+        made.add(device)
+    return made
+
+
+def circuit():
+    """The cell as a Circuit."""
+    return pair_circuit(NAME)
+
+
+def centre_label(drawing, port, layer, box):
+    """Label a port on a small square at the middle of a wire."""
+    half = min(LABEL, box.width, box.height) // 2
+    drawing.label(port, layer, Box(box.center_x - half, box.center_y - half, box.center_x + half,
+                                   box.center_y + half))
+
+
+def label_halves(drawing, a_row, b_row):
+    """Label A's drain and gate on one row and B's on another, the middle of each strap."""
+    centre_label(drawing, "drain_a", "Metal1", a_row["drains"]["drain_a"])
+    centre_label(drawing, "drain_b", "Metal1", b_row["drains"]["drain_b"])
+    drawing.label("gate_a", "Metal1", a_row["gates"]["gate_a"])
+    drawing.label("gate_b", "Metal1", b_row["gates"]["gate_b"])
+
+
+def ring_around(drawing, extent, margin=MARGIN):
+    """A ptap ring on vss around a box, its inside on the ring's grid, and the vss label."""
+    inner = extent.grown(margin)
+    inner = Box(inner.left - inner.left % 10, inner.bottom - inner.bottom % 10, inner.right + (-inner.right) % 10,
+                inner.top + (-inner.top) % 10)
+    ring = ring_ptap(drawing, inner, "vss")
+    bar = ring["bars"][0]
+    drawing.label("vss", "Metal1", Box(bar.left + 200, bar.bottom + 200, bar.left + 600, bar.top - 200))
+    return ring
+
+
+class Layout:
+    """The pair in one row inside its own ptap ring."""
+
+    def __init__(self):
+        self.drawing = Drawing(NAME)
+
+    def draw(self):
+        draw = self.drawing
+        nets = {port: port for port in PORTS}
+
+        # Draw the row
+        pair = pair_interdigitated(draw, HALF, 0, 0, nets)
+
+        # Label the ports, the source at the middle of its strap
+        label_halves(draw, pair, pair)
+        centre_label(draw, "source", "Metal2", pair["sources"]["source"][0])
+
+        # Close the ring around the row
+        ring = ring_around(draw, pair["extent"])
+        self.pair = pair
+        self.boundary = ring["outer"]
+        return self
+
+
+def build():
+    return Layout().draw()
