@@ -1,0 +1,298 @@
+Primitive library
+=================
+
+Baymem's primitives are the matched structures that an analog cell on SG13G2 is built from.
+Each one is a Python function in ``baymem/primitives/`` that draws into a ``Drawing`` from the
+kit's SG13_dev PCells and returns the boxes that you need to wire to it. Each has a signed-off
+instance, a small cell of its own in ``signoff/primitives.toml``, which is clean in the kit's
+full DRC deck, matched in LVS with pins and device sizes, and characterised on signoff's
+extracted netlist at tt, ss_cold and ff_hot.
+
+.. list-table:: The eight primitives
+   :header-rows: 1
+
+   * - primitive
+     - what it draws
+     - what its test holds
+   * - ``pair_interdigitated``
+     - two equal NMOS halves in one row, units ABAB...
+     - unit order ABAB, equal finger counts, one source net
+   * - ``pair_centroid``
+     - two equal NMOS halves in two rows, ABBA over BAAB
+     - centroids of A and B within 5 nm on both axes
+   * - ``mirror_cascode``
+     - low-voltage cascode mirror of four devices, ratio as asked
+     - four devices, drawn width ratio, cascode gates on one net
+   * - ``mim_pair``
+     - two equal cap_cmim inside a ring of ten tied dummies
+     - equal MIM areas, every dummy plate on the dummy net
+   * - ``switch_dummy``
+     - sampling switch of 2n fingers beside a dummy of n fingers
+     - dummy exactly half the switch, keep-out windows that mirror
+   * - ``ring_ptap``
+     - closed p+ substrate ring around a box
+     - one active loop with one hole, the box
+   * - ``ring_nwell``
+     - closed n-well ring with ntap around a box
+     - one active loop and one NWell loop around the box
+   * - ``npn_centroid``
+     - nine npn13G2, one unit in the centre and eight around it
+     - centroids of the unit and of the eight within 5 nm
+
+``make layouts`` draws every signed-off instance into ``build/gds`` beside the memory cell, and
+``make pictures`` writes a PNG of each layout into ``build/pictures`` with ``klayout -zz``. Look
+at the picture of a primitive before you read its code.
+
+
+Calling a generator
+-------------------
+
+Every generator takes the ``Drawing`` to draw into, the sized devices, the lower-left corner
+in nm, the nets of its terminals and the keyword ``kit``, which must be ``"ihp-sg13g2"``. It
+draws shapes tagged with their nets and returns a dict of the boxes and instances that you
+wire to. The corner and every size must sit on the kit's 5 nm grid, and the rings ask for
+10 nm. A generator refuses what it cannot draw with a ``ValueError`` that names the fix, so
+you never get a broken device from it.
+
+This draws an interdigitated pair, rings it and writes the GDS.
+
+.. code-block:: python
+
+   from baymem.devices import Mos
+   from baymem.layout.drawing import Drawing
+   from baymem.layout.export import write_gds
+   from baymem.primitives.pair_interdigitated import pair_interdigitated
+   from baymem.primitives.ring_ptap import inside_around, ring_ptap
+
+   drawing = Drawing("my_pair")
+   half = Mos("sg13_lv_nmos", w=2.0, l=0.5, fingers=4)
+   nets = {"drain_a": "da", "drain_b": "db", "gate_a": "ga", "gate_b": "gb", "source": "tail"}
+   pair = pair_interdigitated(drawing, half, 0, 0, nets)
+   ring = ring_ptap(drawing, inside_around(pair["extent"], 600), "vss")
+   write_gds(drawing.layout(), "build/scratch/my_pair.gds")
+
+Label the ports that you want LVS to see with ``drawing.label(port, metal, box)`` on drawn
+metal, as the signed-off cells in ``baymem/cells/primitives/`` do. Those cells are also the
+shortest complete examples of each generator.
+
+
+Matched pairs
+-------------
+
+``pair_interdigitated`` and ``pair_centroid`` draw two equal NMOS halves A and B that share
+their source. A half is a ``Mos`` whose fingers are drawn in units of two fingers around one
+drain strip, so its finger count must be even (a multiple of four for the common-centroid pair,
+which splits each half over two rows). Because each drain strip serves the two gates beside
+it, the gates read AABBAABB finger by finger and ABAB unit by unit. Every diffusion ends in a
+dummy finger at each end, with its gate and both strips on the source, which LVS drops as a
+shorted device. A's gate and drain leave above the row and B's below, so that the cell turned by
+180 degrees shows itself with A and B exchanged.
+
+.. list-table:: Parameters of ``pair_interdigitated`` and ``pair_centroid``
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``drawing``
+     - the ``Drawing`` to draw into
+   * - ``device``
+     - one half as a ``Mos`` of sg13_lv_nmos, or the pair ``(A, B)``, which must be equal
+   * - ``left``, ``bottom``
+     - lower-left corner in nm
+   * - ``nets``
+     - ``drain_a``, ``drain_b``, ``gate_a``, ``gate_b`` and ``source``
+   * - ``pattern``
+     - order of the units in the (lower) row, ``"ABAB..."`` or ``"ABBA..."`` by default
+   * - ``name``
+     - prefix of the PCell instances
+   * - ``kit``
+     - ``"ihp-sg13g2"``
+
+Both return the row boxes and ``extent``. ``pair_centroid`` also returns the Metal3 risers that
+join its rows and ``center``, the common centroid. Both refuse an odd finger count, halves that
+differ, a finger under 0.15 um or a gate under 0.13 um, a PMOS, and any kit but
+``ihp-sg13g2``. The shared row function ``row`` in ``pair_interdigitated.py`` draws any pattern
+of at most two unit names, and the mirror uses it too.
+
+
+Cascode mirror
+--------------
+
+``mirror_cascode`` draws a low-voltage cascode mirror. The input current flows into the drain of
+the input cascode M3, which also drives the gates of M1 and M2, so the lower drains sit a
+cascode's Vgs below ``vcas`` and the output works from a few hundred millivolts. M1 and M2 are
+interleaved in the lower row on shared vss sources, and M3 and M4 stand above them on their own
+diffusions, since their sources differ. You give ``vcas`` from a bias that tracks the process,
+as ``cascode_bias`` does for the memory.
+
+.. list-table:: Parameters of ``mirror_cascode``
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``lower``, ``upper``
+     - M1 and M3 as ``Mos`` of sg13_lv_nmos, each an even number of fingers
+   * - ``left``, ``bottom``
+     - lower-left corner in nm
+   * - ``nets``
+     - ``input``, ``output``, ``vcas`` and ``vss``, and optionally ``input_inner`` and ``output_inner``
+   * - ``ratio``
+     - whole number of output units a unit of input, 1 or more; M2 and M4 are ``ratio`` times M1 and M3
+   * - ``kit``
+     - ``"ihp-sg13g2"``
+
+``mirror_devices(lower, upper, ratio, nets)`` gives the four netlist elements that match the
+drawing. The generator returns both rows, the risers, the lower row's pattern and the Metal2 vss
+strap, which you tie to your ground.
+
+
+MIM pair
+--------
+
+``mim_pair`` draws two equal cap_cmim A and B in the middle row of a 4 x 3 array of the same
+capacitor. The ten others are dummies whose Metal5 plates form one ring and whose TopMetal1
+plates form another, tied together on the dummy net. The drawing is its own mirror image about
+the line between A and B. A and B's bottom plates join on a Metal5 bridge between them, and
+each top leaves upward on a TopMetal2 strap over the dummy above it to a TopMetal1 pad beyond
+the array, where you land your via stack.
+
+.. list-table:: Parameters of ``mim_pair``
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``capacitor``
+     - one ``Mim`` for A, B and every dummy, MIM width and length in um
+   * - ``left``, ``bottom``
+     - lower-left corner of the extent in nm, on the 10 nm grid
+   * - ``nets``
+     - ``top_a``, ``top_b``, ``bottom`` and ``dummy``, four different nets
+   * - ``kit``
+     - ``"ihp-sg13g2"``
+
+It returns the pads, the bottom bridge, the tie tabs, the MIM boxes, the instances, the axis and
+the extent. It refuses a side under 1.14 um, an area under 1.3 um2 or over 5625 um2, repeated
+nets, an off-grid corner and any kit but ``ihp-sg13g2``. Its tops add TopMetal2, which counts
+toward the coverage of a tiled array.
+
+
+Switch with dummy
+-----------------
+
+``switch_dummy`` draws the sampling switch of the memory with its half-size dummy, the dummy's
+source and drain both on the storage node, and returns a keep-out window around both gates. The
+memory's own layout rule check leaves that window out of its shield rule. See
+``doc/dual_memory.rst`` for how the memory uses it.
+
+.. list-table:: Parameters of ``switch_dummy``
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``switch``, ``dummy``
+     - ``Mos`` of one model, the switch of 2n fingers and the dummy of n fingers of the same width and length
+   * - ``left``, ``bottom``
+     - lower-left corner in nm
+   * - ``nets``
+     - ``store``, ``mid``, ``clock`` (switch gate) and ``clock_n`` (dummy gate)
+   * - ``side``
+     - a ``Side`` that mirrors the drawing about an axis, for the second half of a mirrored cell
+   * - ``window_to``
+     - height up to which the keep-out window reaches, for the gate risers
+   * - ``names``
+     - instance names of the switch and the dummy
+   * - ``kit``
+     - ``"ihp-sg13g2"``
+
+
+Guard rings
+-----------
+
+``ring_ptap`` and ``ring_nwell`` close a ring of four tap PCells around the box ``inner`` and
+join the bars on Metal1. Give ``inner`` as a ``Box`` in nm on the 10 nm grid, most easily with
+``inside_around(extent, margin)``. The ptap ring is 0.78 um wide at least. The n-well ring is
+1 um wide at least (NBL.a), draws its NWell as one closed loop and needs a hole of 1.5 um a side
+(NBL.b). Keep unrelated N+ active 1 um and P+ active 0.5 um from the hole's edges (NBL.e, NBL.f).
+
+.. list-table:: Parameters of ``ring_ptap`` and ``ring_nwell``
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``inner``
+     - the ``Box`` that the ring holds
+   * - ``net``
+     - the ring's net, ``vss`` or ``vdd`` by default
+   * - ``width``
+     - width of the tap bars in nm
+   * - ``kit``
+     - ``"ihp-sg13g2"``
+
+Each returns ``outer``, ``extent`` (all that it draws), the four ``bars`` and ``pin``, a box on
+the bottom bar's metal for a port label.
+
+
+npn array
+---------
+
+``npn_centroid`` draws nine npn13G2 from the kit's PCell, each with one 0.9 um x 0.07 um emitter,
+in a 3 x 3 array that abuts box to box. The unit in the centre stands alone and the eight around
+it are joined in parallel, so the two share one centroid and form the 1:8 pair of a PTAT core.
+The base is common to all nine. The substrate is left to your ptap ring.
+
+.. list-table:: Parameters of ``npn_centroid``
+   :header-rows: 1
+
+   * - parameter
+     - meaning
+   * - ``left``, ``bottom``
+     - lower-left corner in nm
+   * - ``nets``
+     - ``collector_unit``, ``collector_array``, ``base``, ``emitter_unit`` and ``emitter_array``
+   * - ``device``
+     - an ``Npn``; the PCell draws only the default emitter
+   * - ``prefix``
+     - prefix of the instance names
+   * - ``kit``
+     - ``"ihp-sg13g2"``
+
+
+Signed-off instances
+--------------------
+
+Each cell below is built by ``baymem/cells/primitives/NAME.py`` and judged by
+``signoff run signoff/primitives.toml``. A cell that holds a transistor or an npn sits in its
+own ptap ring on ``vss``, which ties the substrate. The MIM pair has one too, since Magic would
+otherwise hang each plate's substrate capacitance on a node that no port reaches. signoff's LVS
+refuses a schematic with no device, so each ring holds one small transistor held off.
+
+.. list-table:: Cells of ``signoff/primitives.toml``
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - devices
+   * - ``pair_interdigitated``
+     - drain_a drain_b gate_a gate_b source vss
+     - two halves of 4 um / 1 um, eight fingers each
+   * - ``pair_centroid``
+     - drain_a drain_b gate_a gate_b source vss
+     - two halves of 4 um / 1 um, eight fingers each
+   * - ``mirror_cascode``
+     - input output vcas vss
+     - 1:1, M1 and M2 1 um / 8 um, M3 and M4 8 um / 2 um
+   * - ``mim_pair``
+     - top_a top_b bottom vss
+     - two 7 um x 7 um cap_cmim, ten dummies
+   * - ``switch_dummy``
+     - store mid clock clock_n vss
+     - the memory's 0.3 um / 0.13 um switch of two fingers and its 0.15 um dummy
+   * - ``ring_ptap``
+     - vss
+     - a 0.15 um / 0.13 um NMOS held off, its drain open
+   * - ``ring_nwell``
+     - vdd
+     - a 0.15 um / 0.13 um PMOS in a tub of the ring's well, every terminal on vdd
+   * - ``npn_centroid``
+     - collector_unit collector_array base emitter_unit emitter_array vss
+     - nine npn13G2, 1:8
