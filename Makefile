@@ -65,6 +65,13 @@ pictures: layouts
 	    klayout -zz -r tools/picture.py -rd gds=$$gds -rd png=build/pictures/$$(basename $$gds .gds).png; \
 	done
 
+# Run the npn delta Vbe study on the extracted array
+.PHONY: study-npn
+study-npn: layouts
+	@echo "study: npn delta Vbe into build/studies/npn_dvbe"
+	signoff extract signoff/primitives.toml npn_centroid
+	$(PYTHON) tools/npn_study.py all
+
 # Sign off every configuration
 signoff: netlists layouts kpex
 	$(if $(CONFIGS),,@echo "signoff: no configuration found in signoff/" >&2; exit 1)

@@ -95,6 +95,14 @@ class Circuit:
         self.ports = tuple(ports)
         self.members = []
 
+    @classmethod
+    def of(cls, name, ports, elements):
+        """A circuit of the given elements, in order."""
+        made = cls(name, ports)
+        for item in elements:
+            made.add(item)
+        return made
+
     def _take_name(self, name):
         if any(member.name == name for member in self.members):
             raise NetlistError(f"circuit {self.name} already has a device or instance named {name}")

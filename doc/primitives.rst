@@ -296,3 +296,39 @@ refuses a schematic with no device, so each ring holds one small transistor held
    * - ``npn_centroid``
      - collector_unit collector_array base emitter_unit emitter_array vss
      - nine npn13G2, 1:8
+
+
+Benches
+-------
+
+Five benches in ``benches/`` characterise the signed-off instances on signoff's extracted
+netlist, each at tt, ss_cold and ff_hot. The pairs and the mirror are extracted with wire
+resistance. The MIM pair and the npn array are extracted for capacitance only, since Magic's
+resistance extraction fails or leaves terminals loose on cells with no MOS.
+
+.. list-table:: Benches of ``signoff/primitives.toml``
+   :header-rows: 1
+
+   * - bench
+     - what it does
+     - figure
+   * - ``pairs``
+     - runs both pairs as differential pairs on a 20 uA tail, gates at 0.7 V, drains 0.3 V below vdd
+     - ``imbalance_pct``, the larger magnitude of (I_A - I_B) over their mean
+   * - ``mirror``
+     - feeds 1 uA in, makes vcas with a 0.5 um / 8 um diode on 1 uA, sweeps the output from 0.4 V to vdd
+     - ``ratio_error_pct``, the largest magnitude of Iout / Iin - 1
+   * - ``mim``
+     - drives each top with 1 V of AC at 1 MHz over a held bottom
+     - ``ratio_error_pct``, the magnitude of (C_B - C_A) over their mean
+   * - ``switch``
+     - opens two switches on 100 fF from 0.4 V with 1 ns edges, the dummy's edge 0.2 ns early on one and late on the other
+     - ``step_mv``, the larger magnitude of the two held-node steps
+   * - ``npn``
+     - forces 0.3 uA into each collector, holds both 0.1 V below vdd and lifts the array's emitter until the currents balance
+     - ``dvbe_error_mv``, the magnitude of delta Vbe less kT/q ln 8
+
+Each deck prints its figure only when the run that feeds it is sound, for example when both
+halves of a pair carry their share of the tail or when a switch has really opened. Each figure
+is compared at one point with a hand calculation in ``tests/test_BENCH_bench.py`` on a stand-in
+of known error, so that a factor of 2 or a swapped sign would fail.

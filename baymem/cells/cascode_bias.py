@@ -19,7 +19,4 @@ def devices():
 
 def circuit():
     """The cell as a Circuit."""
-    made = Circuit(NAME, PORTS)
-    for device in devices():
-        made.add(device)
-    return made
+    return Circuit.of(NAME, PORTS, devices())

@@ -25,10 +25,7 @@ def devices():
 
 def pair_circuit(name):
     """A pair cell of these two halves as a Circuit named name."""
-    made = Circuit(name, PORTS)
-    for device in devices():
-        made.add(device)
-    return made
+    return Circuit.of(name, PORTS, devices())
 
 
 def circuit():

@@ -23,10 +23,7 @@ def devices():
 
 def circuit():
     """The cell as a Circuit."""
-    made = Circuit(NAME, PORTS)
-    for device in devices():
-        made.add(device)
-    return made
+    return Circuit.of(NAME, PORTS, devices())
 
 
 class Layout:

@@ -31,7 +31,7 @@ You need these installed on the machine. They are not part of the project, and `
 |---|---|
 | `signoff` | signs off every configuration in `signoff/` with DRC, LVS, R-C extraction and the benches at each corner |
 | ngspice | benches and the gm/ID tables |
-| KLayout | the kit's DRC deck, run by signoff |
+| KLayout | the kit's DRC deck, run by signoff, and the layout pictures of `make pictures` |
 | Magic | extraction, run by signoff |
 | Netgen | LVS, run by signoff |
 | OpenVAF | compiles the Verilog-A model of the cell for ngspice |
@@ -52,16 +52,16 @@ These folders hold the project as it stands.
 | `baymem/tech/` | layers, rules, SG13_dev PCell loading, laygo2 templates and grids |
 | `baymem/layout/` | laygo2-to-KLayout export, drawing helpers and net extraction of drawn layouts |
 | `baymem/sizing/` | gm/ID tables and sizing |
-| `baymem/primitives/` | the layout primitives drawn so far, `switch_dummy` and `ring_ptap` |
-| `baymem/cells/` | schematics and layouts of `dual_memory` and `cascode_bias` |
+| `baymem/primitives/` | the eight layout primitives: `pair_interdigitated`, `pair_centroid`, `mirror_cascode`, `mim_pair`, `switch_dummy`, `ring_ptap`, `ring_nwell`, `npn_centroid` |
+| `baymem/cells/` | schematics and layouts of `dual_memory` and `cascode_bias`, and in `primitives/` the signed-off instance of each primitive |
 | `baymem/netlist.py` | SPICE writer |
 | `baymem/build.py` | writes every netlist (`python -m baymem.build netlists`) and draws every layout (`... layouts`) |
 | `baymem/checks/` | own layout rule check (ring, shields), coupling table, klayout-pex cross-check, design review covers |
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for the planted-fault patches |
-| `tools/` | table generators |
-| `doc/` | cell note and design review table |
+| `tools/` | table generators and the layout picture script |
+| `doc/` | cell note, design review table, primitive user guide (`primitives.rst`) and studies |
 | `build/` | generated netlists, GDS, extracted netlists and simulation output, not committed |
 
 Later steps of the plan add these. They do not exist yet.
@@ -69,6 +69,5 @@ Later steps of the plan add these. They do not exist yet.
 | folder | contents | step that adds it |
 |---|---|---|
 | `tests/fixtures/` | files taken from elsewhere | the first test that needs one |
-| the other six primitives in `baymem/primitives/` | pairs, cascode mirror, MIM pair, n-well ring, npn array | the primitive library |
 | `lef/`, `models/` | committed LEF views, Verilog-A model | hand-over views |
 | `temp_monitor` in `baymem/cells/` | PTAT temperature monitor | temperature monitor |
