@@ -6,7 +6,9 @@ import pytest
 from baymem.cells.dual_memory import FINGER, SERIES
 from baymem.cells.primitives import switch_dummy as cell
 from baymem.devices import Mos
+from baymem.layout.connectivity import Nets
 from baymem.layout.drawing import Box, Drawing, Side
+from baymem.layout.mos import strips
 from baymem.primitives.switch_dummy import check_pair, riser_pads, switch_dummy
 from baymem.tech import LAYERS, TEXT_DATATYPE
 from baymem.tech.grids import pad_half, via_shapes
@@ -165,3 +167,19 @@ def test_cell_boundary_is_the_whole_cell(signed_off):
     built, layout = signed_off
     print("boundary", built.boundary, "drawn", layout.top_cell().bbox())
     assert layout.top_cell().bbox() == built.boundary.klayout()
+
+
+def test_cell_dummy_strips_sit_on_store(signed_off):
+    built, layout = signed_off
+    nets = Nets(layout)
+
+    # Read the net under the middle of each diffusion strip of both devices
+    found = {}
+    for name in ("switch", "dummy"):
+        found[name] = [nets.at("Metal1", box.center_x / 1000, box.center_y / 1000)
+                       for _, box in sorted(strips(built.drawing.design.instances[name]).items())]
+    print("strip nets", found)
+
+    # Hold both dummy strips on store, and the switch between mid and store
+    assert found["dummy"] == ["store", "store"]
+    assert sorted(set(found["switch"])) == ["mid", "store"]
