@@ -49,6 +49,22 @@ while point < length(magnitude)
   let point = point + 1
 end
 
+* Find the last point at or below 0.6 V, for the signed error that the mismatch rows read
+let probe_v = 0.6
+let below = 0
+let point = 0
+while point < length(magnitude) - 1
+  if v(output)[point] <= probe_v
+    let below = point
+  end
+  let point = point + 1
+end
+
+* Interpolate the signed error between that point and the next
+let step_v = v(output)[below + 1] - v(output)[below]
+let fraction = (probe_v - v(output)[below]) / step_v
+let probe_error_pct = error_pct[below] + fraction * (error_pct[below + 1] - error_pct[below])
+
 * Check that the input settles inside the supply and the output current flows the right way
 let headroom = v(supply) - v(input)
 let lowest_ratio = vecmin(ratio)
@@ -67,6 +83,8 @@ if vecmin(headroom) > 0.1
       let vcas_v = v(vcas)[0]
       print input_v vcas_v error_lowest_pct error_highest_pct
       print worst_error_pct worst_output_v ratio_error_pct
+      let error_600mv_pct = probe_error_pct
+      print error_600mv_pct
     else
       echo "no figures: the output carries over 1.5 times the input"
     end

@@ -1,19 +1,18 @@
 """MIM bench tests"""
 
-import os
 import re
 from pathlib import Path
 
 import pytest
 
 import deck_runs
+from kit_models import models_folder, number, section
 from baymem.cells.primitives import mim_pair as cell
 from baymem.checks import probe
 from baymem.layout.export import write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mim_models"
-KIT = "ihp-sg13g2"
 
 # The drawn capacitor may sit this far from the kit's area and edge terms, which leaves room for
 # the wiring between top and bottom (about 1.5 % on the 5 um cell) and fails a factor of 2
@@ -40,31 +39,7 @@ def progress(message):
     print(message, flush=True)
 
 
-def models_folder():
-    root = os.environ.get("PDK_ROOT")
-    assert root, "PDK_ROOT is not set, so the kit models cannot be found"
-    return Path(root) / KIT / "libs.tech" / "ngspice" / "models"
-
-
 # Kit coefficients
-
-
-def section(text, name):
-    """The body of one .LIB section of a corner file."""
-    found = re.search(rf"(?ims)^\.lib\s+{name}\s*$(.*?)^\.endl\b", text)
-    if not found:
-        raise ValueError(f"no .LIB {name} section")
-    return found.group(1)
-
-
-def number(text):
-    """A SPICE number, with an optional product such as 0.9*1.5E-15."""
-    value = 1.0
-    for factor in text.split("*"):
-        if not re.fullmatch(r"[-+]?\d*\.?\d+(e[-+]?\d+)?", factor.strip(), re.I):
-            raise ValueError(f"can't read {text!r} as a number")
-        value *= float(factor)
-    return value
 
 
 def mim_coefficients(folder, corner="cap_typ"):

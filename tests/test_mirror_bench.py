@@ -7,6 +7,9 @@ import deck_runs
 REFERENCE = 1e-6
 LOWEST = 0.4
 
+# Output voltage of the signed figure that the mismatch rows read
+PROBE_V = 0.6
+
 # Stand-ins
 #
 # The input is a resistor to vss, and the output an ideal current source of gain times the input
@@ -112,3 +115,22 @@ def test_lost_copy_gives_no_figure(tmp_path):
     found, log, status = run_on_stand_in(tmp_path, gain=0)
     assert not FIGURES & set(found)
     assert "under half the input" in log
+
+
+# Signed mirror figure
+
+
+@pytest.mark.parametrize("vdd, gain, conductance", [(1.2, 1.004, 5e-9), (1.08, 0.99, -4e-9), (1.32, 1.002, 2e-9)])
+def test_mirror_error_at_600mv_is_the_hand_value(tmp_path, vdd, gain, conductance):
+    # Check the signed error where the output passes 0.6 V, off the sweep's grid at 1.08 V and 1.32 V
+    found, log, status = run_on_stand_in(tmp_path, vdd=vdd, gain=gain, conductance=conductance)
+    assert status == 0, log[-2000:]
+    hand = 100 * (gain - 1 + conductance * (PROBE_V - LOWEST) / REFERENCE)
+    progress(f"mirror: printed {found['error_600mv_pct']:.5f} %, hand {hand:.5f} %")
+    assert found["error_600mv_pct"] == pytest.approx(hand, abs=1e-5)
+
+
+def test_mirror_error_at_600mv_voids_with_the_run(tmp_path):
+    # Check that a lost copy prints no signed figure either
+    found, log, status = run_on_stand_in(tmp_path, gain=0)
+    assert "error_600mv_pct" not in found
