@@ -332,3 +332,160 @@ Each deck prints its figure only when the run that feeds it is sound, for exampl
 halves of a pair carry their share of the tail or when a switch has really opened. Each figure
 is compared at one point with a hand calculation in ``tests/test_BENCH_bench.py`` on a stand-in
 of known error, so that a factor of 2 or a swapped sign would fail.
+
+
+Results
+-------
+
+The figures below come from ``signoff run signoff/primitives.toml`` at commit 2da54e5 on two
+cores, which took 159 s with its planted faults and mismatch samples. Every cell passed drc,
+lvs and pex. The verdict was SIGNOFF OPEN, because ``npn_dvbe`` is out of reach on the kit's
+npn13G2 model and stands in ``signoff/pending``.
+
+.. list-table:: Binding rows on the extracted netlists
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``pair_balance``, %
+     - 0.2
+     - 0.0030
+     - 0.0034
+     - 0.0028
+   * - ``mirror_ratio``, %
+     - 1
+     - 0.392
+     - 0.304
+     - 0.525
+   * - ``mim_match``, %
+     - 0.5
+     - 0
+     - 0
+     - 0
+   * - ``switch_residual``, mV
+     - 0.5
+     - 0.129
+     - 0.027
+     - 0.210
+   * - ``npn_dvbe``, mV
+     - 1
+     - 1.253, not met
+     - 0.697
+     - 1.725, not met
+
+All of the pairs' imbalance sits in the interdigitated pair, whose extracted source network
+Magic splits a little differently on its two sides. The common-centroid pair reads about 1e-8 %.
+The MIM pair reads exactly 0, because its drawing is its own mirror image and the corners carry
+no random mismatch. The mirror's worst point is at an output of vdd at every corner.
+``doc/studies/npn_dvbe.rst`` shows why delta Vbe stands 1.5 % to 2.9 % above kT/q ln 8 on the
+kit's model whatever the bias or the unit size, and what that leaves for the temperature
+monitor.
+
+.. list-table:: Cell areas from signoff, um2
+   :header-rows: 1
+
+   * - cell
+     - area
+   * - ``pair_interdigitated``
+     - 155.99
+   * - ``pair_centroid``
+     - 154.69
+   * - ``mirror_cascode``
+     - 876.66
+   * - ``mim_pair``
+     - 1176.8
+   * - ``switch_dummy``
+     - 29.653
+   * - ``ring_ptap``
+     - 18.527
+   * - ``ring_nwell``
+     - 41.469
+   * - ``npn_centroid``
+     - 544.14
+
+
+Matching
+--------
+
+signoff also draws 40 mismatch samples of each matched cell at every corner from the kit's
+mismatch library sections and reports the sigma of each signed figure. The specification sets no
+matching limit for the primitives, so these are stretch rows that gate nothing. Each max is 1.5
+times the hand Pelgrom estimate at tt for the extracted netlist, where each finger is a kit
+instance with its own draw, and ``tests/test_primitive_mismatch.py`` holds each max to the
+estimate it computes from the kit's model files.
+
+.. list-table:: Mismatch sigma over 40 samples, same run
+   :header-rows: 1
+
+   * - figure
+     - estimate at tt
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``pairs.inter_imbalance_pct``, %
+     - 3.65
+     - 3.73
+     - 4.19
+     - 3.47
+   * - ``pairs.centroid_imbalance_pct``, %
+     - 3.65
+     - 3.75
+     - 4.22
+     - 3.46
+   * - ``mirror.error_600mv_pct``, %
+     - 2.01
+     - 1.97
+     - 2.27
+     - 1.77
+   * - ``mim.difference_pct``, %
+     - 0.20
+     - 0.176
+     - 0.176
+     - 0.176
+   * - ``npn.dvbe_mv``, mV
+     - 2.79
+     - 2.55
+     - 2.13
+     - 2.84
+
+Threshold mismatch sets the pairs and the mirror. A 4 um / 1 um half at 10 uA has a one-sigma
+imbalance of about 3.7 %, some 18 times the systematic limit of ``pair_balance``, so size your
+pair for its mismatch first. In the mirror's 0.25 um fingers the kit's fixed 4 nm width spread,
+drawn once a finger, adds about 1.1 %, and wider fingers would lower it. The kit gives every
+npn13G2 a 10 % area spread whatever its size, so only more unit devices lower the spread of
+delta Vbe.
+
+
+Planted faults
+--------------
+
+Six faults of the generators are planted in a copy of the project by signoff's faults group, and
+each must be caught. In the run above all six were caught.
+
+.. list-table:: Planted faults of ``signoff/primitives.toml``
+   :header-rows: 1
+
+   * - fault
+     - what it plants
+     - caught by
+   * - ``switch_dummy_off_store``
+     - the dummy's strips left off the storage strap
+     - ``switch_residual``
+   * - ``switch_dummy_full_size``
+     - the dummy drawn with the switch's two fingers
+     - ``switch_residual``
+   * - ``mirror_output_short``
+     - the output's lower device drawn one unit short
+     - ``mirror_ratio``
+   * - ``pair_source_strap_cut``
+     - the Metal2 source strap of a row cut at its middle
+     - ``pair_balance``
+   * - ``centroid_row_unexchanged``
+     - the upper row of the common-centroid pair not exchanged
+     - ``tests/test_pair_centroid.py``
+   * - ``mim_dummy_untied``
+     - the TopMetal1 ring over the dummies left out
+     - ``tests/test_mim_pair.py``

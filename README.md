@@ -17,7 +17,7 @@ make test
 
 Two lists tell you what is not met yet. pytest marks each listed miss of the tests as an expected failure, and `make test` prints the reason of every one of them in pytest's short summary. The figures and parts of the plan that are not met or not built stand in `signoff/pending`, which `.ci/run` prints before the tests. In each run, signoff prints every failed item that the list holds open with the reason written there.
 
-While you work, `make netlists`, `make layouts`, `make pictures`, `make kpex`, `make signoff` and `make clean` run one step each, and `make check-structure` runs the project's own layout rule check on the drawn `dual_memory`. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
+While you work, `make netlists`, `make layouts`, `make pictures`, `make kpex`, `make signoff` and `make clean` run one step each. `make check-structure` runs the project's own layout rule check on the drawn `dual_memory`, and `make study-npn` runs the study of the npn array's delta Vbe (`doc/studies/npn_dvbe.rst`) into `build/studies`. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
 
 ## Verdicts
 
