@@ -17,17 +17,20 @@ CELLS = (
     (cascode_bias, cascode_bias_layout),
 ) + tuple((module, module) for module in primitives.modules())
 
+# Size variants of the primitive cells, which the command line builds after the cells
+VARIANTS = tuple((variant, variant) for variant in primitives.variant_cells())
 
-def netlists(folder=ROOT / "build" / "netlist"):
+
+def netlists(folder=ROOT / "build" / "netlist", cells=CELLS):
     """Write each cell's schematic netlist into folder."""
-    for schematic, _ in CELLS:
+    for schematic, _ in cells:
         path = schematic.circuit().write(Path(folder) / f"{schematic.NAME}.spice", GENERATOR)
         print(f"wrote {shown(path)} ({len(schematic.circuit().members)} devices)")
 
 
-def layouts(folder=ROOT / "build" / "gds"):
+def layouts(folder=ROOT / "build" / "gds", cells=CELLS):
     """Draw each cell and stream it to GDS in folder."""
-    for _, layout in CELLS:
+    for _, layout in cells:
         drawn = layout.build()
         path = Path(write_gds(drawn.drawing.layout(), str(Path(folder) / f"{drawn.drawing.name}.gds")))
         box = drawn.boundary
@@ -65,8 +68,8 @@ def main(argv=None):
     parser.add_argument("what", choices=STEPS)
     arguments = parser.parse_args(argv)
 
-    # Run the step asked for
-    STEPS[arguments.what]()
+    # Run the step asked for on the cells and their variants
+    STEPS[arguments.what](cells=CELLS + VARIANTS)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 """p+ substrate guard ring"""
 
 from baymem.layout.drawing import Box
-from baymem.tech import KIT, require_kit
+from baymem.tech import KIT, RULES, require_kit
 from baymem.tech.pcell import TAP_MINIMUM_UM, parameters
 from baymem.tech.templates import drawn, shapes_on
 
@@ -72,6 +72,43 @@ def inside_around(box, margin):
                grown.top + (-grown.top) % GRID)
 
 
+def cut_margins(kind, bar):
+    """Space in nm from the bottom and top of a bar's active to its nearest cuts, as the PCell draws them."""
+    cell = drawn(kind, parameters((bar.width / 1000, bar.height / 1000), kind))
+    active, cuts = shapes_on(cell, "Activ")[0], shapes_on(cell, "Cont")
+    return min(cut.bottom for cut in cuts) - active.bottom, active.top - max(cut.top for cut in cuts)
+
+
+def side_pieces(kind, side, end):
+    """A side bar as one PCell, or as two stacked ones where one would crowd the end bars' cuts.
+
+    The PCell centres its cuts along the bar, so their distance from its ends steps with the
+    bar's length. On some lengths of a 1 um ntap1 the end cuts come 170 nm from the end bar's
+    cuts, under Cnt.b. The bar is then split where both pieces keep the space at every joint.
+    """
+    space = RULES["Cont.space"]
+    end_margin = min(cut_margins(kind, end))
+    if min(cut_margins(kind, side)) + end_margin >= space:
+        return [side]
+
+    # Try splits from the middle outward, each piece at least the PCell minimum long
+    shortest = int(round(TAP_MINIMUM_UM * 1000))
+    middle = side.bottom + side.height // 2
+    middle -= middle % GRID
+    for step in range(0, side.height // 2, GRID):
+        for split in (middle - step, middle + step):
+            lower = Box(side.left, side.bottom, side.right, split)
+            upper = Box(side.left, split, side.right, side.top)
+            if min(lower.height, upper.height) < shortest:
+                continue
+            low_margins, high_margins = cut_margins(kind, lower), cut_margins(kind, upper)
+            if (low_margins[0] + end_margin >= space and high_margins[1] + end_margin >= space
+                    and low_margins[1] + high_margins[0] >= space):
+                return [lower, upper]
+    raise ValueError(f"no split of a {side.height} nm {kind} side bar keeps Cnt.b at its joints; "
+                     "make the ring's inside taller")
+
+
 def tap_ring(drawing, inner, net, width, kind="ptap1", margin=IMPLANT, prefix="ring"):
     """Close a ring of four tap PCells of one kind around the box inner and join them on Metal1.
 
@@ -87,8 +124,11 @@ def tap_ring(drawing, inner, net, width, kind="ptap1", margin=IMPLANT, prefix="r
         Box(inner.right, inner.bottom, outer.right, inner.top),
     ]
     for index, bar in enumerate(bars):
-        size = (bar.width / 1000, bar.height / 1000)
-        drawing.place(kind, size, f"{prefix}_{index}", bar.left - margin, bar.bottom - margin)
+        pieces = [bar] if index < 2 else side_pieces(kind, bar, bars[0])
+        for number, piece in enumerate(pieces):
+            size = (piece.width / 1000, piece.height / 1000)
+            name = f"{prefix}_{index}" if number == 0 else f"{prefix}_{index}_{number}"
+            drawing.place(kind, size, name, piece.left - margin, piece.bottom - margin)
 
     # Join the bars on Metal1, over the PCells' own metal
     inset = metal_inset(kind, bars)

@@ -10,3 +10,8 @@ NAMES = ("pair_interdigitated", "pair_centroid", "mirror_cascode", "mim_pair", "
 def modules():
     """The cell modules in build order, each with NAME, circuit() and build()."""
     return tuple(import_module(f"{__name__}.{name}") for name in NAMES)
+
+
+def variant_cells():
+    """The size variants of the cells, each with NAME, circuit() and build(), outside NAMES."""
+    return import_module(f"{__name__}.variants").VARIANTS

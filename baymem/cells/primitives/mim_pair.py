@@ -19,14 +19,14 @@ STRAP = 1000
 GRID = 10
 
 
-def devices():
+def devices(capacitor=CAPACITOR):
     """A and B on their own tops over a shared bottom, then the ten dummies with both plates on vss."""
-    made = [element("ca", CAPACITOR, top="top_a", bottom="bottom"),
-            element("cb", CAPACITOR, top="top_b", bottom="bottom")]
+    made = [element("ca", capacitor, top="top_a", bottom="bottom"),
+            element("cb", capacitor, top="top_b", bottom="bottom")]
     for column in range(COLUMNS):
         for row in range(ROWS):
             if (column, row) not in INNER.values():
-                made.append(element(f"cd_{column}_{row}", CAPACITOR, top="vss", bottom="vss"))
+                made.append(element(f"cd_{column}_{row}", capacitor, top="vss", bottom="vss"))
     return made
 
 
@@ -43,15 +43,16 @@ class Layout:
     puts it on vss, as the ring of the memory does under its storage capacitors.
     """
 
-    def __init__(self):
-        self.drawing = Drawing(NAME)
+    def __init__(self, name=NAME, capacitor=CAPACITOR):
+        self.capacitor = capacitor
+        self.drawing = Drawing(name)
 
     def draw(self):
         draw = self.drawing
 
         # Draw the array with its corner inside the ring's margin
         nets = {"top_a": "top_a", "top_b": "top_b", "bottom": "bottom", "dummy": "vss"}
-        pair = mim_pair(draw, CAPACITOR, 0, 0, nets)
+        pair = mim_pair(draw, self.capacitor, 0, 0, nets)
         extent = pair["extent"]
 
         # Close the ring around the array

@@ -22,9 +22,9 @@ UPPER = Mos("sg13_lv_nmos", w=8.0, l=2.0, fingers=4)
 NETS = {port: port for port in PORTS}
 
 
-def devices():
-    """M1 and M2 below, the cascodes M3 and M4 above, 1:1."""
-    return mirror_devices(LOWER, UPPER, RATIO, NETS)
+def devices(lower=LOWER, upper=UPPER, ratio=RATIO):
+    """M1 and M2 below, the cascodes M3 and M4 above, 1:1 unless ratio says otherwise."""
+    return mirror_devices(lower, upper, ratio, NETS)
 
 
 def circuit():
@@ -35,14 +35,17 @@ def circuit():
 class Layout:
     """The mirror in two rows inside its own ptap ring."""
 
-    def __init__(self):
-        self.drawing = Drawing(NAME)
+    def __init__(self, name=NAME, lower=LOWER, upper=UPPER, ratio=RATIO):
+        self.lower = lower
+        self.upper = upper
+        self.ratio = ratio
+        self.drawing = Drawing(name)
 
     def draw(self):
         draw = self.drawing
 
         # Draw both rows and their risers
-        mirror = mirror_cascode(draw, LOWER, UPPER, 0, 0, NETS, RATIO)
+        mirror = mirror_cascode(draw, self.lower, self.upper, 0, 0, NETS, self.ratio)
         upper = mirror["upper"]
 
         # Label the ports on the cascodes' straps and gate pad

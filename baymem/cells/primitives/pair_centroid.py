@@ -8,9 +8,9 @@ from baymem.primitives.pair_centroid import pair_centroid
 NAME = "pair_centroid"
 
 
-def devices():
+def devices(half=HALF):
     """The interdigitated pair's two halves, so that the bench compares the two patterns alone."""
-    return interdigitated_devices()
+    return interdigitated_devices(half)
 
 
 def circuit():
@@ -21,15 +21,16 @@ def circuit():
 class Layout:
     """The pair in two rows, ABBA over BAAB, inside its own ptap ring."""
 
-    def __init__(self):
-        self.drawing = Drawing(NAME)
+    def __init__(self, name=NAME, half=HALF):
+        self.half = half
+        self.drawing = Drawing(name)
 
     def draw(self):
         draw = self.drawing
         nets = {port: port for port in PORTS}
 
         # Draw both rows and their risers
-        pair = pair_centroid(draw, HALF, 0, 0, nets)
+        pair = pair_centroid(draw, self.half, 0, 0, nets)
 
         # Label A on the lower row and B on the upper one, each the other turned
         label_halves(draw, pair["lower"], pair["upper"])

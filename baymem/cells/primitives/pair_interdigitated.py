@@ -17,15 +17,15 @@ MARGIN = 600
 LABEL = 200
 
 
-def devices():
-    """The two halves, each one device of eight fingers."""
-    return [element("a", HALF, d="drain_a", g="gate_a", s="source", b="vss"),
-            element("b", HALF, d="drain_b", g="gate_b", s="source", b="vss")]
+def devices(half=HALF):
+    """The two halves, each one device of half's size."""
+    return [element("a", half, d="drain_a", g="gate_a", s="source", b="vss"),
+            element("b", half, d="drain_b", g="gate_b", s="source", b="vss")]
 
 
-def pair_circuit(name):
-    """A pair cell of these two halves as a Circuit named name."""
-    return Circuit.of(name, PORTS, devices())
+def pair_circuit(name, half=HALF):
+    """A pair cell of two halves as a Circuit named name."""
+    return Circuit.of(name, PORTS, devices(half))
 
 
 def circuit():
@@ -62,15 +62,16 @@ def ring_around(drawing, extent, margin=MARGIN):
 class Layout:
     """The pair in one row inside its own ptap ring."""
 
-    def __init__(self):
-        self.drawing = Drawing(NAME)
+    def __init__(self, name=NAME, half=HALF):
+        self.half = half
+        self.drawing = Drawing(name)
 
     def draw(self):
         draw = self.drawing
         nets = {port: port for port in PORTS}
 
         # Draw the row
-        pair = pair_interdigitated(draw, HALF, 0, 0, nets)
+        pair = pair_interdigitated(draw, self.half, 0, 0, nets)
 
         # Label the ports, the source at the middle of its strap
         label_halves(draw, pair, pair)

@@ -5,6 +5,7 @@ from baymem.layout.drawing import Drawing
 from baymem.layout.mos import wire_mos
 from baymem.netlist import Circuit, element
 from baymem.primitives.ring_nwell import ring_nwell
+from baymem.cells.primitives.ring_ptap import stretched
 from baymem.primitives.ring_ptap import inside_around
 
 NAME = "ring_nwell"
@@ -36,10 +37,14 @@ def circuit():
 
 
 class Layout:
-    """An n-well ring on vdd around one PMOS held off in a tub of the ring's well."""
+    """An n-well ring on vdd around one PMOS held off in a tub of the ring's well.
 
-    def __init__(self):
-        self.drawing = Drawing(NAME)
+    inside, a width and height in um, stretches the well's hole about the transistor.
+    """
+
+    def __init__(self, name=NAME, inside=None):
+        self.inside = inside
+        self.drawing = Drawing(name)
 
     def draw(self):
         draw = self.drawing
@@ -54,6 +59,8 @@ class Layout:
         # Close the ring around it
         extent = wires["extent"]
         inner = inside_around(extent, MARGIN)
+        if self.inside:
+            inner = stretched(inner, self.inside)
         ring = ring_nwell(draw, inner, "vdd")
         bottom, top = ring["bars"][0], ring["bars"][1]
 

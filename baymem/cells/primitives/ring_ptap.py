@@ -1,10 +1,10 @@
 """Substrate ring cell"""
 
 from baymem.devices import Mos
-from baymem.layout.drawing import Drawing
+from baymem.layout.drawing import Box, Drawing
 from baymem.layout.mos import wire_mos
 from baymem.netlist import Circuit, element
-from baymem.primitives.ring_ptap import inside_around, ring_ptap
+from baymem.primitives.ring_ptap import GRID, inside_around, ring_ptap
 
 NAME = "ring_ptap"
 PORTS = ("vss",)
@@ -31,11 +31,29 @@ def circuit():
     return Circuit.of(NAME, PORTS, devices())
 
 
-class Layout:
-    """A ptap ring on vss around one NMOS held off."""
+def stretched(inner, inside):
+    """The box inner grown about its middle to inside, a width and height in um, on the ring's grid."""
+    width, height = (int(round(side * 1000)) for side in inside)
+    if width % GRID or height % GRID:
+        raise ValueError(f"inside {inside} um is off the {GRID} nm grid; give sides in multiples of {GRID} nm")
+    if width < inner.width or height < inner.height:
+        raise ValueError(f"inside {inside} um is under the {inner.width / 1000} um x {inner.height / 1000} um "
+                         "that the margin needs; give a larger box")
+    left = inner.left - (width - inner.width) // 2
+    bottom = inner.bottom - (height - inner.height) // 2
+    left, bottom = left - left % GRID, bottom - bottom % GRID
+    return Box(left, bottom, left + width, bottom + height)
 
-    def __init__(self):
-        self.drawing = Drawing(NAME)
+
+class Layout:
+    """A ptap ring on vss around one NMOS held off.
+
+    inside, a width and height in um, stretches the ring about the transistor.
+    """
+
+    def __init__(self, name=NAME, inside=None):
+        self.inside = inside
+        self.drawing = Drawing(name)
 
     def draw(self):
         draw = self.drawing
@@ -46,6 +64,8 @@ class Layout:
 
         # Close the ring around it
         inner = inside_around(wires["extent"], MARGIN)
+        if self.inside:
+            inner = stretched(inner, self.inside)
         ring = ring_ptap(draw, inner, "vss")
         bottom, top = ring["bars"][0], ring["bars"][1]
 

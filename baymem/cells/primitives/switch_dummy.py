@@ -13,11 +13,11 @@ PORTS = ("store", "mid", "clock", "clock_n", "vss")
 MARGIN = 700
 
 
-def devices():
+def devices(switch=SERIES, dummy=FINGER):
     """The memory's storage-side series switch and its dummy, as the memory wires them."""
     return [
-        element("switch", SERIES, d="mid", g="clock", s="store", b="vss"),
-        element("dummy", FINGER, d="store", g="clock_n", s="store", b="vss"),
+        element("switch", switch, d="mid", g="clock", s="store", b="vss"),
+        element("dummy", dummy, d="store", g="clock_n", s="store", b="vss"),
     ]
 
 
@@ -29,9 +29,9 @@ def circuit():
 class Layout:
     """The switch and its dummy inside a ptap ring on vss."""
 
-    def __init__(self):
-        self.devices = {device.name: device for device in devices()}
-        self.drawing = Drawing(NAME)
+    def __init__(self, name=NAME, switch=SERIES, dummy=FINGER):
+        self.devices = {device.name: device for device in devices(switch, dummy)}
+        self.drawing = Drawing(name)
 
     def draw(self):
         draw = self.drawing
