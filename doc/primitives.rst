@@ -459,6 +459,69 @@ npn13G2 a 10 % area spread whatever its size, so only more unit devices lower th
 delta Vbe.
 
 
+Size variants
+-------------
+
+Fourteen more cells of ``signoff/primitives.toml`` draw the generators at the edges of their
+range, so that drc and lvs judge more than one size of each. They are built by
+``baymem/cells/primitives/variants.py`` from the same cell code at other sizes, and no bench
+measures them. In the run at ca56101 all fourteen passed drc, lvs and pex. The first run of the
+tall n-well ring failed Cnt.b at 28 places. The tap PCell centres its cuts along a bar, so the end
+cuts of a long side bar came 170 nm from the end bar's cuts. ``tap_ring`` now splits such a side
+bar into two stacked PCells where that keeps the space, and the signed-off cells did not change.
+
+.. list-table:: Size variants
+   :header-rows: 1
+
+   * - cell
+     - sizes
+     - extent, um
+   * - ``pair_interdigitated_min``
+     - 0.3 um / 0.13 um a half, two fingers
+     - 7.30 x 5.01
+   * - ``pair_interdigitated_long``
+     - 2 um / 10 um, four fingers
+     - 107.68 x 5.36
+   * - ``pair_interdigitated_wide``
+     - 30 um / 0.5 um, six fingers, an odd count of units
+     - 16.20 x 9.86
+   * - ``pair_centroid_min``
+     - 0.6 um / 0.13 um, four fingers
+     - 7.30 x 7.96
+   * - ``pair_centroid_twelve``
+     - 6 um / 0.5 um, twelve fingers, rows ABBAAB over BAABBA
+     - 16.20 x 8.66
+   * - ``mirror_cascode_ratio2``
+     - lower 0.5 um / 1 um, upper 1 um / 0.5 um, ratio 2
+     - 14.99 x 8.41
+   * - ``mirror_cascode_ratio3``
+     - every device 0.3 um / 0.13 um, ratio 3
+     - 11.41 x 7.96
+   * - ``mim_pair_min``
+     - 1.14 um x 1.15 um, the least area of MIM.f
+     - 18.98 x 15.81
+   * - ``mim_pair_tall``
+     - 3 um x 6 um
+     - 22.16 x 27.60
+   * - ``mim_pair_long``
+     - 12 um x 5 um
+     - 58.16 x 25.58
+   * - ``mim_pair_wide``
+     - 11 um x 11 um, plates past 10 um
+     - 55.24 x 43.34
+   * - ``switch_dummy_four``
+     - switch of four fingers, dummy of two
+     - 8.48 x 4.38
+   * - ``ring_ptap_wide``
+     - inside 24 um x 8 um
+     - 25.62 x 9.62
+   * - ``ring_nwell_tall``
+     - inside 10 um x 24 um
+     - 12.96 x 26.96
+
+The pair generator does not fold a row, so a long-gate pair is one row as wide as its fingers.
+
+
 Planted faults
 --------------
 

@@ -53,7 +53,7 @@ These folders hold the project as it stands.
 | `baymem/layout/` | laygo2-to-KLayout export, drawing helpers and net extraction of drawn layouts |
 | `baymem/sizing/` | gm/ID tables and sizing |
 | `baymem/primitives/` | the eight layout primitives: `pair_interdigitated`, `pair_centroid`, `mirror_cascode`, `mim_pair`, `switch_dummy`, `ring_ptap`, `ring_nwell`, `npn_centroid` |
-| `baymem/cells/` | schematics and layouts of `dual_memory` and `cascode_bias`, and in `primitives/` the signed-off instance of each primitive |
+| `baymem/cells/` | schematics and layouts of `dual_memory` and `cascode_bias`, and in `primitives/` the signed-off instance of each primitive with its size variants |
 | `baymem/netlist.py` | SPICE writer |
 | `baymem/build.py` | writes every netlist (`python -m baymem.build netlists`) and draws every layout (`... layouts`) |
 | `baymem/checks/` | own layout rule check (ring, shields), coupling table, klayout-pex cross-check, design review covers |
