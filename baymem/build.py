@@ -24,8 +24,9 @@ VARIANTS = tuple((variant, variant) for variant in primitives.variant_cells())
 def netlists(folder=ROOT / "build" / "netlist", cells=CELLS):
     """Write each cell's schematic netlist into folder."""
     for schematic, _ in cells:
-        path = schematic.circuit().write(Path(folder) / f"{schematic.NAME}.spice", GENERATOR)
-        print(f"wrote {shown(path)} ({len(schematic.circuit().members)} devices)")
+        circuit = schematic.circuit()
+        path = circuit.write(Path(folder) / f"{schematic.NAME}.spice", GENERATOR)
+        print(f"wrote {shown(path)} ({len(circuit.members)} devices)")
 
 
 def layouts(folder=ROOT / "build" / "gds", cells=CELLS):

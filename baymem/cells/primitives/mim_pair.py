@@ -1,10 +1,10 @@
 """MIM pair cell"""
 
 from baymem.devices import Mim
-from baymem.layout.drawing import Box, Drawing
+from baymem.layout.drawing import Drawing
 from baymem.netlist import Circuit, element
 from baymem.primitives.mim_pair import COLUMNS, INNER, ROWS, mim_pair
-from baymem.primitives.ring_ptap import ring_ptap
+from baymem.primitives.ring_ptap import inside_around, ring_ptap
 from baymem.tech.grids import pad_half
 
 NAME = "mim_pair"
@@ -16,7 +16,6 @@ CAPACITOR = Mim(7.0, 7.0)
 # Space between the array and the ring, and the height of each vss strap to the ring, in nm
 MARGIN = 700
 STRAP = 1000
-GRID = 10
 
 
 def devices(capacitor=CAPACITOR):
@@ -56,9 +55,7 @@ class Layout:
         extent = pair["extent"]
 
         # Close the ring around the array
-        inner = extent.grown(MARGIN)
-        inner = Box(inner.left - inner.left % GRID, inner.bottom - inner.bottom % GRID,
-                    inner.right + (-inner.right) % GRID, inner.top + (-inner.top) % GRID)
+        inner = inside_around(extent, MARGIN)
         ring = ring_ptap(draw, inner, "vss")
 
         # Tie both dummy tabs to the side bars of the ring with a Metal5 strap and a via stack down to Metal1
@@ -75,8 +72,7 @@ class Layout:
         draw.label("top_a", "TopMetal1", pair["top_a"])
         draw.label("top_b", "TopMetal1", pair["top_b"])
         draw.label("bottom", "Metal5", pair["bottom"])
-        bar = ring["bars"][0]
-        draw.label("vss", "Metal1", Box(bar.left + 200, bar.bottom + 200, bar.left + 600, bar.top - 200))
+        draw.label("vss", "Metal1", ring["pin"])
         self.pair = pair
         self.ring = ring
         self.boundary = ring["outer"]

@@ -54,8 +54,7 @@ class Layout:
         draw.label("emitter_array", "Metal3", wire_end(array["emitter_array"][0], "bottom"))
         draw.label("collector_array", "Metal3", wire_end(array["collector_array"][0], "bottom"))
         draw.label("base", "Metal1", wire_end(array["base"][0], "bottom"))
-        bar = ring["bars"][0]
-        draw.label("vss", "Metal1", Box(bar.left + 200, bar.bottom + 200, bar.left + 600, bar.top - 200))
+        draw.label("vss", "Metal1", ring["pin"])
         self.array = array
         self.ring = ring
         self.boundary = ring["outer"]

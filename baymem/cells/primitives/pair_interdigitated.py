@@ -4,7 +4,7 @@ from baymem.devices import Mos
 from baymem.layout.drawing import Box, Drawing
 from baymem.netlist import Circuit, element
 from baymem.primitives.pair_interdigitated import pair_interdigitated
-from baymem.primitives.ring_ptap import ring_ptap
+from baymem.primitives.ring_ptap import inside_around, ring_ptap
 
 NAME = "pair_interdigitated"
 PORTS = ("drain_a", "drain_b", "gate_a", "gate_b", "source", "vss")
@@ -50,12 +50,8 @@ def label_halves(drawing, a_row, b_row):
 
 def ring_around(drawing, extent, margin=MARGIN):
     """A ptap ring on vss around a box, its inside on the ring's grid, and the vss label."""
-    inner = extent.grown(margin)
-    inner = Box(inner.left - inner.left % 10, inner.bottom - inner.bottom % 10, inner.right + (-inner.right) % 10,
-                inner.top + (-inner.top) % 10)
-    ring = ring_ptap(drawing, inner, "vss")
-    bar = ring["bars"][0]
-    drawing.label("vss", "Metal1", Box(bar.left + 200, bar.bottom + 200, bar.left + 600, bar.top - 200))
+    ring = ring_ptap(drawing, inside_around(extent, margin), "vss")
+    drawing.label("vss", "Metal1", ring["pin"])
     return ring
 
 
