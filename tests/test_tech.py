@@ -1,5 +1,10 @@
 """Technology layer tests"""
 
+import os
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import numpy as np
 import pytest
@@ -13,6 +18,7 @@ from baymem.tech.pcell import kit_root, parameters, variant
 from baymem.tech.templates import TEMPLATES, drawn, instance
 
 NMOS = "sg13_lv_nmos"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.mark.parametrize("w, l, fingers", [(0.15, 0.13, 1), (0.3, 0.13, 2), (1.2, 0.13, 4), (0.5, 2.0, 1),
@@ -131,3 +137,41 @@ def test_routing_grid_draws_wires_and_vias():
     print("metal2", metal2.bbox(), "metal3", metal3.bbox(), "via2 cuts", cuts.count())
     assert cuts.count() == 2
     assert metal3.bbox().height() >= 3 * 420 and metal2.bbox().width() >= 4 * 420
+
+
+# Load the library in a fresh process, recording every file the kit deletes while it registers
+PRIVATE_LOAD = """
+import os
+import tempfile
+
+removed = []
+delete = os.remove
+
+
+def record(path, *args, **kwargs):
+    removed.append(path)
+    delete(path, *args, **kwargs)
+
+
+os.remove = record
+from baymem.tech.pcell import library
+
+library()
+shared = tempfile.gettempdir()
+print(f"kit deleted {len(removed)} preprocessed files; temp folder after loading {shared}")
+assert removed, "the kit preprocessed no PCell source"
+assert not [path for path in removed if os.path.dirname(path) == shared], removed[:3]
+"""
+
+
+def test_library_preprocesses_in_a_private_folder(tmp_path):
+    print(f"library: loading with TMPDIR={tmp_path}, the folder that parallel builds would share")
+    shared = tmp_path / "shared"
+    shared.mkdir()
+    done = subprocess.run([sys.executable, "-c", PRIVATE_LOAD], cwd=ROOT, capture_output=True, text=True,
+                          timeout=300, env=dict(os.environ, TMPDIR=str(shared)))
+    print(done.stdout + done.stderr[-2000:])
+    assert done.returncode == 0
+
+    # Leave nothing behind in the shared folder
+    assert list(shared.iterdir()) == []

@@ -1,7 +1,9 @@
 """SG13_dev PCell loading"""
 
 import os
+import shutil
 import sys
+import tempfile
 from functools import lru_cache
 
 import klayout.db as db
@@ -42,7 +44,17 @@ def library(kit=KIT):
             raise RuntimeError(f"PCell source folder {folder} is missing")
         if folder not in sys.path:
             sys.path.append(folder)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # Register SG13_dev with the kit's sources preprocessed in a folder of this process's own.
+    # The kit writes each to <temp>/<module>_pre.py and deletes it after import, so two builds
+    # that share /tmp, as signoff's parallel fault builds do, delete each other's files.
+    private = tempfile.mkdtemp(prefix="baymem-pcells-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     found = db.Library.library_by_name(PCELL_LIBRARY)
     if found is None:
         raise RuntimeError(f"the {PCELL_LIBRARY} library did not register")
