@@ -217,8 +217,10 @@ Own checks
 keep-out windows and storage points that the layout step writes beside it
 (``dual_memory.structure.json``). It finds one ptap ring with one hole, 31
 gates and 3 MIMs inside the hole, and no clock segment within 2 um of a
-storage net outside the windows. The hold capacitor first reached 200 nm over
-the ring's top bar, and the check found it, so it now sits 200 nm lower.
+storage net outside the windows. It also asks that every MIM lie wholly
+under TopMetal2 on ``vss``, and all 3 do. The hold capacitor first reached
+200 nm over the ring's top bar, and the check found it, so it now sits
+200 nm lower.
 
 The coupling table of the extracted netlist gives these entries in aF, from
 the same run. Each cell's own edges after its sampling ends sum to

@@ -82,6 +82,7 @@ def without_label(gds, port, folder):
 def test_clean_layout_passes(clean):
     status, output = run_check(clean)
     assert status == 0 and f"structure: PASS {clean}" in output
+    assert "plate: 3 of 3 MIMs under the TopMetal2 vss plate" in output
 
 
 def test_clean_layout_gates_windows_and_shields_hold(clean):
@@ -100,6 +101,9 @@ def test_clean_layout_gates_windows_and_shields_hold(clean):
     stores = structure.storage_nets(layout, nets, storage)
     assert sorted(stores) == ["store_a", "store_b"]
     assert structure.check_shields(nets, stores, windows) == []
+
+    # Check the TopMetal2 plate over every MIM
+    assert structure.check_plate(layout, nets) == []
 
 
 # Planted faults
@@ -435,3 +439,83 @@ def test_vertical_clock_looks_left_and_right():
     stores = {"store_b": next(net for net in nets.circuit.each_net() if net.name == "store")}
     problems = shield_problems(nets, stores)
     assert len(problems) == 1 and "no vss neighbour right" in problems[0]
+
+
+# Drawn cases of the TopMetal2 plate rule, on a MIM of 4 um by 3 um
+
+CAPACITOR = (10000, 10000, 14000, 13000)
+
+
+def plate_problems(boxes, texts=()):
+    layout = drawn(boxes, texts)
+    problems = structure.check_plate(layout, Nets(layout))
+    print(problems)
+    return problems
+
+
+@pytest.mark.parametrize("short, passes", [(0, True), (5, False)])
+@pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
+def test_plate_one_step_short_fails(side, short, passes):
+    left, bottom, right, top = CAPACITOR
+    left += short if side == "left" else 0
+    bottom += short if side == "bottom" else 0
+    right -= short if side == "right" else 0
+    top -= short if side == "top" else 0
+    problems = plate_problems([("MIM", *CAPACITOR), ("TopMetal2", left, bottom, right, top)],
+                              [("TopMetal2", "vss", left + 100, bottom + 100)])
+    assert (problems == []) == passes
+    if not passes:
+        area = "0.015000" if side in ("left", "right") else "0.020000"
+        assert len(problems) == 1
+        assert problems[0].startswith("MIM at (10.000, 10.000; 14.000, 13.000) um is not under the TopMetal2 vss "
+                                      f"plate, {area} um2 uncovered")
+        assert "under no TopMetal2" in problems[0]
+
+
+@pytest.mark.parametrize("label, owner", [("col", "net col"), (None, "an unlabelled net")])
+def test_plate_off_vss_fails(label, owner):
+    # Give vss a TopMetal2 shape of its own, away from the capacitor
+    boxes = [("MIM", *CAPACITOR), ("TopMetal2", 9000, 9000, 15000, 14000), ("TopMetal2", 0, 0, 3000, 3000)]
+    texts = [("TopMetal2", "vss", 100, 100)]
+    if label:
+        texts.append(("TopMetal2", label, 9100, 9100))
+    problems = plate_problems(boxes, texts)
+    assert len(problems) == 1
+    assert problems[0].startswith("MIM at (10.000, 10.000; 14.000, 13.000) um is not under the TopMetal2 vss plate, "
+                                  "12.000000 um2 uncovered")
+    assert f"under TopMetal2 of {owner}" in problems[0]
+
+
+def test_layout_without_topmetal2_fails():
+    layout = drawn([("MIM", *CAPACITOR), ("Metal5", *CAPACITOR)], [("Metal5", "vss", 10100, 10100)])
+    assert layout.find_layer(*LAYERS["TopMetal2"]) is None
+    problems = structure.check_plate(layout, Nets(layout))
+    print(problems)
+    assert len(problems) == 1
+    assert problems[0].startswith("MIM at (10.000, 10.000; 14.000, 13.000) um is not under the TopMetal2 vss plate")
+    assert "the layout has no TopMetal2" in problems[0]
+
+
+def test_layout_without_mim_fails():
+    problems = plate_problems([("TopMetal2", *CAPACITOR)], [("TopMetal2", "vss", 10100, 10100)])
+    assert problems == ["no MIM found, so the TopMetal2 plate rule has no capacitor to hold"]
+
+
+def test_vss_label_on_two_nets_fails():
+    boxes = [("MIM", *CAPACITOR), ("TopMetal2", *CAPACITOR), ("TopMetal2", 0, 0, 3000, 3000)]
+    texts = [("TopMetal2", "vss", 100, 100), ("TopMetal2", "vss", 10100, 10100)]
+    problems = plate_problems(boxes, texts)
+    assert any("vss label sits on 2 separate nets" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("order", [("left", "right"), ("right", "left")])
+@pytest.mark.parametrize("covered", ["left", "right"])
+def test_uncovered_one_of_two_mims_is_reported(covered, order):
+    boxes = {"left": (0, 0, 4000, 3000), "right": (10000, 0, 14000, 3000)}
+    bare = "right" if covered == "left" else "left"
+    plate = boxes[covered]
+    problems = plate_problems([("MIM", *boxes[name]) for name in order] + [("TopMetal2", *plate)],
+                              [("TopMetal2", "vss", plate[0] + 100, plate[1] + 100)])
+    expected = structure.box_text(db.Box(*boxes[bare]))
+    assert len(problems) == 1
+    assert problems[0].startswith(f"MIM at {expected} is not under the TopMetal2 vss plate, 12.000000 um2 uncovered")

@@ -294,6 +294,55 @@ def check_shields(nets, stores, windows):
     return problems
 
 
+def square_um(shapes):
+    return f"{shapes.area() / 1e6:.6f}"
+
+
+def check_plate(layout, nets):
+    """Every MIM lies wholly under TopMetal2 of the vss net.
+
+    Returns the problems found, one for each MIM that is not covered, with the reason.
+    """
+    problems = []
+    mims = region(layout, "MIM")
+    cover = region(layout, "TopMetal2")
+
+    # Take the vss plate, failing where the vss label sits on more than one net
+    grounds = [net for net in nets.circuit.each_net() if net.name == GROUND]
+    if len(grounds) > 1:
+        problems.append(f"the {GROUND} label sits on {len(grounds)} separate nets, so the plate's net can't be told")
+    ground = nets.shapes(GROUND, "TopMetal2").merged() if grounds else db.Region()
+    shown = box_text(cover.bbox()) if not cover.is_empty() else "none"
+    print(f"plate: {mims.count()} MIM(s), TopMetal2 within {shown}, {GROUND} TopMetal2 {square_um(ground)} um2")
+    if mims.is_empty():
+        problems.append("no MIM found, so the TopMetal2 plate rule has no capacitor to hold")
+
+    # Check each MIM and name why any part is bare
+    under = 0
+    for polygon in mims.each():
+        bare = db.Region(polygon) - ground
+        if bare.is_empty():
+            under += 1
+            continue
+        if cover.is_empty():
+            reasons = ["the layout has no TopMetal2"]
+        else:
+            reasons = []
+            open_part = bare - cover
+            if not open_part.is_empty():
+                reasons.append(f"{square_um(open_part)} um2 under no TopMetal2 within {box_text(open_part.bbox())}")
+            for net in nets.circuit.each_net():
+                foreign = bare & nets.extractor.shapes_of_net(net, nets.layers["TopMetal2"], True)
+                if not foreign.is_empty():
+                    owner = f"net {net.name}" if net.name else "an unlabelled net"
+                    reasons.append(f"{square_um(foreign)} um2 under TopMetal2 of {owner} within "
+                                   f"{box_text(foreign.bbox())}")
+        problems.append(f"MIM at {box_text(polygon.bbox())} is not under the TopMetal2 {GROUND} plate, "
+                        f"{square_um(bare)} um2 uncovered: " + "; ".join(reasons))
+    print(f"plate: {under} of {mims.count()} MIMs under the TopMetal2 {GROUND} plate")
+    return problems
+
+
 def check(gds, sidecar=None):
     """Run every rule on one layout and return the problems found."""
     gds = Path(gds)
@@ -314,12 +363,14 @@ def check(gds, sidecar=None):
     problems += check_windows(windows, hole)
     stores = storage_nets(layout, nets, storage)
     problems += check_shields(nets, stores, windows)
+    problems += check_plate(layout, nets)
     return problems
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m baymem.checks.structure",
-                                     description="Check the guard ring and the clock shields of drawn layouts.")
+                                     description="Check the guard ring, the clock shields and the TopMetal2 plate "
+                                                 "of drawn layouts.")
     parser.add_argument("layouts", nargs="+", help="GDS files, each with its sidecar beside it")
     parser.add_argument("--sidecar", help="sidecar file, when only one layout is given")
     arguments = parser.parse_args(argv)
