@@ -115,6 +115,19 @@ def test_ring_segment_fault_is_caught(tmp_path):
     assert "ptap ring is not one closed loop" in output
 
 
+def test_shield_plate_fault_is_caught(clean, tmp_path):
+    # Take cell B's storage capacitor as the rightmost MIM of the clean layout
+    mims = sorted(structure.region(read(clean), "MIM").each(), key=lambda polygon: polygon.bbox().left)
+    uncovered = structure.box_text(mims[-1].bbox())
+    print(f"expecting the MIM at {uncovered} to be reported")
+
+    gds = faulted(FAULTS / "shield_plate_missing.patch", tmp_path)
+    status, output = run_check("build/gds/dual_memory.gds", cwd=tmp_path)
+    assert status == 1
+    assert f"MIM at {uncovered} is not under the TopMetal2 vss plate" in output
+    assert "plate: 2 of 3 MIMs under the TopMetal2 vss plate" in output
+
+
 @pytest.mark.xfail(strict=True, reason=SHIELD_MISS)
 def test_shield_fault_is_caught(tmp_path):
     gds = faulted(FAULTS / "shield_missing.patch", tmp_path)
