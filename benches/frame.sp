@@ -2,13 +2,14 @@ Dual memory supply current over three frames
 
 * Timing of three nominal frames, the first starting at t0.
 * Each frame samples one cell, A first, and then reads both, the older sample first.
+* The sensor carries 1.2 uA, the top of its range, where the sensor and both reads draw most.
 .param t0=1u frame=10u window=200n
-.param pedestal=1u vref=0.4 bias=1.1u
+.param sensor=1.2u vref=0.4 bias=1.1u
 .param first={t0} second={t0+frame} third={t0+2*frame}
 .param older=250n newer=500n
 
 * Both cells sample together until warm, so that the operating point has no floating node.
-* Each then takes one sample of the pedestal alone, B last, so that the first frame reads B first.
+* Each then takes one sample of the sensor current alone, B last, so that the first frame reads B first.
 .param warm=20n prior=100n gap=400n
 .param prior_a={prior} prior_b={prior+gap}
 
@@ -19,7 +20,7 @@ Xbias vcas 0 cascode_bias
 * Sensor stand-in, bias and column end.
 * The bias diode has a supply of its own, so that its share can be counted apart.
 Vsupply supply 0 {vdd}
-Isensor supply iin {pedestal}
+Isensor supply iin {sensor}
 Vbias_supply bias_supply 0 {vdd}
 Ibias bias_supply vcas {bias}
 Vcolumn col 0 {vref}

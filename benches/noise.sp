@@ -27,9 +27,11 @@ Dual memory CDS output noise
 * 1/f share of the spread. trnoise makes its 1/f noise as a sequence that repeats after
 * 512 x 40 ns = 20.5 us, which leaves out the 1/f noise below about 50 kHz.
 
-* Timing of the nominal frame, as in the cds bench, at equal input with A sampled first
+* Timing of the nominal frame, as in the cds bench, at equal input with A sampled first.
+* The sensor carries 1.2 uA, the top of its range, where Mm's gm and so every noise current
+* that it passes are largest.
 .param t0=1u frame=10u window=200n
-.param pedestal=1u vref=0.4 bias=1.1u
+.param level=1.2u vref=0.4 bias=1.1u
 .param sample_a={t0} sample_b={t0+frame}
 .param reading_a={t0+frame+250n} reading_b={t0+frame+500n}
 .param warm=20n prior=100n gap=400n
@@ -56,7 +58,7 @@ Xbias vcas 0 cascode_bias
 
 * Sensor stand-in, bias and column end
 Vsupply supply 0 {vdd}
-Isensor supply iin dc {pedestal} ac 1
+Isensor supply iin dc {level} ac 1
 Ibias supply vcas {bias}
 Vcolumn col 0 {vref}
 

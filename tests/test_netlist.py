@@ -250,13 +250,18 @@ def run_bench(tmp_path, bench, **values):
     return figures
 
 
-def test_cds_arithmetic_on_known_cells(tmp_path):
-    # Cell B reads 1 % high and 3 nA low, so B minus A is 10 nA - 3 nA = 7 nA at 1 uA in both orders,
-    # the CDS slope is 1.01, and iin peaks at 1 kohm x 1.2 uA
-    figures = run_bench(tmp_path, "cds", gain_a=1, offset_a=0, gain_b=1.01, offset_b=-3e-9, tau_a=1e-9, tau_b=1e-9)
-    assert figures["offset_na"] == pytest.approx(7.0, abs=0.01)
-    assert figures["offset_b_first_na"] == pytest.approx(7.0, abs=0.01)
-    assert figures["offset_abs_na"] == pytest.approx(7.0, abs=0.01)
+@pytest.mark.parametrize("offset_b, low, high, level", [(-3e-9, 7.0, 9.0, 1.2), (-15e-9, -5.0, -3.0, 1.0)])
+def test_cds_arithmetic_on_known_cells(tmp_path, offset_b, low, high, level):
+    # Cell B reads 1 % high and offset_b low, so B minus A is 1 % of the level plus offset_b in both
+    # orders, 10 nA or 12 nA plus offset_b at 1.0 uA and 1.2 uA. The worst level is the top one in the
+    # first case and the bottom one in the second. The CDS slope is 1.01, and iin peaks at 1 kohm x 1.2 uA.
+    figures = run_bench(tmp_path, "cds", gain_a=1, offset_a=0, gain_b=1.01, offset_b=offset_b, tau_a=1e-9, tau_b=1e-9)
+    assert figures["offset_na"] == pytest.approx(low, abs=0.01)
+    assert figures["offset_b_first_na"] == pytest.approx(low, abs=0.01)
+    assert figures["offset_high_na"] == pytest.approx(high, abs=0.01)
+    assert figures["offset_high_b_first_na"] == pytest.approx(high, abs=0.01)
+    assert figures["offset_abs_na"] == pytest.approx(max(abs(low), abs(high)), abs=0.01)
+    assert figures["offset_worst_level_ua"] == pytest.approx(level)
     assert figures["cds_slope"] == pytest.approx(1.01, abs=1e-5)
     assert figures["gain_error_pct"] == pytest.approx(1.0, abs=0.001)
     assert figures["iin_max_v"] == pytest.approx(1.2e-3, rel=1e-3)
@@ -284,13 +289,14 @@ def test_cds_takes_the_larger_order(tmp_path, leaky):
     # sampled first holds about 10 us longer; the figure must be the larger magnitude whichever cell leaks
     leaks = {"leak_a": 1e18, "leak_b": 1e18, f"leak_{leaky}": 1e9}
     figures = run_bench(tmp_path, "cds", gain_a=1, offset_a=0, gain_b=1, offset_b=0, tau_a=1e-9, tau_b=1e-9, **leaks)
-    first, second = abs(figures["offset_na"]), abs(figures["offset_b_first_na"])
-    print(f"leak on {leaky}: |A first| {first:.3f} nA, |B first| {second:.3f} nA")
+    first, second = abs(figures["offset_high_na"]), abs(figures["offset_high_b_first_na"])
+    print(f"leak on {leaky}: at 1.2 uA |A first| {first:.3f} nA, |B first| {second:.3f} nA")
     assert abs(first - second) > 5
     assert figures["offset_abs_na"] == pytest.approx(max(first, second), abs=1e-3)
+    assert figures["offset_worst_level_ua"] == pytest.approx(1.2)
 
-    # Check the larger droop against the hand value of 1 uA x (1 - exp(-10.25 us / 1 ms)), near 10.2 nA
-    assert max(first, second) == pytest.approx(1e3 * (1 - math.exp(-10.25e-6 / 1e-3)), rel=0.1)
+    # Check the larger droop against the hand value of 1.2 uA x (1 - exp(-10.25 us / 1 ms)), near 12.2 nA
+    assert max(first, second) == pytest.approx(1.2e3 * (1 - math.exp(-10.25e-6 / 1e-3)), rel=0.1)
 
 
 @pytest.mark.parametrize("tau_a, tau_b", [(40e-9, 20e-9), (20e-9, 40e-9)])
@@ -302,9 +308,9 @@ def test_settling_takes_the_slower_cell(tmp_path, tau_a, tau_b):
 
 
 def test_input_peak_found_in_an_early_run(tmp_path):
-    # 500 nA more into iin while B samples first puts the highest input voltage, 1 kohm x 1.5 uA,
-    # in the second run of six, where the plain case has it in the last
+    # 500 nA more into iin while B samples first puts the highest input voltage, 1 kohm x 1.7 uA,
+    # in the fourth run of eight, at the top level with B first, where the plain case has it in the last
     figures = run_bench(tmp_path, "cds", gain_a=1, offset_a=0, gain_b=1, offset_b=0, tau_a=1e-9, tau_b=1e-9,
                         kick=500e-9)
     print(f"iin peak {figures['iin_max_v'] * 1e3:.4f} mV")
-    assert figures["iin_max_v"] == pytest.approx(1.5e-3, rel=1e-3)
+    assert figures["iin_max_v"] == pytest.approx(1.7e-3, rel=1e-3)

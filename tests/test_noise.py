@@ -12,7 +12,7 @@ import deck_runs
 from baymem import build
 from baymem.sizing import NOMINAL, size_memory
 from baymem.sizing import ngspice
-from baymem.sizing.memory import PEDESTAL_CURRENT
+from baymem.sizing.memory import LARGEST_CURRENT
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "noise.sp"
@@ -51,8 +51,8 @@ def deck_body(runs):
 #
 # The deck runs with no noise transient on the schematic netlists at tt. Its white density is
 # compared with 4 kT gamma gm, and its noise per sample with gamma kT gm^2 / C, where gm comes
-# from the gm/ID tables at the pedestal and C is the storage capacitor, the hold capacitor and
-# Mm's gate, all by hand from kit values.
+# from the gm/ID tables at 1.2 uA, the level the deck runs at, and C is the storage capacitor,
+# the hold capacitor and Mm's gate, all by hand from kit values.
 
 def test_sizing_against_kt_over_c(tmp_path):
     # Write the schematic netlists
@@ -77,14 +77,15 @@ def test_sizing_against_kt_over_c(tmp_path):
     progress("noise: " + ", ".join(f"{name} {value:.4g}" for name, value in figures.items()))
     assert "cds_noise_na" not in figures
 
-    # Work out gm and the loop capacitance by hand
+    # Work out gm and the loop capacitance by hand, at the deck's 1.2 uA
     memory = size_memory()
-    gm = memory.point(NOMINAL).gm_over_id * PEDESTAL_CURRENT
+    assert memory.requirement.current == LARGEST_CURRENT
+    gm = memory.gm(NOMINAL)
     capacitance = mim(8.2, 8.2) + mim(2.5, 2.5) + memory.gate_capacitance(NOMINAL)
     kt = BOLTZMANN * ROOM
     white_hand = 4 * kt * GAMMA * gm
     sample_hand = math.sqrt(GAMMA * kt / capacitance) * gm
-    progress(f"hand: gm {gm * 1e6:.2f} uS, C {capacitance * 1e15:.1f} fF, white {math.sqrt(white_hand) * 1e12:.4f} pA/rtHz,"
+    progress(f"hand at {LARGEST_CURRENT * 1e6:g} uA: gm {gm * 1e6:.2f} uS, C {capacitance * 1e15:.1f} fF, white {math.sqrt(white_hand) * 1e12:.4f} pA/rtHz,"
              f" {sample_hand * 1e9:.3f} nA per sample")
 
     # Compare the deck's gm with the tables
@@ -151,7 +152,7 @@ def test_known_cell_sizing_and_spread(tmp_path):
 
     # Check the split into white and 1/f parts against the resistor
     white = 4 * BOLTZMANN * ROOM / NOISE_OHM
-    flicker = KF * PEDESTAL_CURRENT ** 2
+    flicker = KF * LARGEST_CURRENT ** 2
     assert (figures["white_pa_rthz"] * 1e-12) ** 2 == pytest.approx(white, rel=0.01)
     assert figures["flicker_corner_khz"] * 1e3 == pytest.approx(flicker / white, rel=0.01)
 
@@ -182,9 +183,10 @@ def test_noiseless_cell_gives_no_figure(tmp_path):
     assert not {"white_pa_rthz", "cds_noise_na"} & set(figures)
 
 
-@pytest.mark.parametrize("gain, reported", [(0.49, False), (0.51, True)])
+@pytest.mark.parametrize("gain, reported", [(0.41, False), (0.43, True)])
 def test_reads_under_half_the_pedestal_give_no_figure(tmp_path, gain, reported):
-    # A cell that reads under half the pedestal is dead, and its spread is no noise figure
+    # A cell that reads under half the 1 uA pedestal is dead, and its spread is no noise figure.
+    # At the deck's 1.2 uA the bound of 0.5 uA lies at a gain of 0.417.
     figures, log, code = run_stand_ins(tmp_path, 2, gain=gain)
     assert code == 0, log[-2000:]
     assert "white_pa_rthz" in figures
