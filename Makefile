@@ -51,10 +51,10 @@ layouts: $(INSTALLED)
 	$(PYTHON) -m baymem.build layouts
 	ls -l build/gds/*.gds
 
-# Check the guard ring and the clock shields of the dual memory
+# Check the guard ring, the clock shields and the TopMetal2 plate of the dual memory
 .PHONY: check-structure
 check-structure: layouts
-	@echo "check: guard ring and shields of build/gds/dual_memory.gds"
+	@echo "check: guard ring, shields and TopMetal2 plate of build/gds/dual_memory.gds"
 	$(PYTHON) -m baymem.checks.structure build/gds/dual_memory.gds
 
 # Draw a picture of every layout

@@ -2,11 +2,13 @@ Design review
 =============
 
 This table holds the findings of the design review of the plan, R1 to R9,
-each with the case that failed, its severity, the fix that went into the
-design and the tests and signoff items that cover it. Use it to find the check
-that guards a finding before you change the part it concerns. The rows were
-written from the review's report, and no run was made for this page, so it
-gives no figures. The figures are in ``doc/dual_memory.rst``.
+and of the review of the benches as they landed, B1 to B4, each with the case
+that failed, its severity, the fix that went into the design and the tests
+and signoff items that cover it. Use it to find the check that guards a
+finding before you change the part it concerns. The rows were written from
+the reviews' reports, and no run was made for this page. The few figures in
+the B rows are the review's own. The figures of the cell as it stands are in
+``doc/dual_memory.rst``.
 
 Each cover is named in literal text. A path names a file, ``path::name`` a
 test in it, ``spec:``, ``bench:`` and ``fault:`` an entry of
@@ -146,9 +148,73 @@ Findings
        run is printed, and all runs together must stay under 30 minutes on
        two cores.
      - ``.ci/run`` prints the time of each signoff run through ``make test``.
-       The five faults ``fault:dummy_removed``, ``fault:cap_halved``,
-       ``fault:clocks_exchanged``, ``fault:ring_segment_missing`` and
-       ``fault:shield_missing`` each name one row or one command.
+       The six faults ``fault:dummy_removed``, ``fault:cap_halved``,
+       ``fault:clocks_exchanged``, ``fault:ring_segment_missing``,
+       ``fault:shield_missing`` and ``fault:shield_plate_missing`` each name
+       one row or one command.
+   * - B1
+     - The droop bench held 1.0 uA with the input unchanged, so the replica
+       held ``vhold`` exactly at the stored gate voltage and the
+       storage-side series switch had no voltage across it. In a frame a
+       cell holds while the input moves to the other end of its range. A
+       cell holding 1.2 uA while the input fell to 1.0 uA drooped 9.52 nA at
+       ff_hot and 4.73 nA at tt, against the 5.81 nA and 3.13 nA reported.
+     - major
+     - The droop is the worst of both cells holding 1.0 uA while the input
+       rises to 1.2 uA, and holding 1.2 uA while it falls to 1.0 uA. The
+       first read of each cell comes before the input moves, so the figure
+       also holds the step that the moving ``vhold`` couples onto the
+       storage node.
+     - The stretch row ``spec:droop`` (``bench:droop``) at every corner, and
+       ``tests/test_bench_decks.py::test_droop_takes_the_worse_end_of_the_range``,
+       which gives the deck known drifts toward the input on ideal
+       stand-ins and checks that it picks the worse end in both orders.
+   * - B2
+     - The offset at equal input was taken only at 1.0 uA. At 1.2 uA it was
+       2.31 nA at tt and 4.72 nA at ff_hot, against 1.89 nA and 3.04 nA,
+       because Mm's gate current and gm both rise with the held current.
+       The plan's hand figure of the gate current's share took the gate
+       current at 1.2 uA and set it beside the offset simulated at 1.0 uA.
+     - major
+     - The cds bench runs its equal-input frames at 1.0 uA and 1.2 uA in
+       both sampling orders and reports the worst of the four with its
+       level. The Monte Carlo runs the mismatch deck at 1.2 uA, where the
+       systematic offset is larger at every corner. The noise deck also runs
+       at 1.2 uA, where gm is largest. Every hand figure states its current
+       and stands beside a simulated figure at the same current.
+     - ``spec:offset`` (``bench:cds``) and ``spec:offset_sigma``
+       (``bench:mismatch``) at every corner.
+       ``tests/test_netlist.py::test_cds_arithmetic_on_known_cells`` checks
+       that the deck picks the worse level in both orders.
+       ``tests/test_sizing.py::test_gate_current_share_at_both_ends_of_the_range``
+       and ``tests/test_noise.py::test_sizing_against_kt_over_c`` take their
+       hand figures at a stated current.
+   * - B3
+     - The frame bench ran the sensor stand-in at 1.0 uA, where the largest
+       pixel current is 1.2 uA. It reported 1.11 uA against about 1.32 uA by
+       hand at the top of the range.
+     - minor
+     - The frame bench runs the sensor at 1.2 uA, and its hand sum is taken
+       at the same current.
+     - ``spec:supply`` (``bench:frame``) at every corner, and
+       ``tests/test_bench_decks.py::test_frame_matches_hand_sum_on_the_cell``,
+       which holds the transistor cell at tt to the hand sum at 1.2 uA.
+   * - B4
+     - The only shield fault removed a Metal2 ``vss`` row that the shield
+       rule does not guard, since no clock of the first cut comes within
+       2 um of a storage net. The fault was not caught, and the rule check
+       held no shield that the cell has.
+     - major
+     - The rule check also holds every storage and hold capacitor wholly
+       under TopMetal2 on ``vss``. A second fault removes that plate over
+       cell B's storage capacitor. The first fault stays as a listed miss,
+       because a failing case is never swapped for one that passes.
+     - ``make check-structure``, ``fault:shield_plate_missing``,
+       ``tests/test_structure.py::test_shield_plate_fault_is_caught`` and
+       the drawn cases of the plate rule in ``tests/test_structure.py``.
+       ``fault:shield_missing`` and
+       ``tests/test_structure.py::test_shield_fault_is_caught`` stay open as
+       a listed miss.
 
 The review also found that the clock-exchange fault must exchange ``in``,
 ``samp`` and ``samp_n`` of the two cells together. Exchanging ``samp``

@@ -6,6 +6,10 @@ from pathlib import Path
 
 KIT = "ihp-sg13g2"
 
+# Kit values of cap_cmim at typical, from the ngspice model cards
+MIM_AREA_F_PER_UM2 = 1.5e-15
+MIM_EDGE_F_PER_UM = 40e-18
+
 
 def models_folder():
     """The kit's ngspice model folder."""
@@ -30,3 +34,8 @@ def number(text):
             raise ValueError(f"can't read {text!r} as a number")
         value *= float(factor)
     return value
+
+
+def mim(width_um, length_um):
+    """Capacitance of a cap_cmim at typical, area and edge terms, in F."""
+    return MIM_AREA_F_PER_UM2 * width_um * length_um + MIM_EDGE_F_PER_UM * 2 * (width_um + length_um)

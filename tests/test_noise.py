@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 import deck_runs
+from kit_models import mim
 from baymem import build
 from baymem.sizing import NOMINAL, size_memory
 from baymem.sizing import ngspice
@@ -23,20 +24,12 @@ ROOM = 300.15
 # Long-channel thermal noise factor of a saturated MOSFET
 GAMMA = 2 / 3
 
-# Kit values of cap_cmim at typical, from the ngspice model cards
-MIM_AREA_F_PER_UM2 = 1.5e-15
-MIM_EDGE_F_PER_UM = 40e-18
-
 # The hand figures allow 40 % either way, so a factor of 2 fails
 HAND_RATIO = 1.4
 
 
 def progress(message):
     print(message, flush=True)
-
-
-def mim(width_um, length_um):
-    return MIM_AREA_F_PER_UM2 * width_um * length_um + MIM_EDGE_F_PER_UM * 2 * (width_um + length_um)
 
 
 def deck_body(runs):

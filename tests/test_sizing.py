@@ -18,6 +18,7 @@ from baymem.sizing import (
     LARGEST_CURRENT,
     MEMORY,
     NOMINAL,
+    PEDESTAL_CURRENT,
     SLOW,
     TABLE_FOLDER,
     Point,
@@ -37,6 +38,8 @@ from baymem.sizing import (
     size_memory,
 )
 from baymem.sizing import ngspice
+
+from kit_models import mim
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 
@@ -162,6 +165,47 @@ def test_memory_meets_its_requirements(tables):
     assert sized.vgs(SLOW) <= requirement.max_vgs_slow == 0.45
     assert abs(sized.gate_current(FAST)) <= requirement.max_gate_current_fast
     assert sized.worst_gain[1] >= requirement.min_gain
+
+
+# Gate current share of the offset
+#
+# The cell sampled first holds 9.75 us longer before its read than the other one, A from the end
+# of its sample at 1.2 us to the middle of its read average at 11.40 us, B from 11.20 us to
+# 11.65 us. Mm's gate current drains the storage node over that time, and gm turns the step into
+# held current. Both come from the tables at the held current, so that each hand figure stands
+# beside the cds offset with A first at the same level, offset_na at 1.0 uA and offset_high_na
+# at 1.2 uA.
+AGE_DIFFERENCE = 9.75e-6
+
+
+def gate_current_share(tables, sized, corner_name, current):
+    """Offset by hand from Mm's gate current over the age difference, in A."""
+    device = sized.device
+    point = tables[corner_name].at_current_density(device.l, current / device.w)
+    storage = mim(8.2, 8.2) + point.cgg_per_w * device.w
+    return point.ig_per_area * device.gate_area * AGE_DIFFERENCE / storage * point.gm_over_id * current
+
+
+def test_gate_current_share_at_both_ends_of_the_range(tables):
+    sized = size_memory(tables=tables)
+    shares = {}
+    for name in CORNER_NAMES:
+        low = gate_current_share(tables, sized, name, PEDESTAL_CURRENT)
+        high = gate_current_share(tables, sized, name, LARGEST_CURRENT)
+        shares[name] = (low, high)
+        progress(f"gate current share at {name}: {low * 1e9:.3f} nA at 1.0 uA, {high * 1e9:.3f} nA at 1.2 uA")
+
+        # Check that the share rises with the held current
+        assert 0 < low < high
+
+        # Check the 1.2 uA point against the sizing's own figures, which are taken at that current
+        storage = mim(8.2, 8.2) + sized.gate_capacitance(name)
+        by_sizing = sized.gate_current(name) * AGE_DIFFERENCE / storage * sized.gm(name)
+        assert high == pytest.approx(by_sizing, rel=1e-3)
+
+    # Find the largest share at ff_hot, the leakiest corner, at both levels
+    for level in (0, 1):
+        assert greatest({name: shares[name][level] for name in shares})[0] == FAST
 
 
 def test_memory_width_is_the_narrowest_with_headroom(tables):
