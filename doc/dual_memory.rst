@@ -111,13 +111,17 @@ seeds at each of the three corners.
 bench        what it runs                                         figures                          rows
 ===========  ===================================================  ===============================  ===========================
 cds          the nominal frame in both sampling orders at equal   offset_abs_na, gain_error_pct,   offset, gain_error,
-             input, then signals of 0 to 200 nA                   iin_max_v                        input_headroom
-mismatch     the nominal frame once at equal input, A first       offset_na, iin_max_v             offset_sigma
+             input, at 1.0 uA and at 1.2 uA, then signals of 0    iin_max_v                        input_headroom
+             to 200 nA on the 1 uA pedestal
+mismatch     the nominal frame once at equal input and 1.2 uA,    offset_na, iin_max_v             offset_sigma
+             A first
 settling     200 nA steps with 200 ns and 2 us windows, then      error_pct, tau_ratio             settling, tau_balance
              15 ns and 30 ns windows, in each cell
-frame        three nominal frames                                 supply_ua                        supply
-droop        a sample in each cell, read 250 ns and 20 us later   droop_abs_na                     droop (stretch)
-noise        seven noise runs of the nominal frame                cds_noise_na                     noise (stretch)
+frame        three nominal frames with the sensor at 1.2 uA       supply_ua                        supply
+droop        a sample in each cell, read 250 ns and 20 us later,  droop_abs_na                     droop (stretch)
+             the input moving to the other end of the range
+             between the reads
+noise        seven noise runs of the nominal frame at 1.2 uA      cds_noise_na                     noise (stretch)
 coupling     the coupling table of the extracted netlist          own_difference_af                own_clock_coupling
 crosscheck   klayout-pex against Magic, entry by entry            worst_ratio                      extraction_agreement
 ===========  ===================================================  ===============================  ===========================
@@ -138,69 +142,146 @@ analysis of cell A while it samples. Its 1/f part comes from trnoise, which
 ngspice draws afresh in every session whatever the seed, so the noise figure
 moves from run to run. Seven runs know the rms to about 29 %.
 
+Input range
+-----------
+
+The sensor sources anything from 1.0 uA to 1.2 uA into ``iin``, and every row
+must hold over all of it. Each bench takes its figure at the end of the range
+where it is worse, or at both ends where that is not known beforehand, and
+the cds and droop benches print the level that gave their worst figure
+(``offset_worst_level_ua`` and ``droop_worst_held_ua``).
+
+==============================  ================================================  ======================================
+row                             points the bench runs                             worst point in the run at 97789e4
+==============================  ================================================  ======================================
+offset                          equal input at 1.0 uA and 1.2 uA, both orders     1.2 uA, A first, at every corner
+offset_sigma                    1.2 uA, A first                                   the level of the larger offset
+settling, tau_balance           steps from 1.0 uA to 1.2 uA and back              both directions are reported
+supply                          1.2 uA, the largest current                       1.2 uA
+gain_error                      signals of 0 to 200 nA on the 1 uA pedestal       the whole range, as the row asks
+input_headroom                  every run of the cds deck                         1.2 uA, within 0.02 mV in two runs
+droop (stretch)                 1.0 uA held while the input rises to 1.2 uA,      1.2 uA held, input falling, at every
+                                1.2 uA held while it falls to 1.0 uA              corner
+noise (stretch)                 1.2 uA, where Mm's gm is largest                  1.2 uA
+==============================  ================================================  ======================================
+
+The Monte Carlo row runs at 1.2 uA because the systematic offset is larger
+there at every corner. The sigma at 1.0 uA was run once, outside CI, with
+``signoff sim signoff/dual_memory.toml mismatch --corner C --at level=1u``
+on the deck of commit 97789e4. It is smaller than at 1.2 uA at every corner.
+
+===============  ========  ========  ========
+offset_sigma     tt        ss_cold   ff_hot
+===============  ========  ========  ========
+at 1.0 uA, nA    1.482     1.162     2.194
+at 1.2 uA, nA    1.569     1.475     2.343
+===============  ========  ========  ========
+
 Results
 -------
 
-The figures below come from ``make signoff`` pinned to two cores
-(``taskset -c 0,1``) on a clean clone at commit 7343502. Every binding and
-design row holds at every corner. ``model_agreement`` and ``pattern`` have no
-bench yet and stand in ``signoff/pending``. Of the stretch rows, droop and
-noise are met and ``area_pitch15`` is missed.
+The figures below come from ``.ci/run`` pinned to two cores
+(``taskset -c 6,7``) on a clean clone at commit 97789e4, with an empty HOME.
+Every binding and design row holds at every corner. ``model_agreement`` and
+``pattern`` have no bench yet and stand in ``signoff/pending``. Of the stretch
+rows, droop and noise are met and ``area_pitch15`` is missed. The column
+"before" gives the worst corner of the same rows in ``.ci/run`` at commit
+013675b, which took offset, droop, supply, the Monte Carlo and noise at
+1.0 uA only.
 
-====================  ============  ========  ========  ========
-row                   limit         tt        ss_cold   ff_hot
-====================  ============  ========  ========  ========
-offset                10 nA         1.887     0.984     3.037
-offset_sigma          15 nA         1.482     1.162     2.194
-settling              0.5 %         0.0064    0.0001    0.0127
-supply                3 uA          1.109     1.109     1.109
-gain_error            2 %           0.387     1.003     1.177
-area                  400 um2       376.07
-input_headroom        0.75 V        0.447     0.511     0.392
-tau_balance           0.9 to 1.1    0.992     0.986     0.993
-own_clock_coupling    20 aF         0.03
-extraction_agreement  1.5           1.367
-droop (stretch)       10 nA         3.13      1.25      5.81
-noise (stretch)       10 nA         2.86      3.22      3.22
-area_pitch15          225 um2       376.07
-====================  ============  ========  ========  ========
+====================  ============  ========  ========  ========  ==========================
+row                   limit         tt        ss_cold   ff_hot    before, worst corner
+====================  ============  ========  ========  ========  ==========================
+offset                10 nA         2.308     1.191     4.715     3.121 (ff_hot)
+offset_sigma          15 nA         1.569     1.475     2.343     2.201 (ff_hot)
+settling              0.5 %         0.0064    0.0001    0.0127    0.0086 (ff_hot)
+supply                3 uA          1.317     1.317     1.317     1.109 (tt)
+gain_error            2 %           0.387     1.003     1.177     1.184 (ff_hot)
+area                  400 um2       376.07                          376.07
+input_headroom        0.75 V        0.447     0.511     0.392     0.511 (ss_cold)
+tau_balance           0.9 to 1.1    0.992     0.986     0.993     0.985 (ss_cold)
+own_clock_coupling    20 aF         0.03                            0.03
+extraction_agreement  1.5           1.367                           1.367
+droop (stretch)       10 nA         4.73      2.05      9.52      5.82 (ff_hot)
+noise (stretch)       10 nA         3.31      3.31      3.66      2.97 (tt)
+area_pitch15          225 um2       376.07                          376.07
+====================  ============  ========  ========  ========  ==========================
 
-The offset with B sampled first is -1.118, -0.240 and -2.673 nA at the three
-corners. The settling figures lie at the numerical floor of the deck's
-reltol of 1e-4. The supply is the 1 uA pedestal, 0.041 uA of reads and
-0.069 uA of bias share. At ss_cold one of the 40 mismatch seeds lifts
-``iin`` to 0.69 V for about 50 ns after ``read_a`` falls, in a hand run of the
-mismatch deck, where the others stay under 0.52 V. No row is on that figure
-yet.
+At 1.0 uA the offset is 1.887, 0.984 and 3.037 nA with A first, and
+-1.118, -0.240 and -2.673 nA with B first. At 1.2 uA it is 2.308, 1.191 and
+4.715 nA with A first, and -1.714, -0.361 and -4.103 nA with B first. The
+droop is worst where a cell holds 1.2 uA and the input falls to 1.0 uA, at
+4.73, 2.05 and 9.52 nA. Holding 1.0 uA while the input rises gives 2.68,
+0.82 and 5.31 nA. Both droop in the same direction, toward a smaller held
+current. The ff_hot droop of 9.52 nA leaves 5 % of the stretch limit. The
+supply is the 1.2 uA sensor, 0.049 uA of reads and 0.069 uA of bias share.
 
-A second whole run of the same layout, at the working state just before
-commit 7343502, gave an offset of 1.832 and 3.121 nA at tt and ff_hot and a
-gain error of 0.385 and 1.184 %. Magic's naming and ordering of net pieces
-differs from run to run, and with reltol 1e-4 that moves the offset by up to
-0.08 nA between runs of one design.
+The settling figures lie at the numerical floor of the deck's reltol of 1e-4.
+At ss_cold one of the 40 mismatch seeds lifted ``iin`` to 0.69 V for about
+50 ns after ``read_a`` fell, in a hand run of the mismatch deck at 1.0 uA at
+commit 7343502, where the others stayed under 0.52 V. No row is on that
+figure yet.
+
+Two whole runs of one layout differ a little. Magic's naming and ordering of
+net pieces changes from run to run, and with reltol 1e-4 that moved the
+offset by up to 0.08 nA between runs at commit 7343502. The noise figure is
+one draw of trnoise and moves further.
+
+Hand checks
+-----------
+
+Each hand figure below is taken at the same input current as the simulated
+figure beside it.
+
+==================================================  ========  ======================  ======================  ==========================================
+figure                                              current   by hand                 simulated               where
+==================================================  ========  ======================  ======================  ==========================================
+supply at tt                                        1.2 uA    1.3168 uA               1.3172 uA, schematic    frame test in ``tests/test_bench_decks.py``
+                                                                                      1.3173 uA, R-C          and the run at 97789e4
+gate current share of the offset, A first           1.0 uA    0.96 / 0.45 / 2.22 nA   1.887 / 0.984 /         gate current test in ``tests/test_sizing.py``
+                                                                                      3.037 nA                and the cds bench at 97789e4
+gate current share of the offset, A first           1.2 uA    1.28 / 0.58 / 3.01 nA   2.308 / 1.191 /         the same
+                                                                                      4.715 nA
+kT/C noise of one held sample at tt                 1.2 uA    2.12 nA                 power 0.935 of it       kT/C test in ``tests/test_noise.py``,
+                                                                                                              schematic at tt
+white density of Mm at tt                           1.2 uA    0.393 pA/rtHz           power 1.071 of it       the same
+==================================================  ========  ======================  ======================  ==========================================
+
+The three figures of a gate current row are at tt, ss_cold and ff_hot.
+The supply by hand is the sensor current, two reads of 1.2 uA for 200 ns in
+each 10 us frame, and 1.1 uA of bias over 16 pixels. The gate current share
+is Mm's gate current from the gm/ID tables times the 9.75 us by which the
+first sample is older at its read, over the storage capacitor and Mm's gate,
+times gm at the same current. It is about half of the simulated offset at tt
+and ss_cold, and 73 % and 64 % of it at ff_hot at 1.0 uA and 1.2 uA. The
+rest has no hand figure yet. The plan set the gate current at 1.2 uA,
+3.2 nA, beside the offset simulated at 1.0 uA, 3.19 nA, and read them as
+equal.
 
 Planted faults
 --------------
 
 Each fault is a patch in ``tests/faults/`` that signoff plants in a copy of
 the project before it builds and runs the one row or command named. The
-fault figures come from the same run at commit 7343502.
+fault figures come from the same run at commit 97789e4.
 
-====================  ==========================================  ======================  ===========================  ===========================
+====================  ==========================================  ======================  ===========================  =============================================
 fault                 what the patch does                         caught by               without, tt / ss_cold / ff   with, tt / ss_cold / ff
-====================  ==========================================  ======================  ===========================  ===========================
-dummy_removed         takes cell A's dummy off its storage node   offset, 10 nA           1.89 / 0.98 / 3.04 nA        21.7 / 17.6 / 27.9 nA
-cap_halved            halves cell A's storage capacitor           tau_balance, 0.9..1.1   0.992 / 0.986 / 0.993        0.644 / 0.489 / 0.661
+====================  ==========================================  ======================  ===========================  =============================================
+dummy_removed         takes cell A's dummy off its storage node   offset, 10 nA           2.31 / 1.19 / 4.71 nA        24.3 / 19.3 / 31.9 nA
+cap_halved            halves cell A's storage capacitor           tau_balance, 0.9..1.1   0.992 / 0.986 / 0.993        0.644 / 0.490 / 0.661
 clocks_exchanged      exchanges in, samp and samp_n of A and B    gain_error, 2 %         0.39 / 1.00 / 1.18 %         199.6 / 199.0 / 198.8 %
 ring_segment_missing  leaves out the ring's right-hand bar        make check-structure    passes                       ptap ring is not one closed loop
 shield_missing        leaves out the lowest Metal2 vss row        make check-structure    passes                       passes, not caught
-====================  ==========================================  ======================  ===========================  ===========================
+shield_plate_missing  ends the TopMetal2 plate before cell B's    make check-structure    passes                       cell B's MIM is not under the TopMetal2 vss
+                      storage capacitor                                                                                plate, 67.24 um2 uncovered
+====================  ==========================================  ======================  ===========================  =============================================
 
 The dummy patch keeps the transistor with its source and drain on ``vss``,
 because a cell with no device on ``samp_a_n`` loses that port. The exchanged
 clocks give about 200 % and not the plan's 100 %, because the CDS slope turns
-to minus one. The dummy fault at ff_hot, 27.9 nA, lies above the plan's 13 to
-24 nA.
+to minus one. The dummy fault takes its worst offset at 1.2 uA at every
+corner, and at ff_hot, 31.9 nA, it lies above the plan's 13 to 24 nA.
 
 The shield fault is not caught. Outside the keep-out windows no clock of this
 layout lies within 2 um of a storage net on its own layer. The nearest is
@@ -209,6 +290,12 @@ from the storage via stack. The rule therefore holds by distance, the
 checked zone holds no shield, and removing the nearest one changes nothing
 that the rule asks. It stands in ``signoff/pending`` and in pytest as a
 listed miss. The square cell of the 15 um pitch brings clocks nearer.
+
+The TopMetal2 plate is a shield that the cell has, so the rule check holds
+every MIM under it, and ``shield_plate_missing`` is caught for that reason.
+With the plate ended at the left edge of cell B's bottom plate, the check
+finds 2 of 3 MIMs under the plate and names cell B's storage capacitor at
+(18.380, 0.000; 26.580, 8.200) um.
 
 Own checks
 ----------
@@ -264,15 +351,23 @@ a few pA that a reltol of 1e-6 showed to be numerical.
 Run time
 --------
 
-=================================  ======  ======
-run at commit 7343502, two cores   part    time
-=================================  ======  ======
-``signoff run``                    drc     64 s
-                                   spec    858 s
-                                   faults  242 s
-                                   whole   1101 s
-=================================  ======  ======
+The times below come from the same ``.ci/run`` at commit 97789e4, pinned to
+two cores.
 
-The whole run took 18.4 minutes, inside the 30 minutes that all signoff runs
-may take on two cores. The mismatch deck takes about 7 s a sample on two
-loaded cores, so its 120 runs take about seven of those minutes.
+==============================================  ======  ======
+run                                             part    time
+==============================================  ======  ======
+``signoff run signoff/dual_memory.toml``        drc     43 s
+                                                spec    526 s
+                                                faults  194 s
+                                                whole   721 s
+``signoff run signoff/primitives.toml``         whole   100 s
+``.ci/run``, pytest and pictures included       whole   957 s
+==============================================  ======  ======
+
+Both signoff runs took 821 s, or 13.7 minutes, inside the 30 minutes that
+all signoff runs may take on two cores. The cds deck now runs eight
+transients in place of six, and the droop deck two in place of one.
+Earlier two-core runs of the dual memory took 1101 s at commit 7343502 and
+1207 s at b382488. Those runs and this one were not made under equal load on
+the machine, so the times do not measure what the change costs.
