@@ -6,7 +6,7 @@ Dual memory offset for the Monte Carlo
 
 * The sensor carries 1.2 uA, the end of its range where the cds deck's systematic offset is the
 * larger at all three corners (2.31, 1.19 and 4.71 nA at tt, ss_cold and ff_hot, against 1.89,
-* 0.98 and 3.04 nA at 1.0 uA, on the R-C netlist of the first cut)
+* 0.98 and 3.04 nA at 1.0 uA, A first, on the R-C netlist in .ci/run at commit 97789e4)
 .param level=1.2u
 .param sample_a={t0} sample_b={t0+frame}
 .param reading_a={t0+frame+250n} reading_b={t0+frame+500n}
