@@ -224,8 +224,13 @@ figure yet.
 
 Two whole runs of one layout differ a little. Magic's naming and ordering of
 net pieces changes from run to run, and with reltol 1e-4 that moved the
-offset by up to 0.08 nA between runs at commit 7343502. The noise figure is
-one draw of trnoise and moves further.
+offset by up to 0.08 nA between runs at commit 7343502. In ``.ci/run`` at
+commit e09d480, whose benches and layout are those of 97789e4, the offset at
+tt was 2.442 nA against 2.308 nA, and ``offset_sigma`` at ss_cold was
+1.121 nA against 1.475 nA. The sigma at ss_cold at 1.0 uA was 0.947 nA in
+``.ci/run`` at commit 013675b and 1.162 nA in the runs above and at commit
+7343502. Where that spread comes from was not probed. The noise figure is one
+draw of trnoise and moves further (3.21, 3.93 and 3.47 nA at e09d480).
 
 Hand checks
 -----------
