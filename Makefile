@@ -11,9 +11,9 @@ INSTALLED := $(VENV)/.baymem-installed
 # Configurations to sign off, locked limits files left out
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test netlists layouts pictures signoff clean
+.PHONY: all test netlists layouts models pictures signoff clean
 
-all: netlists layouts signoff
+all: netlists layouts models signoff
 
 # Create the virtual environment
 $(PYTHON):
@@ -51,6 +51,28 @@ layouts: $(INSTALLED)
 	$(PYTHON) -m baymem.build layouts
 	ls -l build/gds/*.gds
 
+# Compile each behavioural model into an OSDI file
+#
+# A source folder other than models/ may be given, as the compile test does.
+MODEL_SOURCES := $(wildcard models/*.va)
+MODEL_FOLDER := build/models
+MODELS = $(patsubst %.va,$(MODEL_FOLDER)/%.osdi,$(notdir $(MODEL_SOURCES)))
+vpath %.va $(sort $(dir $(MODEL_SOURCES)))
+
+models: $(MODELS)
+	$(if $(MODELS),,@echo "build: no Verilog-A source found" >&2; exit 1)
+
+$(MODEL_FOLDER)/%.osdi: %.va
+	@echo "build: $< into $@"
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# Fit the behavioural model's card to the transistor benches at every corner
+.PHONY: model-fit
+model-fit: netlists layouts models
+	@echo "fit: models/dual_memory_model.sp from the cds and droop benches"
+	$(PYTHON) tools/fit_model.py
+
 # Check the guard ring, the clock shields and the TopMetal2 plate of the dual memory
 .PHONY: check-structure
 check-structure: layouts
@@ -73,12 +95,12 @@ study-npn: layouts
 	$(PYTHON) tools/npn_study.py all
 
 # Sign off every configuration
-signoff: netlists layouts kpex
+signoff: netlists layouts models kpex
 	$(if $(CONFIGS),,@echo "signoff: no configuration found in signoff/" >&2; exit 1)
 	$(foreach config,$(CONFIGS),$(call run_signoff,$(config))$(newline))
 
 # Test, then sign off every configuration
-test: netlists layouts pictures kpex
+test: netlists layouts models pictures kpex
 	@echo "test: pytest"
 	@mkdir -p build
 	@status=0; $(PYTHON) -m pytest -q -rxX tests || status=$$?; echo $$status > build/pytest.status; exit $$status
