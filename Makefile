@@ -11,9 +11,9 @@ INSTALLED := $(VENV)/.baymem-installed
 # Configurations to sign off, locked limits files left out
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test netlists layouts pictures signoff clean
+.PHONY: all test netlists layouts lef pictures signoff clean
 
-all: netlists layouts signoff
+all: netlists layouts lef signoff
 
 # Create the virtual environment
 $(PYTHON):
@@ -51,6 +51,12 @@ layouts: $(INSTALLED)
 	$(PYTHON) -m baymem.build layouts
 	ls -l build/gds/*.gds
 
+# Write the LEF views from the layouts and netlists
+lef: netlists layouts
+	@echo "build: LEF views into build/lef"
+	$(PYTHON) -m baymem.build lef
+	ls -l build/lef/*.lef
+
 # Check the guard ring, the clock shields and the TopMetal2 plate of the dual memory
 .PHONY: check-structure
 check-structure: layouts
@@ -73,12 +79,12 @@ study-npn: layouts
 	$(PYTHON) tools/npn_study.py all
 
 # Sign off every configuration
-signoff: netlists layouts kpex
+signoff: netlists layouts lef kpex
 	$(if $(CONFIGS),,@echo "signoff: no configuration found in signoff/" >&2; exit 1)
 	$(foreach config,$(CONFIGS),$(call run_signoff,$(config))$(newline))
 
 # Test, then sign off every configuration
-test: netlists layouts pictures kpex
+test: netlists layouts lef pictures kpex
 	@echo "test: pytest"
 	@mkdir -p build
 	@status=0; $(PYTHON) -m pytest -q -rxX tests || status=$$?; echo $$status > build/pytest.status; exit $$status

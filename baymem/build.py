@@ -7,6 +7,7 @@ from pathlib import Path
 from baymem.cells import cascode_bias, cascode_bias_layout, dual_memory, dual_memory_layout
 from baymem.cells import primitives
 from baymem.layout.export import write_gds
+from baymem.layout.lef import write_lef
 
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "python -m baymem.build netlists"
@@ -19,6 +20,10 @@ CELLS = (
 
 # Size variants of the primitive cells, which the command line builds after the cells
 VARIANTS = tuple((variant, variant) for variant in primitives.variant_cells())
+
+# Cells handed over with a LEF view
+VIEWS = (dual_memory, cascode_bias)
+LEF_GENERATOR = "python -m baymem.build lef"
 
 
 def netlists(folder=ROOT / "build" / "netlist", cells=CELLS):
@@ -43,6 +48,17 @@ def layouts(folder=ROOT / "build" / "gds", cells=CELLS):
             print(f"wrote {shown(written)} ({len(drawn.windows)} keep-out windows)")
 
 
+def lefs(folder=ROOT / "build" / "lef", cells=VIEWS, gds=ROOT / "build" / "gds", netlist=ROOT / "build" / "netlist"):
+    """Write each handed-over cell's LEF view into folder from its layout and netlist."""
+    for schematic in cells:
+        name = schematic.NAME
+        path = Path(folder) / f"{name}.lef"
+        macro = write_lef(Path(gds) / f"{name}.gds", Path(netlist) / f"{name}.spice", path, name, schematic.PIN_ROLES,
+                          LEF_GENERATOR)
+        blocked = sum(len(boxes) for boxes in macro.obstructions.values())
+        print(f"wrote {shown(path)} ({len(macro.pins)} pins, {blocked} obstruction rectangles)")
+
+
 def write_sidecar(drawn, path):
     """Write a cell's keep-out windows and storage via points, in nm, as JSON."""
     data = {
@@ -61,16 +77,22 @@ def shown(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-STEPS = {"netlists": netlists, "layouts": layouts}
+# Each step as run from the command line
+STEPS = {
+    "netlists": lambda: netlists(cells=CELLS + VARIANTS),
+    "layouts": lambda: layouts(cells=CELLS + VARIANTS),
+    "lef": lefs,
+}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m baymem.build", description="Write netlists or layouts of every cell.")
+    parser = argparse.ArgumentParser(prog="python -m baymem.build",
+                                     description="Write netlists, layouts or LEF views of the cells.")
     parser.add_argument("what", choices=STEPS)
     arguments = parser.parse_args(argv)
 
-    # Run the step asked for on the cells and their variants
-    STEPS[arguments.what](cells=CELLS + VARIANTS)
+    # Run the step asked for
+    STEPS[arguments.what]()
 
 
 if __name__ == "__main__":

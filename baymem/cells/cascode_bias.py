@@ -6,6 +6,10 @@ from baymem.sizing import size_cascode_bias
 NAME = "cascode_bias"
 PORTS = ("vcas", "vss")
 
+# Direction and use of each port in the LEF view.
+# vcas is INOUT: the reference current comes in on the same node whose voltage biases the pixels.
+PIN_ROLES = {"vcas": ("INOUT", "ANALOG"), "vss": ("INOUT", "GROUND")}
+
 
 def sizes():
     """Bias diode as baymem.sizing sizes it."""

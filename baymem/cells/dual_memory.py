@@ -8,6 +8,18 @@ NAME = "dual_memory"
 PORTS = ("vss", "iin", "col", "vcas", "samp_a", "samp_a_n", "samp_b", "samp_b_n", "in_a", "in_b", "read_a", "read_b", "park")
 CELLS = ("a", "b")
 
+# Direction and use of each port in the LEF view.
+# The sampling and read phases come from drivers at the column end, not from a clock tree, so
+# they are USE SIGNAL and a router gives them no clock treatment.
+PIN_ROLES = {
+    "vss": ("INOUT", "GROUND"),
+    "iin": ("INPUT", "ANALOG"),
+    "col": ("OUTPUT", "ANALOG"),
+    "vcas": ("INPUT", "ANALOG"),
+    **{clock: ("INPUT", "SIGNAL") for clock in
+       ("samp_a", "samp_a_n", "samp_b", "samp_b_n", "in_a", "in_b", "read_a", "read_b", "park")},
+}
+
 
 def sizes():
     """Memory and cascode transistors as baymem.sizing sizes them."""
