@@ -376,3 +376,95 @@ transients in place of six, and the droop deck two in place of one.
 Earlier two-core runs of the dual memory took 1101 s at commit 7343502 and
 1207 s at b382488. Those runs and this one were not made under equal load on
 the machine, so the times do not measure what the change costs.
+
+LEF view
+--------
+
+Both cells are handed over as LEF 5.8 macros of ``CLASS BLOCK`` in
+``lef/dual_memory.lef`` and ``lef/cascode_bias.lef``. ``baymem/layout/lef.py``
+writes them from the drawn GDS and the port list of the schematic netlist, and
+the files are generated, so you never edit them by hand. The size is the
+bounding box of everything drawn, 30.75 um by 12.23 um for ``dual_memory`` and
+12.04 um by 4.83 um for ``cascode_bias``. Its lower left corner lies at
+(-0.81, -0.81) um in the layout's own coordinates, so ``ORIGIN 0.810 0.810``
+puts that corner on the placement point, and the pin and obstruction shapes
+keep the layout's coordinates.
+
+Each pin is the piece of metal under its port's label, on the label's layer,
+written as rectangles. A piece is the metal of one layer that touches itself,
+so a pin never reaches through a via. Each paired clock changes row at the
+crossover on the axis, and only its part from the left edge to the axis is the
+pin. You therefore join the clocks, ``iin``, ``col`` and ``vcas`` at the left
+edge of ``dual_memory`` and ``vss`` anywhere on the ring.
+
+===================================  =========  ======  ======  ===================================
+port                                 direction  use     layer   pin
+===================================  =========  ======  ======  ===================================
+vss                                  INOUT      GROUND  Metal1  the ptap ring
+iin                                  INPUT      ANALOG  Metal2  its row and three switch stubs
+col                                  OUTPUT     ANALOG  Metal2  its row
+vcas                                 INPUT      ANALOG  Metal4  its line over the lowest vss row
+samp_a, samp_a_n, samp_b, samp_b_n   INPUT      SIGNAL  Metal2  its row up to the axis crossover
+in_a, in_b, read_a, read_b           INPUT      SIGNAL  Metal2  its row up to the axis crossover
+park                                 INPUT      SIGNAL  Metal2  its row, the whole width
+===================================  =========  ======  ======  ===================================
+
+The sampling and read phases come from drivers at the column end and not from
+a clock tree, so they are ``USE SIGNAL``. In ``cascode_bias``, ``vcas`` is
+``INOUT`` on Metal1, because the reference current comes in on the node whose
+voltage biases the pixels, and ``vss`` is its ptap ring on Metal1. The macros
+allow ``SYMMETRY X Y``, so an array may mirror them.
+
+All other metal is under ``OBS``, on its own layer and as drawn. In
+``dual_memory`` that is every routing layer from Metal1 to TopMetal2, the
+TopMetal2 ``vss`` plate over the storage capacitors included, since it is not
+the piece under the ``vss`` label. ``cascode_bias`` has no other metal and no
+``OBS``.
+
+==========  ========================
+layer       obstruction rectangles
+==========  ========================
+Metal1      111
+Metal2      53
+Metal3      59
+Metal4      15
+Metal5      12
+TopMetal1   8
+TopMetal2   1
+==========  ========================
+
+The writer refuses, with the cell and the port named, a port with no label, a
+label on a layer with no metal under it, a label that names no port, and a
+layout that is missing, empty or without metal. It takes the names of the
+routing layers from the kit's technology LEF,
+``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef``, and
+refuses one whose routing layers differ from those that Baymem draws.
+
+You rebuild the views with ``make lef``, which runs
+``python -m baymem.build lef`` after the netlists and layouts and writes them
+to ``build/lef``. ``make``, ``make signoff`` and ``make test`` run it first.
+After a change to a layout, you copy both files from ``build/lef`` to ``lef/``
+and commit them.
+
+signoff holds the views with two checks of ``signoff/dual_memory.toml``. The
+``lef`` check reads the committed view of each cell (``lef = "lef/{cell}.lef"``)
+against its layout, and the ``[[rebuilt]]`` entry holds each committed file
+equal to the one in ``build/lef``. The run
+``signoff run signoff/dual_memory.toml --only lef,rebuilt -v`` at dd19387,
+after ``make lef``, passed every item.
+
+==================  ================================================
+item                result
+==================  ================================================
+dual_memory/size    pass, 30.75 by 12.23 um
+dual_memory/pins    pass, 13 pins
+dual_memory/cover   pass, 0 pieces of metal under no PIN or OBS
+cascode_bias/size   pass, 12.04 by 4.83 um
+cascode_bias/pins   pass, 2 pins
+cascode_bias/cover  pass, 0 pieces of metal under no PIN or OBS
+lef/dual_memory     pass, equals build/lef/dual_memory.lef
+lef/cascode_bias    pass, equals build/lef/cascode_bias.lef
+==================  ================================================
+
+``tests/test_lef.py`` checks the writer on small layouts drawn in the test and
+compares the committed views with ones written again from ``build/``.
