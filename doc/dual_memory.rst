@@ -468,3 +468,126 @@ lef/cascode_bias    pass, equals build/lef/cascode_bias.lef
 
 ``tests/test_lef.py`` checks the writer on small layouts drawn in the test and
 compares the committed views with ones written again from ``build/``.
+
+Behavioural model
+-----------------
+
+``models/dual_memory.va`` is a Verilog-A model of ``dual_memory`` with the
+cell's ports in the cell's order, so that you can simulate a column or an
+array without the cell's transistors. ``make models`` compiles it with
+OpenVAF into ``build/models/dual_memory.osdi``, and a compile error stops
+the build. ``models/dual_memory_model.sp`` holds the fitted model card and
+the subcircuit ``dual_memory_model`` that wraps the compiled device. You load
+the OSDI file (``pre_osdi`` in ngspice, or ``[spice] osdi`` in a signoff
+configuration), include the kit's ``cornerMOSlv.lib`` section and then the
+card, and place ``dual_memory_model`` where you would place the cell.
+
+The model works as follows.
+
+* The input node sits at ``v_input`` (0.4 V) behind ``r_input`` (10 kohm),
+  and the model reads the sensor current from its voltage.
+* While a cell's ``samp`` clock is high, its held current follows the input
+  with the time constant ``tau`` (10 ns). The sampling window of 200 ns is
+  20 time constants long, so ``tau`` is not fitted.
+* While the cell holds, the held current falls at
+  ``droop + droop_level (held - 1.1 uA) + droop_track (held - input)``. The
+  last term is the leak of the storage-side series switch once the input,
+  and with it ``vhold``, has moved away from the held level.
+* While a cell's ``read`` clock is high, the model sinks
+  ``gain x held + offset`` of that cell from ``col``.
+
+Every clock switches at 0.6 V with a tanh edge 20 mV wide. ``vcas`` and
+``park`` have no effect, the model has no mismatch and no noise, and the
+input node does not move with the current. It also leaves out the charge that
+the drain node of a transistor cell draws in the first 100 ns of a read, so
+you integrate the column current only after that, as the model bench does.
+
+Fit
+~~~
+
+``make model-fit`` runs ``tools/fit_model.py``. It runs the cds and droop
+benches with ``signoff sim`` on the extracted cell at each signoff corner and
+solves for the parameters. The two sampling orders of the cds bench give the
+droop rate at 1.0 uA and 1.2 uA and the static difference between the
+cells, the droop bench gives ``droop_track``, the cds slope gives ``gain``
+once the droop terms are taken out, and the first reads of the droop bench
+give the read offsets. The hold times come from the decks' own ``.param``
+lines. The card says which commit and runs it was fitted from. The committed
+card came from the runs at commit 3646040.
+
+===  =======  ==========  ==========  ===========  ===========  ===========
+set  gain     offset_a    offset_b    droop        droop_level  droop_track
+===  =======  ==========  ==========  ===========  ===========  ===========
+tt   0.99694  -3.289 nA   -2.948 nA   0.181 nA/us  261 /s       129 /s
+ss   0.99062  6.617 nA    7.010 nA    0.072 nA/us  85 /s        114 /s
+ff   0.98930  -8.747 nA   -8.503 nA   0.377 nA/us  805 /s       132 /s
+===  =======  ==========  ==========  ===========  ===========  ===========
+
+A model fitted at tt alone misses at the other corners, and the miss comes
+from the process, not from the temperature or the supply. With the tt set
+alone, the model bench gave 0.388 %, 2.986 % and 3.526 % at tt, ss_cold and
+ff_hot. The same set at tt process gave 0.129 % at -20 C, 0.172 % at 60 C,
+0.194 % at 1.08 V and 0.484 % at 1.32 V, while ss_cold at 27 C still gave
+2.6 %. The droop at equal input follows the gate current of Mm, which the
+kit's oxide corners move. A diode-connected 0.59 um / 1.7 um device at 1 uA
+draws 1.56 pA of gate current at tt, 0.55 pA at ss_cold and 4.36 pA at
+ff_hot, in a hand run of ngspice on the kit's models. The card therefore
+holds a set for each process and picks it from the kit's
+``sg13g2_lv_nmos_toxo`` parameter, 1.0 at tt, 1.04 at ss and 0.96 at ff.
+Between those values it interpolates, so a process of the sf or fs corner
+gets a set halfway between tt and its neighbour.
+
+Model bench
+~~~~~~~~~~~
+
+``benches/model.sp`` runs the extracted cell and the model side by side on
+the same clocks, each with its own sensor stand-in and its own column
+integrator. An integrator holds its column at ``vref`` with an ideal source
+and charges an ideal 1 pF capacitor with the column current, negative over
+the last 100 ns of the first read and positive over the last 100 ns of the
+second. Its output is Vout = vref + dI T / C with T = 100 ns, 5 mV for
+50 nA. These ideal elements live in the bench only. Cell A samples the
+pedestal and cell B the pedestal plus the signal one frame later, as in the
+cds bench. The signals of 50, 100 and 200 nA run on a 1.0 uA pedestal and on
+a pedestal of 1.2 uA less the signal, so both ends of the input range are
+run. ``model.error_pct`` is the largest difference of the two outputs as a
+share of dI T / C.
+
+The table gives the figure from ``signoff sim signoff/dual_memory.toml
+model`` at commit 3646040 with the committed card, at each corner and at
+other temperatures of the same corner (``--at temp=``).
+
+==========  ======  =============  ==============  ===============
+corner      temp    error          worst at        cell and model
+                                                   at 50 nA on 1 uA
+==========  ======  =============  ==============  ===============
+tt          27 C    0.388 %        50 nA, 1.15 uA  51.87, 51.77 nA
+ss_cold     -20 C   0.184 %        50 nA, 1.15 uA  50.69, 50.63 nA
+ff_hot      60 C    0.424 %        50 nA, 1.15 uA  52.52, 52.62 nA
+tt          -20 C   0.129 %        100 nA, 1.1 uA  51.78, 51.77 nA
+tt          60 C    0.172 %        50 nA, 1.15 uA  51.72, 51.77 nA
+ss_cold     27 C    0.224 %        100 nA, 1.0 uA  50.72, 50.63 nA
+ss_cold     60 C    0.259 %        200 nA, 1.0 uA  50.70, 50.63 nA
+ff_hot      -20 C   1.252 %        50 nA, 1.0 uA   53.25, 52.62 nA
+ff_hot      27 C    0.796 %        50 nA, 1.0 uA   53.02, 52.62 nA
+==========  ======  =============  ==============  ===============
+
+The ff set was fitted at 60 C, and at ff process the cell's offset rises as
+it gets colder, so ff process at -20 C is the worst point found, at 1.25 %
+against the 2 % row. The model has no temperature term.
+
+Each ``signoff sim`` extracts the cell again, and Magic does not always give
+the same netlist. In two extractions of the same layout the two wire
+resistors of ``col`` (51.2 ohm and 44.7 ohm) changed places between the read
+switches of A and B, and the ``iin`` pieces moved between the input switches.
+On an earlier form of this bench, the cell's output at 50 nA on 1 uA at tt
+was 51.65 nA from one extraction and 51.71 nA from the other, and the error
+figure carries about 0.1 % from this. The run-to-run spread of the offset
+that earlier runs showed may have the same cause, which was not checked.
+
+``tests/test_model.py`` compiles the model and checks its held and read
+currents against a hand calculation, the integrator against dI T / C for two
+ideal current pairs, the bench's figure and its worst case on ideal
+stand-ins, the fit on logs written from known parameters and on the logs of
+a signoff run, the card's choice of set at each oxide factor, and that a
+broken source fails ``make models``.
