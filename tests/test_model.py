@@ -250,6 +250,13 @@ def test_deck_timing_by_hand():
         assert times[name] == pytest.approx(value, abs=1e-12), name
 
 
+def test_deck_timing_refuses_a_missing_include(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("Deck\n.include $ROOT/benches/absent_frame.inc\n.param t0=1u\n.end\n")
+    with pytest.raises(fit_model.FitError, match="absent_frame.inc is missing"):
+        fit_model.deck_parameters(deck)
+
+
 def test_fit_recovers_known_parameters(tmp_path):
     # Logs written from known parameters through the model's own equations must give them back
     times = fit_model.timing()

@@ -48,13 +48,27 @@ def progress(message):
     print(f"fit: {message}", flush=True)
 
 
+def deck_lines(path):
+    """The lines of a deck, with each project file that it includes put in place."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".include") and "$ROOT" in line:
+            included = Path(line.split(None, 1)[1].strip().strip('"').replace("$ROOT", str(REPOSITORY)))
+            if not included.is_file():
+                raise FitError(f"{path}: included file {included} is missing")
+            lines += deck_lines(included)
+        else:
+            lines.append(line)
+    return lines
+
+
 def deck_parameters(path, **given):
     """Values of a deck's .param lines, with given values in place of the deck's own."""
     path = Path(path)
     if not path.is_file():
         raise FitError(f"deck {path} is missing")
     values = {}
-    for line in path.read_text().splitlines():
+    for line in deck_lines(path):
         if not line.lower().startswith(".param"):
             continue
         for name, expression in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
