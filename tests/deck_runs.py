@@ -50,7 +50,10 @@ def run(folder, name, text, start_file=None):
         shutil.copy(start_file, Path(folder) / ".spiceinit")
 
     # Run it on one thread and keep the log
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    #
+    # signoff writes a deck's .include of $ROOT/benches/... into the deck it runs, and
+    # ngspice alone reads $ROOT from the environment, so the root is set there.
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1", ROOT=str(ROOT))
     done = subprocess.run(command, cwd=folder, env=environment, capture_output=True, text=True, timeout=600)
     log = done.stdout + done.stderr
     (Path(folder) / f"{name}.log").write_text(log)
