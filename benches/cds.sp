@@ -105,6 +105,14 @@ if vecmin(held) > 0.5u
   let iin_max_v = vecmax(peaks)
   print offset_na offset_b_first_na offset_high_na offset_high_b_first_na offset_abs_na offset_worst_level_ua
   print cds_slope gain_error_pct iin_max_v
+
+  * Print the CDS output at each signal, in nA, for the datasheet's transfer curve
+  let transfer_0_na = cds[0] * 1e9
+  let transfer_50_na = cds[1] * 1e9
+  let transfer_100_na = cds[2] * 1e9
+  let transfer_150_na = cds[3] * 1e9
+  let transfer_200_na = cds[4] * 1e9
+  print transfer_0_na transfer_50_na transfer_100_na transfer_150_na transfer_200_na
 else
   echo "no figures: a read carried under half the pedestal"
 end

@@ -270,7 +270,7 @@ def test_cds_arithmetic_on_known_cells(tmp_path, offset_b, low, high, level):
 def test_cds_voids_a_dead_cell(tmp_path):
     # A cell that reads nothing gives no figures at all, never an offset of zero
     figures = run_bench(tmp_path, "cds", gain_a=0, offset_a=0, gain_b=0, offset_b=0, tau_a=1e-9, tau_b=1e-9)
-    assert not {"offset_na", "offset_abs_na", "gain_error_pct", "iin_max_v"} & set(figures)
+    assert not {"offset_na", "offset_abs_na", "gain_error_pct", "iin_max_v", "transfer_0_na"} & set(figures)
 
 
 def test_settling_arithmetic_on_known_cells(tmp_path):
@@ -314,3 +314,13 @@ def test_input_peak_found_in_an_early_run(tmp_path):
                         kick=500e-9)
     print(f"iin peak {figures['iin_max_v'] * 1e3:.4f} mV")
     assert figures["iin_max_v"] == pytest.approx(1.7e-3, rel=1e-3)
+
+
+def test_cds_prints_its_transfer_points(tmp_path):
+    # Cell B reads 1 % high and 3 nA low, and A holds the pedestal, so the CDS output at a signal s
+    # is 1 % of the 1 uA pedestal, plus 1.01 s, less 3 nA
+    figures = run_bench(tmp_path, "cds", gain_a=1, offset_a=0, gain_b=1.01, offset_b=-3e-9, tau_a=1e-9, tau_b=1e-9)
+    for signal in (0, 50, 100, 150, 200):
+        expected = 10 + 1.01 * signal - 3
+        print(f"cds: transfer at {signal} nA, printed {figures[f'transfer_{signal}_na']:.4f} nA, hand {expected:.4f} nA")
+        assert figures[f"transfer_{signal}_na"] == pytest.approx(expected, abs=0.01)
