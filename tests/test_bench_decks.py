@@ -1,4 +1,4 @@
-"""Mismatch, frame and droop bench tests"""
+"""Mismatch, frame, droop and frame time bench tests"""
 
 import os
 from pathlib import Path
@@ -183,3 +183,53 @@ def test_droop_voids_a_dead_cell(tmp_path):
     # Check that a cell that reads nothing gives no droop, never a droop of zero
     figures = run_on_stand_ins(tmp_path, "droop", gain_a=0)
     assert "droop_abs_na" not in figures
+
+
+# Frame time deck
+
+FRAME_TIMES_US = (2, 5, 10, 20)
+
+# Cell A's sample ends 201 ns after t0 and its read window is centred 400 ns after the second
+# sample starts, so A holds for the frame plus 199 ns. B holds from 201 ns to 650 ns after
+# the second sample starts, 449 ns in every frame.
+HOLD_A_BEYOND_FRAME_US = 0.199
+HOLD_B_US = 0.449
+
+
+@pytest.mark.parametrize("cell", ["a", "b"])
+def test_frame_time_reads_move_with_the_frame(tmp_path, cell):
+    # A drift of 5 nA in 20 us in one cell moves the offset by 0.25 nA a microsecond of its hold
+    rate = 5 / 20
+    figures = run_on_stand_ins(tmp_path, "frame_time", **{f"drift_{cell}": drift(5)})
+    for frame in FRAME_TIMES_US:
+        if cell == "a":
+            expected = -rate * (frame + HOLD_A_BEYOND_FRAME_US)
+        else:
+            expected = rate * HOLD_B_US
+        progress(f"frame_time: drift in {cell}, {frame} us, printed {figures[f'offset_{frame}us_na']:.4f} nA, "
+                 f"hand {expected:.4f} nA")
+        assert figures[f"offset_{frame}us_na"] == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("offset_a, offset_b", [(0, -3e-9), (-3e-9, 0)])
+def test_frame_time_offset_is_b_minus_a(tmp_path, offset_a, offset_b):
+    # Check the sign with the low cell first in one case and second in the other
+    figures = run_on_stand_ins(tmp_path, "frame_time", offset_a=offset_a, offset_b=offset_b)
+    for frame in FRAME_TIMES_US:
+        assert figures[f"offset_{frame}us_na"] == pytest.approx((offset_b - offset_a) * 1e9, abs=0.01)
+
+
+def test_frame_time_ten_microseconds_is_the_cds_run(tmp_path):
+    # Run both decks on the same drifting cells; the 10 us frame is the cds run at 1.2 uA, A first
+    values = {"drift_a": drift(5), "drift_b": drift(-2), "offset_b": 1e-9}
+    frame_time = run_on_stand_ins(tmp_path, "frame_time", **values)
+    cds = run_on_stand_ins(tmp_path, "cds", **values)
+    progress(f"frame_time: 10 us offset {frame_time['offset_10us_na']:.5f} nA, "
+             f"cds offset_high_na {cds['offset_high_na']:.5f} nA")
+    assert frame_time["offset_10us_na"] == pytest.approx(cds["offset_high_na"], abs=1e-4)
+
+
+def test_frame_time_voids_a_dead_cell(tmp_path):
+    # Check that a cell that reads nothing gives no offsets, never offsets of zero
+    figures = run_on_stand_ins(tmp_path, "frame_time", gain_b=0)
+    assert not {f"offset_{frame}us_na" for frame in FRAME_TIMES_US} & set(figures)
