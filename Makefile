@@ -11,7 +11,7 @@ INSTALLED := $(VENV)/.baymem-installed
 # Configurations to sign off, locked limits files left out
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test netlists layouts pictures signoff clean
+.PHONY: all test netlists layouts pictures signoff datasheet clean
 
 all: netlists layouts signoff
 
@@ -85,6 +85,14 @@ test: netlists layouts pictures kpex
 	$(if $(CONFIGS),,@echo "signoff: no configuration found in signoff/" >&2; exit 1)
 	$(foreach config,$(CONFIGS),$(call run_signoff,$(config))$(newline))
 
+# Write the datasheet of the dual memory from its last signoff run
+#
+# make signoff leaves the run in build/signoff/dual_memory and its commit record in
+# build/logs; the layout picture comes from make pictures.
+datasheet: pictures
+	@echo "datasheet: doc/dual_memory_datasheet.rst and doc/pictures from build/signoff/dual_memory"
+	$(PYTHON) tools/datasheet.py
+
 # Remove built files
 clean:
 	rm -rf build
@@ -99,13 +107,28 @@ endef
 # The run's output goes to the terminal as it comes and to a log under
 # build/logs. A run that exits non-zero or whose last line is neither
 # SIGNOFF PASS nor SIGNOFF OPEN stops make.
+#
+# Beside the log, a record names the commit that the run started from and
+# whether the tree held changes or untracked files then. Once the run has
+# passed or stayed open, the record gets the hash of its report.json, which
+# ties it to this run and no later one.
 define run_signoff
 	@mkdir -p build/logs
 	@echo "signoff: running $(1)"
+	@record=build/logs/signoff_$(notdir $(basename $(1))).commit; \
+	if commit=$$(git rev-parse HEAD 2>/dev/null) && changes=$$(git status --porcelain); then \
+	    { echo "commit $$commit"; \
+	      if [ -z "$$changes" ]; then echo "tree clean"; else echo "tree dirty"; echo "$$changes" | sed 's/^/changed /'; fi; \
+	    } > $$record; \
+	else \
+	    echo "commit unknown, not a git checkout" > $$record; \
+	fi
 	@start=$$(date +%s); status=0; \
 	signoff run $(1) 2>&1 | tee build/logs/signoff_$(notdir $(basename $(1))).log || status=$$?; \
 	echo "signoff: $(1) took $$(( $$(date +%s) - start )) s, exit status $$status"; \
 	exit $$status
 	@tail -n 1 build/logs/signoff_$(notdir $(basename $(1))).log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' \
 	    || { echo "signoff: $(1) did not end with SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
+	@report=build/signoff/$(notdir $(basename $(1)))/report.json; \
+	echo "report $$(sha256sum $$report | cut -d ' ' -f 1)" >> build/logs/signoff_$(notdir $(basename $(1))).commit
 endef
