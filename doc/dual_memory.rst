@@ -9,7 +9,10 @@ is the diode that sets the cascode gate line ``vcas``, one per column.
 
 You build both cells with ``make``, which writes the netlists to
 ``build/netlist`` and the layouts to ``build/gds``, and signs them off with
-``signoff run signoff/dual_memory.toml``.
+``signoff run signoff/dual_memory.toml``. The datasheet,
+``doc/dual_memory_datasheet.rst``, gives the ports, the timing and every
+row of the last such run, and ``make datasheet`` writes it after
+``make signoff``.
 
 Circuit
 -------
@@ -113,6 +116,8 @@ bench        what it runs                                         figures       
 cds          the nominal frame in both sampling orders at equal   offset_abs_na, gain_error_pct,   offset, gain_error,
              input, at 1.0 uA and at 1.2 uA, then signals of 0    iin_max_v                        input_headroom
              to 200 nA on the 1 uA pedestal
+frame_time   the nominal frame at equal input and 1.2 uA, A       offset_10us_na                   frame_time_offset
+             first, with frames of 2, 5, 10 and 20 us
 mismatch     the nominal frame once at equal input and 1.2 uA,    offset_na, iin_max_v             offset_sigma
              A first
 settling     200 nA steps with 200 ns and 2 us windows, then      error_pct, tau_ratio             settling, tau_balance
@@ -126,10 +131,20 @@ coupling     the coupling table of the extracted netlist          own_difference
 crosscheck   klayout-pex against Magic, entry by entry            worst_ratio                      extraction_agreement
 ===========  ===================================================  ===============================  ===========================
 
+The cds and frame_time decks take the nominal frame's timing, cells,
+sources and clocks from one file, ``benches/nominal_frame.inc``, which
+signoff writes into each deck that it runs. The frame_time deck's 10 us
+frame is therefore the cds run at 1.2 uA with A first. Its design row holds
+that point to the offset row's 10 nA, because signoff runs only the benches
+that a row uses. The cds deck also prints its CDS output at each signal
+(``transfer_0_na`` to ``transfer_200_na``) and the frame_time deck the
+offset at each frame (``offset_2us_na`` to ``offset_20us_na``), which the
+datasheet plots.
+
 The whole run must stay within 30 minutes on two cores, so each deck runs
 with the loosest settings that leave its figures where the tight ones put
-them. Each deck's comment gives its own comparison. ``cds``, ``mismatch``,
-``frame`` and ``droop`` run with reltol 1e-4 and a 20 ns step cap. The
+them. Each deck's comment gives its own comparison. ``cds``, ``frame_time``,
+``mismatch``, ``frame`` and ``droop`` run with reltol 1e-4 and a 20 ns step cap. The
 ``settling`` deck keeps a 2 ns cap, because its figures come from
 exponential settling, and spaces its two samples 2.5 us apart instead of a
 frame. The ``noise`` deck keeps reltol 1e-5 and places its white noise points

@@ -386,6 +386,7 @@ def spice_value(text, params):
     def plain(match):
         return repr(float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1))
 
+    # Evaluate without builtins, since a deck's expressions are arithmetic of its parameters
     try:
         return float(eval(SPICE_NUMBER.sub(plain, expression), {"__builtins__": {}}, dict(params)))
     except Exception as error:
@@ -752,8 +753,7 @@ def make(run=RUN, record=RECORD, config=CONFIG, pending=PENDING, layout=LAYOUT_P
 
     # Read the ports, the timing and the area
     ports = netlist_ports(run / "netlists" / f"{CELL}.spice")
-    unknown = [port for port in ports if port not in PORTS]
-    if unknown or len(ports) != len(PORTS):
+    if set(ports) != set(PORTS) or len(ports) != len(PORTS):
         raise DatasheetError(f"ports of the netlist ({' '.join(ports)}) are not the plan's "
                              f"({' '.join(PORTS)})")
     timing = frame_timing(run / "spec" / TRANSFER_BENCH / corners[0]["name"] / "run.sp")

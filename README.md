@@ -17,7 +17,7 @@ make test
 
 Two lists tell you what is not met yet. pytest marks each listed miss of the tests as an expected failure, and `make test` prints the reason of every one of them in pytest's short summary. The figures and parts of the plan that are not met or not built stand in `signoff/pending`, which `.ci/run` prints before the tests. In each run, signoff prints every failed item that the list holds open with the reason written there.
 
-While you work, `make netlists`, `make layouts`, `make pictures`, `make kpex`, `make signoff` and `make clean` run one step each. `make check-structure` runs the project's own layout rule check on the drawn `dual_memory`, and `make study-npn` runs the study of the npn array's delta Vbe (`doc/studies/npn_dvbe.rst`) into `build/studies`. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
+While you work, `make netlists`, `make layouts`, `make pictures`, `make kpex`, `make signoff` and `make clean` run one step each. `make check-structure` runs the project's own layout rule check on the drawn `dual_memory`, and `make study-npn` runs the study of the npn array's delta Vbe (`doc/studies/npn_dvbe.rst`) into `build/studies`. `make datasheet` writes `doc/dual_memory_datasheet.rst` and its pictures in `doc/pictures` from the last `make signoff` run of `dual_memory`. It refuses a run that `make signoff` did not record, or one that started from a tree with changes or untracked files, because the sheet names the commit that made its figures. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
 
 ## Verdicts
 
@@ -60,8 +60,8 @@ These folders hold the project as it stands.
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for the planted-fault patches |
-| `tools/` | table generators and the layout picture script |
-| `doc/` | cell note, design review table, primitive user guide (`primitives.rst`) and studies |
+| `tools/` | table generators, the datasheet generator and the layout picture script |
+| `doc/` | cell note, generated datasheet with its pictures, design review table, primitive user guide (`primitives.rst`) and studies |
 | `build/` | generated netlists, GDS, extracted netlists and simulation output, not committed |
 
 Later steps of the plan add these. They do not exist yet.
