@@ -12,84 +12,35 @@ Dual memory behavioural model against the transistor-level cell
 * pedestal of 1.0 uA and on one of 1.2 uA less the signal (the 200 nA signal spans the range).
 * The figure is the largest difference of the two outputs as a share of dI T / C.
 
-* Timing of the nominal frame, which starts at t0
-.param t0=1u frame=10u window=200n
-.param pedestal=1u signal=100n vref=0.4 bias=1.1u
-.param sample_a={t0} sample_b={t0+frame}
-.param reading_a={t0+frame+250n} reading_b={t0+frame+500n}
-.param step={t0+frame/2}
+* Timing, cells, sources, clocks and park of the nominal frame, the cell read through Vcolumn
+.include $ROOT/benches/nominal_frame.inc
 .param integration=100n capacitance=1p
 
-* Both cells sample together until warm, so that the operating point has no floating node.
-* Each then takes one sample of the pedestal alone, in the frame's order, as the frames before would leave it.
-.param warm=20n prior=100n gap=400n
-.param prior_a={prior} prior_b={prior+gap}
+* Model, with a sensor stand-in and a column source of its own
+Xmodel 0 iin_model col_model vcas samp_a samp_a_n samp_b samp_b_n in_a in_b read_a read_b park dual_memory_model
+Isensor_model supply iin_model PWL(0 {pedestal} {step} {pedestal} {step+1n} {pedestal+signal})
+Vcolumn_model col_model 0 {vref}
 
-* Column integrator on an ideal capacitor
+* Column integrators on ideal capacitors
 *
-* The column is held at vref by a source whose current, signed by the window source, charges
-* the capacitor. The reset conductance holds the output at vref until the first read starts.
-.subckt column_integrator col out sign reset params: vref=0.4 capacitance=1p
-Vhold col 0 {vref}
-Bcharge 0 out I=-i(Vhold)*v(sign)
+* Each column source holds its column at vref, and its current, signed by the window source,
+* charges a capacitor. Each window is negative over the first read and positive over the second,
+* and closes as its read clock starts to fall, so that no falling read current is taken in.
+* The reset conductance holds both outputs at vref until the first read starts.
+Bcharge 0 out I=-i(Vcolumn)*v(sign)
 Breset out reference I=v(reset)*(v(out)-v(reference))/1k
 Cintegrate out reference {capacitance}
+Bcharge_model 0 out_model I=-i(Vcolumn_model)*v(sign)
+Breset_model out_model reference I=v(reset)*(v(out_model)-v(reference))/1k
+Cintegrate_model out_model reference {capacitance}
 Vreference reference 0 {vref}
-.ends
-
-* Cells
-Xdut 0 iin col vcas samp_a samp_a_n samp_b samp_b_n in_a in_b read_a read_b park dual_memory
-Xbias vcas 0 cascode_bias
-Xmodel 0 iin_model col_model vcas samp_a samp_a_n samp_b samp_b_n in_a in_b read_a read_b park dual_memory_model
-
-* Sensor stand-ins and bias
-Vsupply supply 0 {vdd}
-Isensor supply iin PWL(0 {pedestal} {step} {pedestal} {step+1n} {pedestal+signal})
-Isensor_model supply iin_model PWL(0 {pedestal} {step} {pedestal} {step+1n} {pedestal+signal})
-Ibias supply vcas {bias}
-
-* Column integrators, negative over the first read's window and positive over the second's.
-* Each window closes as its read clock starts to fall, so that no falling read current is taken in.
-Xintegrator col out sign reset column_integrator vref={vref} capacitance={capacitance}
-Xintegrator_model col_model out_model sign reset column_integrator vref={vref} capacitance={capacitance}
 Vsign sign 0 PWL(0 0 {reading_a+199n-integration} 0 {reading_a+200n-integration} -1
 + {reading_a+199n} -1 {reading_a+200n} 0
 + {reading_b+199n-integration} 0 {reading_b+200n-integration} 1 {reading_b+199n} 1 {reading_b+200n} 0)
 Vreset reset 0 PWL(0 1 {reading_a} 1 {reading_a+1n} 0)
 
-* Cell A clocks
-Vsamp_a samp_a 0 PWL(0 {vdd} {warm} {vdd} {warm+1n} 0
-+ {prior_a} 0 {prior_a+1n} {vdd} {prior_a+window} {vdd} {prior_a+window+1n} 0
-+ {sample_a} 0 {sample_a+1n} {vdd} {sample_a+window} {vdd} {sample_a+window+1n} 0)
-Vsamp_a_n samp_a_n 0 PWL(0 0 {warm} 0 {warm+1n} {vdd}
-+ {prior_a} {vdd} {prior_a+1n} 0 {prior_a+window} 0 {prior_a+window+1n} {vdd}
-+ {sample_a} {vdd} {sample_a+1n} 0 {sample_a+window} 0 {sample_a+window+1n} {vdd})
-Vin_a in_a 0 PWL(0 {vdd} {warm+10n} {vdd} {warm+11n} 0
-+ {prior_a-3n} 0 {prior_a-2n} {vdd} {prior_a+window+10n} {vdd} {prior_a+window+11n} 0
-+ {sample_a-3n} 0 {sample_a-2n} {vdd} {sample_a+window+10n} {vdd} {sample_a+window+11n} 0)
-Vread_a read_a 0 PWL(0 0 {reading_a} 0 {reading_a+1n} {vdd} {reading_a+200n} {vdd} {reading_a+201n} 0)
-
-* Cell B clocks
-Vsamp_b samp_b 0 PWL(0 {vdd} {warm} {vdd} {warm+1n} 0
-+ {prior_b} 0 {prior_b+1n} {vdd} {prior_b+window} {vdd} {prior_b+window+1n} 0
-+ {sample_b} 0 {sample_b+1n} {vdd} {sample_b+window} {vdd} {sample_b+window+1n} 0)
-Vsamp_b_n samp_b_n 0 PWL(0 0 {warm} 0 {warm+1n} {vdd}
-+ {prior_b} {vdd} {prior_b+1n} 0 {prior_b+window} 0 {prior_b+window+1n} {vdd}
-+ {sample_b} {vdd} {sample_b+1n} 0 {sample_b+window} 0 {sample_b+window+1n} {vdd})
-Vin_b in_b 0 PWL(0 {vdd} {warm+10n} {vdd} {warm+11n} 0
-+ {prior_b-3n} 0 {prior_b-2n} {vdd} {prior_b+window+10n} {vdd} {prior_b+window+11n} 0
-+ {sample_b-3n} 0 {sample_b-2n} {vdd} {sample_b+window+10n} {vdd} {sample_b+window+11n} 0)
-Vread_b read_b 0 PWL(0 0 {reading_b} 0 {reading_b+1n} {vdd} {reading_b+200n} {vdd} {reading_b+201n} 0)
-
-* Park, low from each sampling edge until 3 ns before the input switch opens
-Vpark park 0 PWL(0 {vdd}
-+ {prior} {vdd} {prior+1n} 0 {prior+window+7n} 0 {prior+window+8n} {vdd}
-+ {prior+gap} {vdd} {prior+gap+1n} 0 {prior+gap+window+7n} 0 {prior+gap+window+8n} {vdd}
-+ {t0} {vdd} {t0+1n} 0 {t0+window+7n} 0 {t0+window+8n} {vdd}
-+ {t0+frame} {vdd} {t0+frame+1n} 0 {t0+frame+window+7n} 0 {t0+frame+window+8n} {vdd})
-
-* Tolerances of the cds deck, whose offset this bench must resolve to well under 1 nA
-.option reltol=1e-4 abstol=1e-15 chgtol=1e-18 method=gear
+* The include holds the cds deck's tolerances, which resolve its offset to well under 1 nA.
+* Its sampling order stays at A first, and each run sets the pedestal and the signal.
 
 .control
 set num_threads=1

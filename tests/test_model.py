@@ -110,16 +110,27 @@ def test_model_holds_and_reads_as_by_hand(tmp_path, droop_track, moved):
 
 
 def integrator_deck(first, second):
-    """The model deck's integrator and window sources, read by ideal currents in place of both cells."""
-    text = (ROOT / "benches" / "model.sp").read_text()
-    params = "\n".join(line for line in text.splitlines() if line.startswith(".param"))
-    subcircuit = re.search(r"(?ms)^\.subckt column_integrator.*?^\.ends", text).group(0)
-    sources = re.search(r"(?ms)^Xintegrator col .*?^Vreset .*?$", text).group(0)
+    """The model deck's integrators and window sources, read by ideal currents in place of both cells."""
+    frame = (ROOT / "benches" / "nominal_frame.inc").read_text().splitlines()
+    model = (ROOT / "benches" / "model.sp").read_text().splitlines()
+    params = [line for line in frame + model if line.startswith(".param")]
+
+    # Take each integrator element with its continuation lines
+    elements, taking = [], False
+    for line in model:
+        if line.startswith(("Bcharge", "Breset", "Cintegrate", "Vreference", "Vsign", "Vreset")):
+            taking = True
+        elif not line.startswith("+"):
+            taking = False
+        if taking:
+            elements.append(line)
+    assert len([line for line in elements if not line.startswith("+")]) == 9, elements
+    body = "\n".join(params + elements)
     return f"""Integrator test
 .param vdd=1.2
-{params}
-{subcircuit}
-{sources}
+{body}
+Vcolumn col 0 {{vref}}
+Vcolumn_model col_model 0 {{vref}}
 Iread col 0 PWL(0 0 {{reading_a}} 0 {{reading_a+1n}} {first} {{reading_a+200n}} {first} {{reading_a+201n}} 0
 + {{reading_b}} 0 {{reading_b+1n}} {second} {{reading_b+200n}} {second} {{reading_b+201n}} 0)
 Iread_model col_model 0 0
