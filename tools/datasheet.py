@@ -21,6 +21,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from baymem import decks  # noqa: E402
+
 CELL = "dual_memory"
 COMMAND = "make datasheet"
 SCRIPT = "tools/datasheet.py"
@@ -78,8 +82,6 @@ WIDTH = 100
 PICTURE_SIZE = (7.2, 3.6)
 PICTURE_DPI = 100
 
-SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-SPICE_NUMBER = re.compile(r"(?<![\w.])(\d+\.?\d*(?:[eE][+-]?\d+)?)(meg|[tgkmunpf])?(?![\w.])", re.IGNORECASE)
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -378,29 +380,18 @@ def check_agreement(corner, frame_time, cds):
 
 def spice_value(text, params):
     """Value of a SPICE number or a braced expression of earlier parameters."""
-    expression = text.strip()
-    if expression.startswith("{") and expression.endswith("}"):
-        expression = expression[1:-1]
-
-    # Write each number with its scale factor as a plain number
-    def plain(match):
-        return repr(float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1))
-
-    # Evaluate without builtins, since a deck's expressions are arithmetic of its parameters
     try:
-        return float(eval(SPICE_NUMBER.sub(plain, expression), {"__builtins__": {}}, dict(params)))
-    except Exception as error:
-        raise DatasheetError(f"cannot evaluate {text!r} from the deck's parameters ({error})") from None
+        return decks.spice_value(text, params)
+    except decks.DeckError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def deck_params(text):
     """Every .param of a deck, in order."""
-    params = {}
-    for line in text.splitlines():
-        if line.lower().startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
-                params[name] = spice_value(value, params)
-    return params
+    try:
+        return decks.parameters(text)
+    except decks.DeckError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def source_edges(text, source, params):

@@ -9,6 +9,10 @@ import sys
 from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPOSITORY))
+
+from baymem import decks  # noqa: E402
+
 CONFIG = "signoff/dual_memory.toml"
 CARD = REPOSITORY / "models" / "dual_memory_model.sp"
 RUN_FOLDER = REPOSITORY / "build" / "fit"
@@ -35,8 +39,6 @@ DROOP_READS = ("early_read_a", "early_read_b")
 # Model parameters in the order the card writes them
 PARAMETERS = ("gain", "offset_a", "offset_b", "droop", "droop_level", "droop_track")
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-NUMBER = re.compile(r"(?<![\w.])(\d+(?:\.\d*)?(?:e[-+]?\d+)?)(meg|[fpnumkg])?(?![\w.])", re.IGNORECASE)
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
 
@@ -48,40 +50,12 @@ def progress(message):
     print(f"fit: {message}", flush=True)
 
 
-def deck_lines(path):
-    """The lines of a deck, with each project file that it includes put in place."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        if line.lower().startswith(".include") and "$ROOT" in line:
-            included = Path(line.split(None, 1)[1].strip().strip('"').replace("$ROOT", str(REPOSITORY)))
-            if not included.is_file():
-                raise FitError(f"{path}: included file {included} is missing")
-            lines += deck_lines(included)
-        else:
-            lines.append(line)
-    return lines
-
-
 def deck_parameters(path, **given):
-    """Values of a deck's .param lines, with given values in place of the deck's own."""
-    path = Path(path)
-    if not path.is_file():
-        raise FitError(f"deck {path} is missing")
-    values = {}
-    for line in deck_lines(path):
-        if not line.lower().startswith(".param"):
-            continue
-        for name, expression in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[len(".param"):]):
-            if name in given:
-                values[name] = given[name]
-                continue
-            text = NUMBER.sub(lambda match: repr(float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1)),
-                              expression.strip("{}"))
-            try:
-                values[name] = float(eval(text, {"__builtins__": {}}, dict(values)))
-            except Exception as error:
-                raise FitError(f"{path}: cannot evaluate .param {name} = {expression} ({error})") from error
-    return values
+    """Values of a deck's .param lines, its included project files read, with given values in place."""
+    try:
+        return decks.parameters(decks.text_with_includes(path), **given)
+    except decks.DeckError as error:
+        raise FitError(str(error)) from None
 
 
 def timing(benches=REPOSITORY / "benches"):
