@@ -195,14 +195,15 @@ at 1.2 uA, nA    1.569     1.475     2.343
 Results
 -------
 
-The figures below come from ``.ci/run`` pinned to two cores
-(``taskset -c 6,7``) on a clean clone at commit 97789e4, with an empty HOME.
-Every binding and design row holds at every corner. ``model_agreement`` and
-``pattern`` have no bench yet and stand in ``signoff/pending``. Of the stretch
-rows, droop and noise are met and ``area_pitch15`` is missed. The column
-"before" gives the worst corner of the same rows in ``.ci/run`` at commit
-013675b, which took offset, droop, supply, the Monte Carlo and noise at
-1.0 uA only.
+The figures below come from ``make signoff`` at commit 8401283 on a clean
+tree, the run that ``doc/dual_memory_datasheet.rst`` was made from. Every
+binding and design row holds at every corner. ``pattern`` has no bench yet
+and stands in ``signoff/pending``. Of the stretch rows, droop and noise are
+met and ``area_pitch15`` is missed. Each figure except noise equals that of
+``.ci/run`` at commit 97789e4, whose benches and layout the rows share. The
+column "before" gives the worst corner of the same rows in ``.ci/run`` at
+commit 013675b, which took offset, droop, supply, the Monte Carlo and noise
+at 1.0 uA only.
 
 ====================  ============  ========  ========  ========  ==========================
 row                   limit         tt        ss_cold   ff_hot    before, worst corner
@@ -213,12 +214,14 @@ settling              0.5 %         0.0064    0.0001    0.0127    0.0086 (ff_hot
 supply                3 uA          1.317     1.317     1.317     1.109 (tt)
 gain_error            2 %           0.387     1.003     1.177     1.184 (ff_hot)
 area                  400 um2       376.07                          376.07
+model_agreement       2 %           0.290     0.182     0.412     no bench
 input_headroom        0.75 V        0.447     0.511     0.392     0.511 (ss_cold)
 tau_balance           0.9 to 1.1    0.992     0.986     0.993     0.985 (ss_cold)
 own_clock_coupling    20 aF         0.03                            0.03
 extraction_agreement  1.5           1.367                           1.367
+frame_time_offset     -10 to 10 nA  2.308     1.191     4.715     no bench
 droop (stretch)       10 nA         4.73      2.05      9.52      5.82 (ff_hot)
-noise (stretch)       10 nA         3.31      3.31      3.66      2.97 (tt)
+noise (stretch)       10 nA         3.52      2.95      3.67      2.97 (tt)
 area_pitch15          225 um2       376.07                          376.07
 ====================  ============  ========  ========  ========  ==========================
 
@@ -242,10 +245,13 @@ net pieces changes from run to run, and with reltol 1e-4 that moved the
 offset by up to 0.08 nA between runs at commit 7343502. In ``.ci/run`` at
 commit e09d480, whose benches and layout are those of 97789e4, the offset at
 tt was 2.442 nA against 2.308 nA, and ``offset_sigma`` at ss_cold was
-1.121 nA against 1.475 nA. The sigma at ss_cold at 1.0 uA was 0.947 nA in
-``.ci/run`` at commit 013675b and 1.162 nA in the runs above and at commit
-7343502. Where that spread comes from was not probed. The noise figure is one
-draw of trnoise and moves further (3.21, 3.93 and 3.47 nA at e09d480).
+1.121 nA against 1.475 nA. Two extractions of the same layout by
+``signoff sim`` for the model bench also differed in which wire resistor of
+``col`` and which piece of ``iin`` meets which switch, so the extracted
+circuit is not quite the same from one run to the next (see the model bench
+below). Whether that accounts for the whole spread was not checked. The noise
+figure is one draw of trnoise and moves further (3.21, 3.93 and 3.47 nA at
+e09d480, 3.52, 2.95 and 3.67 nA at 8401283).
 
 Hand checks
 -----------
@@ -283,18 +289,19 @@ Planted faults
 
 Each fault is a patch in ``tests/faults/`` that signoff plants in a copy of
 the project before it builds and runs the one row or command named. The
-fault figures come from the same run at commit 97789e4.
+fault figures come from the same run at commit 8401283.
 
 ====================  ==========================================  ======================  ===========================  =============================================
 fault                 what the patch does                         caught by               without, tt / ss_cold / ff   with, tt / ss_cold / ff
 ====================  ==========================================  ======================  ===========================  =============================================
-dummy_removed         takes cell A's dummy off its storage node   offset, 10 nA           2.31 / 1.19 / 4.71 nA        24.3 / 19.3 / 31.9 nA
+dummy_removed         takes cell A's dummy off its storage node   offset, 10 nA           2.31 / 1.19 / 4.71 nA        24.3 / 19.8 / 32.0 nA
 cap_halved            halves cell A's storage capacitor           tau_balance, 0.9..1.1   0.992 / 0.986 / 0.993        0.644 / 0.490 / 0.661
 clocks_exchanged      exchanges in, samp and samp_n of A and B    gain_error, 2 %         0.39 / 1.00 / 1.18 %         199.6 / 199.0 / 198.8 %
 ring_segment_missing  leaves out the ring's right-hand bar        make check-structure    passes                       ptap ring is not one closed loop
 shield_missing        leaves out the lowest Metal2 vss row        make check-structure    passes                       passes, not caught
 shield_plate_missing  ends the TopMetal2 plate before cell B's    make check-structure    passes                       cell B's MIM is not under the TopMetal2 vss
                       storage capacitor                                                                                plate, 67.24 um2 uncovered
+model_droop_sign      gives the model's droop the wrong sign      model_agreement, 2 %    0.29 / 0.18 / 0.41 %         7.66 / 2.63 / 16.28 %
 ====================  ==========================================  ======================  ===========================  =============================================
 
 The dummy patch keeps the transistor with its source and drain on ``vss``,
@@ -537,6 +544,12 @@ tt   0.99694  -3.289 nA   -2.948 nA   0.181 nA/us  261 /s       129 /s
 ss   0.99062  6.617 nA    7.010 nA    0.072 nA/us  85 /s        114 /s
 ff   0.98930  -8.747 nA   -8.503 nA   0.377 nA/us  805 /s       132 /s
 ===  =======  ==========  ==========  ===========  ===========  ===========
+
+The frame_time bench gives a second simulation of the fitted droop. Between
+its 2 us and 20 us frames the offset at 1.2 uA grows by 0.2115, 0.0796 and
+0.4552 nA/us at tt, ss_cold and ff_hot (``make signoff`` at 8401283), and
+the fitted sets give 0.2062, 0.0796 and 0.4522 nA/us at the same held
+current, gain included. They differ by 2.5 %, 0.03 % and 0.7 %.
 
 A model fitted at tt alone misses at the other corners, and the miss comes
 from the process, not from the temperature or the supply. With the tt set
