@@ -378,26 +378,28 @@ a few pA that a reltol of 1e-6 showed to be numerical.
 Run time
 --------
 
-The times below come from the same ``.ci/run`` at commit 97789e4, pinned to
-two cores.
+The times below come from ``.ci/run`` on a clean clone at commit 104a697,
+with an empty HOME, pinned to two cores (``taskset -c 6,7``). The column
+"97789e4" gives the same run before the model, frame_time and LEF checks.
 
-==============================================  ======  ======
-run                                             part    time
-==============================================  ======  ======
-``signoff run signoff/dual_memory.toml``        drc     43 s
-                                                spec    526 s
-                                                faults  194 s
-                                                whole   721 s
-``signoff run signoff/primitives.toml``         whole   100 s
-``.ci/run``, pytest and pictures included       whole   957 s
-==============================================  ======  ======
+==============================================  ======  =======  =======
+run                                             part    104a697  97789e4
+==============================================  ======  =======  =======
+``signoff run signoff/dual_memory.toml``        drc     14 s     43 s
+                                                spec    550 s    526 s
+                                                faults  186 s    194 s
+                                                whole   738 s    721 s
+``signoff run signoff/primitives.toml``         whole   92 s     100 s
+``.ci/run``, pytest and pictures included       whole   1020 s   957 s
+==============================================  ======  =======  =======
 
-Both signoff runs took 821 s, or 13.7 minutes, inside the 30 minutes that
-all signoff runs may take on two cores. The cds deck now runs eight
-transients in place of six, and the droop deck two in place of one.
-Earlier two-core runs of the dual memory took 1101 s at commit 7343502 and
-1207 s at b382488. Those runs and this one were not made under equal load on
-the machine, so the times do not measure what the change costs.
+Both signoff runs took 830 s, or 13.8 minutes, inside the 30 minutes that
+all signoff runs may take on two cores. The model bench runs five
+transients of both the cell and the model at each corner, and the frame_time
+bench four, about 15 s a corner. Earlier two-core runs of the dual memory
+took 1101 s at commit 7343502 and 1207 s at b382488. The runs were not made
+under equal load on the machine, so the times do not measure what each
+change costs.
 
 LEF view
 --------
