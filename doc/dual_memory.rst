@@ -396,7 +396,8 @@ run                                             part    104a697  97789e4
 Both signoff runs took 830 s, or 13.8 minutes, inside the 30 minutes that
 all signoff runs may take on two cores. The model bench runs five
 transients of both the cell and the model at each corner, and the frame_time
-bench four, about 15 s a corner. Earlier two-core runs of the dual memory
+bench four, which took 14 s to 16 s a corner in a two-core run at ff7c046.
+Earlier two-core runs of the dual memory
 took 1101 s at commit 7343502 and 1207 s at b382488. The runs were not made
 under equal load on the machine, so the times do not measure what each
 change costs.
