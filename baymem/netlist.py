@@ -2,6 +2,7 @@
 
 import dataclasses
 import re
+from pathlib import Path
 
 from baymem.devices import Mim, Mos, Npn
 
@@ -177,3 +178,24 @@ class Circuit:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         return path
+
+
+def subckt_ports(netlist, cell):
+    """Port names of a cell in the order of its .subckt line."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise FileNotFoundError(f"{cell}: netlist {path} is missing")
+    lines = path.read_text().splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            # Take continuation lines too
+            for following in lines[index + 1:]:
+                if not following.startswith("+"):
+                    break
+                words += following[1:].split()
+            names = [word for word in words[2:] if "=" not in word]
+            if not names:
+                raise ValueError(f"{cell}: the .subckt line of {path} lists no port")
+            return names
+    raise ValueError(f"{cell}: {path} has no .subckt {cell}")

@@ -6,7 +6,8 @@ import klayout.db as db
 import pytest
 
 from baymem import build
-from baymem.layout.lef import abstract, lef_layers, ports, render, routing_layers, write_lef
+from baymem.layout.lef import abstract, lef_layers, render, routing_layers, write_lef
+from baymem.netlist import subckt_ports as ports
 from baymem.tech import LAYERS, METALS, TEXT_DATATYPE
 
 ROOT = Path(__file__).resolve().parents[1]

@@ -23,7 +23,7 @@ import matplotlib.pyplot as pyplot  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from baymem import decks  # noqa: E402
+from baymem import decks, netlist  # noqa: E402
 
 CELL = "dual_memory"
 COMMAND = "make datasheet"
@@ -473,11 +473,11 @@ def time_text(seconds):
 
 def netlist_ports(path):
     """Ports of the cell in the order of its .subckt line."""
-    for line in read_text(path, "netlist of the run").splitlines():
-        fields = line.split()
-        if len(fields) > 2 and fields[0].lower() == ".subckt" and fields[1] == CELL:
-            return fields[2:]
-    raise DatasheetError(f"{path} has no .subckt line of {CELL}")
+    read_text(path, "netlist of the run")
+    try:
+        return netlist.subckt_ports(path, CELL)
+    except ValueError as error:
+        raise DatasheetError(str(error)) from None
 
 
 # Pictures

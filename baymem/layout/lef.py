@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from baymem.netlist import subckt_ports
 from baymem.tech import LAYERS, METALS, TEXT_DATATYPE
 from baymem.tech.pcell import kit_root
 
@@ -61,27 +62,6 @@ def lef_layers(path=None):
     if routing != METALS:
         raise ValueError(f"{path} names the routing layers {' '.join(routing)}, and baymem draws {' '.join(METALS)}")
     return dict(zip(METALS, routing))
-
-
-def ports(netlist, cell):
-    """Port names of a cell in the order of its .subckt line."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise FileNotFoundError(f"{cell}: netlist {path} is missing")
-    lines = path.read_text().splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            # Take continuation lines too
-            for following in lines[index + 1:]:
-                if not following.startswith("+"):
-                    break
-                words += following[1:].split()
-            names = [word for word in words[2:] if "=" not in word]
-            if not names:
-                raise ValueError(f"{cell}: the .subckt line of {path} lists no port")
-            return names
-    raise ValueError(f"{cell}: {path} has no .subckt {cell}")
 
 
 def read_layout(gds, cell):
@@ -142,7 +122,7 @@ def abstract(gds, netlist, cell, roles, layers=None):
     label's layer under each of its labels. All other metal goes under OBS.
     """
     layers = lef_layers() if layers is None else layers
-    names = ports(netlist, cell)
+    names = subckt_ports(netlist, cell)
     layout, top = read_layout(gds, cell)
 
     # Check the directions and uses

@@ -54,7 +54,7 @@ These folders hold the project as it stands.
 | `baymem/sizing/` | gm/ID tables and sizing |
 | `baymem/primitives/` | the eight layout primitives: `pair_interdigitated`, `pair_centroid`, `mirror_cascode`, `mim_pair`, `switch_dummy`, `ring_ptap`, `ring_nwell`, `npn_centroid` |
 | `baymem/cells/` | schematics and layouts of `dual_memory` and `cascode_bias`, and in `primitives/` the signed-off instance of each primitive with its size variants |
-| `baymem/netlist.py` | SPICE writer |
+| `baymem/netlist.py` | SPICE writer, and the reader of the ports on a `.subckt` line for the LEF writer and the datasheet |
 | `baymem/decks.py` | reads the parameters of a bench deck and the project files it includes, for the model fit and the datasheet |
 | `baymem/build.py` | writes every netlist (`python -m baymem.build netlists`), draws every layout (`... layouts`) and writes the LEF views (`... lef`) |
 | `baymem/checks/` | own layout rule check (ring, shields), coupling table, klayout-pex cross-check, design review covers |
