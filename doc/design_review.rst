@@ -66,13 +66,14 @@ Findings
        tracks, so each cell's own edges couple differently into its storage
        node, and the difference appears as offset.
      - major
-     - Each pair of own clocks crosses over on Metal3 at the mirror axis and
-       at the pixel edge, so that each cell's own clock lies on the same
-       track in its half. Drawing B as A turned by 180 degrees is the
-       alternative. A design row holds the signed own-clock coupling
-       difference at 20 aF or less.
-     - ``tests/test_dual_memory_layout.py::test_own_clocks_lie_on_mirrored_tracks``
-       holds the tracks. The design row ``spec:own_clock_coupling``
+     - The first cut crossed each pair of own clocks over on Metal3 at the
+       mirror axis and at the pixel edge. The square cell of the 15 um pitch
+       stacks cell B over cell A as its image about the horizontal axis, so
+       each cell's clocks run on rows of its own half that are images of
+       the other cell's, and no crossover is needed. A design row holds the
+       signed own-clock coupling difference at 20 aF or less.
+     - ``tests/test_dual_memory_layout.py::test_each_cell_has_its_own_clocks_on_its_rows``
+       holds the rows. The design row ``spec:own_clock_coupling``
        (``bench:coupling``) holds the difference at 20 aF on the extracted
        netlist, and ``tests/test_coupling.py`` tests its arithmetic.
    * - R4

@@ -45,62 +45,70 @@ cascode_bias diode          0.5 um / 8 um, 1       ``size_cascode_bias()``
 Ports
 -----
 
-=========================================  =============  ============================
+=========================================  =============  ================================================
 port                                       layer          place
-=========================================  =============  ============================
-vss                                        Metal1         the ptap ring
-iin, col                                   Metal2         two rows above the devices
-samp_a_n, samp_b_n, samp_a, samp_b,        Metal2         clock rows, left edge
-in_a, in_b, read_a, read_b, park
-vcas                                       Metal4         over the lowest vss row
-=========================================  =============  ============================
+=========================================  =============  ================================================
+vss                                        Metal1         the ptap ring, and the Metal2 vss rows at both side edges
+samp_a_n, samp_a, in_a, read_a, park       Metal2         cell A's rows, from the left edge to the right edge
+samp_b_n, samp_b, in_b, read_b, park       Metal2         cell B's rows, from the left edge to the right edge
+col, vcas                                  Metal4         vertical lines, from the bottom edge to the top edge
+iin                                        Metal1         inside, on the axis, where the sensor connects
+=========================================  =============  ================================================
 
 Layout
 ------
 
-Cell A is drawn on the left and cell B as its mirror image on the right. The
-replica, the park switch and the hold capacitor sit on the axis. One ptap
-ring holds every device. Each half has two device rows. The storage row
-holds the switch with its dummy (the ``switch_dummy`` primitive), the memory
-transistor and the cascode, and the storage node runs only on Metal1 inside
-it, to a via stack at the outer edge that climbs to the TopMetal1 plate of
-the storage capacitor. The switch row above the clock rows holds the drain
-switch, the input switch and the read switch, with their gates facing down.
+The cell is a 15 um x 15 um square that a pixel array tiles by abutment,
+each pixel a translated copy of the next. Cell A fills the lower half and
+cell B is its mirror image about the horizontal axis. The park switch, the
+replica diode and the replica sit on the right, where neither cell has a
+device. One ptap ring holds every device and every MIM. Its active keeps
+0.19 um from the outline, because the ptap PCells draw pSD 30 nm beyond it
+and pSD needs 0.31 um of space to the ring of the next pixel.
 
-Both storage capacitors lie over the devices, with their Metal5 plates on
-``vss`` below the storage plates. A TopMetal2 plate on ``vss`` covers both
-storage capacitors and the hold capacitor, so that no wire of the chip team
-can run over them.
+Each cell has a storage row along the ring and a switch row under its
+Metal2 rows. The storage row holds the switch with its dummy (the
+``switch_dummy`` primitive), the memory transistor and the cascode. The
+storage node runs on Metal1 inside it to a via stack at the left edge, which
+climbs to a TopVia1 and a TopMetal1 tab of the storage capacitor's plate.
+The switch row holds the read, drain and input switches with their gates
+facing the rows, each gate under its own row and joined to it by one Via1.
 
-The clock rows run horizontally on Metal2 between the two device rows. Each
-own clock of a cell and the same clock of the other cell form a pair of
-adjacent rows, and ``vss`` rows separate the sampling pairs. Each pair
-crosses over at the axis, on Metal3 with a Metal4 bridge, and back at the
-right edge, so that in each half the cell's own clock lies on the lower row
-of its pair. The rows, from the bottom, are these.
+The storage capacitors lie over the devices of their own cell, with their
+Metal5 plates on ``vss`` below the storage plates. The hold capacitor stands
+on the axis in a column on the right, turned over, with its Metal5 plate on
+``vhold`` and its TopMetal1 plate in a TopMetal1 ``vss`` column that runs from
+edge to edge. A TopMetal2 ``vss`` strip over both storage capacitors runs
+from edge to edge as well, with a bridge over the hold capacitor to the
+TopVia2 cuts on that column, so that no wire of the chip team can run over a
+capacitor. The column and the strip meet those of the pixels above and
+below.
 
-===  ==================  ==========================
-row  left half (A's)     right half (B's)
-===  ==================  ==========================
-0    vss                 vss
-1    samp_a_n            samp_b_n
-2    samp_b_n            samp_a_n
-3    vss                 vss
-4    samp_a              samp_b
-5    samp_b              samp_a
-6    vss                 vss
-7    in_a                in_b
-8    in_b                in_a
-9    park                park
-10   read_a              read_b
-11   read_b              read_a
-12   vhold               vhold
-===  ==================  ==========================
+The rows of each cell run on Metal2 from the left edge to the right edge at
+0.42 um pitch, so that the rows of a pixel array share them. Cell B's rows
+are the images of cell A's. ``vhold`` runs on Metal2 along the axis between
+the two cells and does not reach an edge, nor does any storage net. The
+rows of cell A, from the bottom, are these.
 
-The rows sit 0.42 um apart, and the lowest is more than 2 um above the
-storage node's wiring on Metal1 to Metal4. Only the switch's and the dummy's
-own gate risers come nearer, inside the keep-out window that ``switch_dummy`` declares around the
-two gates. The windows of A and B are exact images.
+===  ============  ===================================================
+row  port          what it drives
+===  ============  ===================================================
+0    vss           shield below samp_a_n, next to the storage via stack
+1    samp_a_n      dummy gate
+2    vss           shield
+3    samp_a        series switches of the T-switch
+4    vss           shield
+5    in_a          input switch
+6    read_a        read switch
+7    park          park switch and replica diode, joined to cell B's park row
+===  ============  ===================================================
+
+The lowest vss row lies between the storage via stack and ``samp_a_n``. The
+left end of ``samp_a_n`` comes within 2 um of the via stack's Metal2 pad, so
+it is the one clock segment that the shield rule checks, and it has ``vss``
+on both sides. Only the switch's and the dummy's own gate risers come nearer,
+inside the keep-out window that ``switch_dummy`` declares around the two
+gates. The windows of A and B are exact images.
 
 Benches
 -------

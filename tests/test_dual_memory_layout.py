@@ -7,8 +7,16 @@ from baymem.cells import cascode_bias_layout, dual_memory_layout
 from baymem.layout.connectivity import Nets
 from baymem.tech import LAYERS
 
-MIRRORED = {"R0": "MY", "MX": "R180"}
+MIRRORED = {"R0": "MX", "MX": "R0", "MY": "R180", "R180": "MY"}
 GRID = 5
+PITCH = dual_memory_layout.PITCH
+
+# Layers whose shapes a neighbouring pixel meets at a shared edge
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# Nets that may reach each pair of opposite edges
+ROW_NETS = {"samp_a", "samp_a_n", "samp_b", "samp_b_n", "in_a", "in_b", "read_a", "read_b", "park", "vss"}
+COLUMN_NETS = {"col", "vcas", "vss"}
 
 
 @pytest.fixture(scope="module")
@@ -28,36 +36,78 @@ def test_devices_of_b_mirror_those_of_a(drawn):
     cell, _ = drawn
     instances = cell.drawing.design.instances
     pairs = [name[:-2] for name in instances if name.endswith("_a")]
-    print(f"{len(pairs)} device pairs about x = {cell.axis} nm")
+    print(f"{len(pairs)} device pairs about y = {cell.axis} nm")
     expected = [element.name[:-2] for element in dual_memory_layout.dual_memory.devices() if element.name.endswith("_a")]
     assert sorted(pairs) == sorted(expected)
     for base in pairs:
         a, b = instances[f"{base}_a"], instances[f"{base}_b"]
-        left = 2 * cell.axis - b.bbox[1][0]
-        right = 2 * cell.axis - b.bbox[0][0]
-        assert abs(left - a.bbox[0][0]) < GRID and abs(right - a.bbox[1][0]) < GRID, base
-        assert a.bbox[0][1] == b.bbox[0][1] and a.bbox[1][1] == b.bbox[1][1], base
+        bottom = 2 * cell.axis - b.bbox[1][1]
+        top = 2 * cell.axis - b.bbox[0][1]
+        assert abs(bottom - a.bbox[0][1]) < GRID and abs(top - a.bbox[1][1]) < GRID, base
+        assert a.bbox[0][0] == b.bbox[0][0] and a.bbox[1][0] == b.bbox[1][0], base
         assert MIRRORED[a.transform] == b.transform, base
         assert a.params == b.params, base
 
 
-@pytest.mark.parametrize("layer", ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
-                                   "TopMetal1"])
+@pytest.mark.parametrize("layer", ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3",
+                                   "Metal4", "Metal5", "MIM", "TopVia1", "TopMetal1", "TopMetal2"])
 def test_halves_are_mirror_images(drawn, layer):
     cell, layout = drawn
-    axis = cell.axis
-    inner_right = 2 * axis
+    low, high = cell.boundary.bottom, cell.boundary.top
 
-    # Leave out the axis column, and the edge columns where the crossovers and ring ends differ
-    reach = max(axis - cell.center_span["left"], cell.center_span["right"] - axis)
-    half_a = db.Box(500, -2000, axis - reach, 20000)
-    half_b = db.Box(axis + reach, -2000, inner_right - 500, 20000)
+    # Leave out the shared devices on the right, park switch, diode and replica, drawn once for both cells
+    right = cell.shared_left
+    half_a = db.Box(cell.boundary.left, low, right, cell.axis)
+    half_b = db.Box(cell.boundary.left, cell.axis, right, high)
     a = region(layout, layer, half_a)
     b = region(layout, layer, half_b)
-    mirrored = b.transformed(db.Trans(2, True, inner_right, 0))
+    mirrored = b.transformed(db.Trans(0, True, 0, 2 * cell.axis))
     difference = (a ^ mirrored).merged()
     print(f"{layer}: {a.count()} shapes in A, differing area {difference.area() / 1e6:.4f} um2")
     assert difference.is_empty()
+
+
+def test_cell_is_one_pitch_square_with_nothing_outside(drawn):
+    cell, layout = drawn
+    box = cell.boundary
+    extent = layout.top_cell().bbox()
+    print(f"boundary {box}, drawn extent {extent}")
+    assert (box.width, box.height) == (PITCH, PITCH)
+    assert extent == box.klayout()
+
+
+def edge_shapes(layout, box, side):
+    """Each metal piece along one side of the outline, as (layer, span along the side)."""
+    band = {"left": db.Box(box.left, box.bottom, box.left + 10, box.top),
+            "right": db.Box(box.right - 10, box.bottom, box.right, box.top),
+            "bottom": db.Box(box.left, box.bottom, box.right, box.bottom + 10),
+            "top": db.Box(box.left, box.top - 10, box.right, box.top)}[side]
+    found = []
+    for layer in METALS:
+        for polygon in region(layout, layer, band).each():
+            piece = polygon.bbox()
+            span = (piece.bottom, piece.top) if side in ("left", "right") else (piece.left, piece.right)
+            found.append((layer, span))
+    return sorted(found)
+
+
+@pytest.mark.parametrize("sides, allowed", [(("left", "right"), ROW_NETS), (("bottom", "top"), COLUMN_NETS)])
+def test_only_shared_nets_reach_the_edges_and_meet_their_images(drawn, sides, allowed):
+    cell, layout = drawn
+    box = cell.boundary
+    nets = Nets(layout)
+    first, second = (edge_shapes(layout, box, side) for side in sides)
+    print(f"{sides[0]} edge: {first}")
+    print(f"{sides[1]} edge: {second}")
+    assert first and first == second
+    for layer, (low, high) in first:
+        middle = (low + high) / 2000
+        if sides[0] == "left":
+            names = {nets.at(layer, (box.left + 50) / 1000, middle), nets.at(layer, (box.right - 50) / 1000, middle)}
+        else:
+            names = {nets.at(layer, middle, (box.bottom + 50) / 1000), nets.at(layer, middle, (box.top - 50) / 1000)}
+        print(f"{layer} {low}..{high}: {names}")
+        assert len(names) == 1 and names <= allowed
 
 
 def test_ring_encloses_every_device(drawn):
@@ -71,10 +121,14 @@ def test_ring_encloses_every_device(drawn):
     hole = db.Polygon(list(polygons[0].each_point_hole(0))).bbox()
     assert hole == inner.klayout()
     for name, inst in cell.drawing.design.instances.items():
+        # Hold a capacitor by its MIM, since its Metal5 plate reaches over the ring
         if name.startswith(("ring_", "storage_", "hold_cap")):
             continue
         box = db.Box(*[int(v) for v in inst.bbox.flatten()])
         assert hole.contains(box.p1) and hole.contains(box.p2), name
+    outside = region(layout, "MIM") - db.Region(hole)
+    print("MIM area outside the hole", outside.area())
+    assert region(layout, "MIM").count() == 3 and outside.is_empty()
 
 
 def test_dummy_is_half_the_switch_in_both_cells(drawn):
@@ -92,24 +146,23 @@ def test_windows_of_a_and_b_are_images(drawn):
     cell, _ = drawn
     a, b = cell.windows["a"], cell.windows["b"]
     print("window A", a, "window B", b)
-    assert (a.bottom, a.top) == (b.bottom, b.top)
-    assert a.left == 2 * cell.axis - b.right and a.right == 2 * cell.axis - b.left
+    assert (a.left, a.right) == (b.left, b.right)
+    assert a.bottom == 2 * cell.axis - b.top and a.top == 2 * cell.axis - b.bottom
 
 
-def test_own_clocks_lie_on_mirrored_tracks(drawn):
+def test_each_cell_has_its_own_clocks_on_its_rows(drawn):
     cell, layout = drawn
     nets = Nets(layout)
-    probes = {"samp_n.own": "samp_{}_n", "samp_n.other": "samp_{}_n", "samp.own": "samp_{}",
-              "samp.other": "samp_{}", "in.own": "in_{}", "in.other": "in_{}", "read.own": "read_{}",
-              "read.other": "read_{}"}
-    for track, port in probes.items():
-        y = cell.track_y(track) / 1000
-        left = nets.at("Metal2", 1.0, y)
-        right = nets.at("Metal2", 2 * cell.axis / 1000 - 1.0, y)
-        own = track.endswith("own")
-        print(f"{track}: {left} left, {right} right")
-        assert left == port.format("a" if own else "b")
-        assert right == port.format("b" if own else "a")
+    box = cell.boundary
+    expected = {"samp_n": "samp_{}_n", "samp": "samp_{}", "in": "in_{}", "read": "read_{}", "park": "park",
+                "vss": "vss"}
+    for row, port in expected.items():
+        low = cell.track_y(row) / 1000
+        high = 2 * cell.axis / 1000 - low
+        for x in (box.left / 1000 + 0.05, box.right / 1000 - 0.05):
+            found = (nets.at("Metal2", x, low), nets.at("Metal2", x, high))
+            print(f"{row} at x = {x:.3f} um: {found}")
+            assert found == (port.format("a"), port.format("b"))
 
 
 def test_shield_covers_both_storage_plates_on_vss(drawn):

@@ -19,10 +19,6 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 FAULTS = ROOT / "tests" / "faults"
 
-SHIELD_MISS = ("listed miss: outside the keep-out windows no clock shape of dual_memory lies within 2 um of a "
-               "storage net on its own layer, so removing the Metal2 vss row nearest the storage nets leaves "
-               "nothing for the shield rule to flag")
-
 
 @pytest.fixture(scope="module")
 def clean(tmp_path_factory):
@@ -116,8 +112,8 @@ def test_ring_segment_fault_is_caught(tmp_path):
 
 
 def test_shield_plate_fault_is_caught(clean, tmp_path):
-    # Take cell B's storage capacitor as the rightmost MIM of the clean layout
-    mims = sorted(structure.region(read(clean), "MIM").each(), key=lambda polygon: polygon.bbox().left)
+    # Take cell B's storage capacitor as the highest MIM of the clean layout
+    mims = sorted(structure.region(read(clean), "MIM").each(), key=lambda polygon: polygon.bbox().bottom)
     uncovered = structure.box_text(mims[-1].bbox())
     print(f"expecting the MIM at {uncovered} to be reported")
 
@@ -128,7 +124,6 @@ def test_shield_plate_fault_is_caught(clean, tmp_path):
     assert "plate: 2 of 3 MIMs under the TopMetal2 vss plate" in output
 
 
-@pytest.mark.xfail(strict=True, reason=SHIELD_MISS)
 def test_shield_fault_is_caught(tmp_path):
     gds = faulted(FAULTS / "shield_missing.patch", tmp_path)
     status, output = run_check("build/gds/dual_memory.gds", cwd=tmp_path)
@@ -204,6 +199,22 @@ def test_windows_that_are_not_images_fail(clean, tmp_path):
         data["windows"]["b"][0] -= 10
     status, output = check_edited_sidecar(clean, tmp_path, shift)
     assert status == 1 and "not mirror images" in output
+
+
+HOLE = db.Region(db.Box(0, 0, 13000, 13000))
+
+
+@pytest.mark.parametrize("b, passes", [
+    ((1000, 9000, 4000, 12000), True),
+    ((1000, 8995, 4000, 12000), False),
+    ((1000, 9000, 4000, 12005), False),
+    ((9000, 1000, 12000, 4000), False),
+])
+def test_windows_must_be_images_about_the_horizontal_line(b, passes):
+    windows = {"a": db.Box(1000, 1000, 4000, 4000), "b": db.Box(*b)}
+    print("window B", b, "expected to pass" if passes else "expected to fail")
+    problems = structure.check_windows(windows, HOLE)
+    assert (problems == []) == passes
 
 
 def drawn(boxes, texts=()):

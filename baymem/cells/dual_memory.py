@@ -36,8 +36,9 @@ INPUT = Mos("sg13_lv_nmos", w=1.2, l=0.13, fingers=4)
 READ = Mos("sg13_lv_nmos", w=0.3, l=0.13, fingers=1)
 
 # Capacitors
-STORAGE = Mim(w=8.2, l=8.2)
-HOLD = Mim(w=2.5, l=2.5)
+# The largest pair that the 15 um pitch leaves, doc/studies/pitch.rst
+STORAGE = Mim(w=8.35, l=6.15)
+HOLD = Mim(w=1.7, l=3.7)
 
 
 def copier(cell, memory, cascode):
@@ -70,7 +71,8 @@ def park(memory, cascode):
         element("replica_memory", memory, d="replica_memory_drain", g="vhold", s="vss", b="vss"),
         element("replica_cascode", cascode, d="replica_drain", g="vcas", s="replica_memory_drain", b="vss"),
         element("replica_diode", FINGER, d="replica_drain", g="park", s="vhold", b="vss"),
-        element("hold_cap", HOLD, top="vhold", bottom="vss"),
+        # Turn the hold capacitor over, so that its TopMetal1 joins the vss column beside the storage plates
+        element("hold_cap", HOLD, top="vss", bottom="vhold"),
     ]
 
 

@@ -1,8 +1,8 @@
 """Dual current memory layout"""
 
 from baymem.cells import dual_memory
-from baymem.layout.drawing import Box, Drawing, Side
-from baymem.layout.mos import strips, wire_mos
+from baymem.layout.drawing import Box, Drawing
+from baymem.layout.mos import wire_mos
 from baymem.primitives.ring_ptap import WIDTH as RING_WIDTH
 from baymem.primitives.ring_ptap import ring_ptap
 from baymem.primitives.switch_dummy import switch_dummy
@@ -13,43 +13,43 @@ from baymem.tech.templates import width as width_of
 
 NMOS = "sg13_lv_nmos"
 
-# Vertical plan in nm, inside the ring
+# Pixel pitch and the ring inside it, in nm
+PITCH = 15000
+# The ring's ptap PCells draw pSD 30 nm beyond their active, and pSD needs 310 nm of space, so
+# the active keeps 190 nm from the outline and the rings of neighbouring pixels stay apart
+RING_INSET = 190
+MARGIN = RING_INSET + RING_WIDTH
+INNER = PITCH - 2 * MARGIN
+AXIS = INNER // 2
+
+# Vertical plan of cell A in nm from the ring's inner edge; cell B is its image about AXIS
 ROW_STORE = 900
-TRACK_FIRST = 3050
+TRACK_FIRST = 2700
 TRACK_PITCH = 420
-ROW_SWITCH = 9260
-TOP_TRACKS = (10340, 10760)
-INNER_TOP = 10400
-
-# The cascode bias runs on Metal4 over the lowest track
-BIAS_LAYER = "Metal4"
-
-# Metal2 tracks from the bottom; own and other are the two cells' clocks as seen from each half
-TRACKS = ["vss", "samp_n.own", "samp_n.other", "vss", "samp.own", "samp.other", "vss", "in.own", "in.other",
-          "park", "read.own", "read.other", "vhold"]
-PAIRS = [("samp_n.own", "samp_n.other"), ("samp.own", "samp.other"), ("in.own", "in.other"),
-         ("read.own", "read.other")]
+TRACKS = ["vss", "samp_n", "vss", "samp", "vss", "in", "read", "park"]
+COLUMN_STACK_Y = 6160
 
 # Horizontal plan in nm
-STORE_VIA_X = 400
-HALF_START = 800
+STORE_VIA_X = 480
+HALF_START = 880
 DEVICE_GAP = 300
-CENTER_GAP = 600
-CROSSOVER_STEP = 620
-CAP_LEFT = 1620
-CAP_BOTTOM = 0
-HOLD_CAP_BOTTOM = 7900
+SWITCH_START = 1290
+PARK_LINK_X = 700
 
-# From the cascode's width to the first track: strap, Via1 pad, spacing and half a track
-CASCODE_CLEARANCE = 20 + 630 + 190 + 210 + 100
+# Capacitor plan: storage MIM left edge, hold MIM left edge, TopMetal1 vss column and its TopVia2 cuts
+CAP_LEFT = 1600
+HOLD_LEFT = 11360
+COLUMN_LEFT = 11310
+COLUMN_RIGHT = 13210
+COLUMN_VIA_Y = 4000
 
+# Device whose gate each clock row drives
+ROW_GATES = {"samp_n": "dummy", "samp": "series_store", "in": "input", "read": "read"}
 
-def clock_net(track, cell):
-    """The port on a track in one half; cell is the half's own cell."""
-    other = {"a": "b", "b": "a"}[cell]
-    base, owner = track.split(".")
-    port = {"samp_n": "samp_{}_n", "samp": "samp_{}", "in": "in_{}", "read": "read_{}"}[base]
-    return port.format(cell if owner == "own" else other)
+# Devices that the floorplan places
+REQUIRED = [f"{name}_{cell}" for cell in ("a", "b") for name in
+            ("memory", "cascode", "series_store", "series_drain", "dummy", "input", "read", "storage")] + \
+           ["park", "replica_memory", "replica_cascode", "replica_diode", "hold_cap"]
 
 
 def strip_offset(kind, device, transform):
@@ -62,20 +62,19 @@ def strip_offset(kind, device, transform):
     return lowest if transform in ("R0", "MY") else height - highest
 
 
-def place_row(drawing, side, name, device, left, strip_bottom, transform="R0"):
+def place_row(drawing, name, device, left, strip_bottom, transform="R0"):
     """Place a transistor so that its strips start at strip_bottom."""
     bottom = strip_bottom - strip_offset(NMOS, device, transform)
-    return side.place(drawing, NMOS, device, name, left, bottom, transform)
+    return drawing.place(NMOS, device, name, left, bottom, transform)
 
 
-# Devices that the floorplan places
-REQUIRED = [f"{name}_{cell}" for cell in ("a", "b") for name in
-            ("memory", "cascode", "series_store", "series_drain", "dummy", "input", "read", "storage")] + \
-           ["park", "replica_memory", "replica_cascode", "replica_diode", "hold_cap"]
+def mirrored(box):
+    """The image of a box about the cell's axis."""
+    return Box(box.left, 2 * AXIS - box.top, box.right, 2 * AXIS - box.bottom)
 
 
 class Layout:
-    """The dual memory drawn from the netlist's devices."""
+    """The dual memory drawn from the netlist's devices as one square pixel."""
 
     def __init__(self, devices=None):
         found = dual_memory.devices() if devices is None else devices
@@ -84,30 +83,12 @@ class Layout:
         if missing:
             raise ValueError(f"the dual memory layout needs the devices {', '.join(missing)}")
         self.drawing = Drawing(dual_memory.NAME)
+        self.axis = AXIS
         self.windows = {}
-        self.half_right = 0
-        self.risers = []
-        self.landings = []
-        self.placed = {}
         self.store_via = {}
+        self.risers = []
         self.plates = []
-
-        # Lift everything above the storage row when a taller cascode needs it
-        cascode = self.device("cascode_a")
-        needed = ROW_STORE + int(round(cascode.w * 1000)) + CASCODE_CLEARANCE
-        lift = max(0, needed - TRACK_FIRST)
-        lift += -lift % 10
-        self.track_first = TRACK_FIRST + lift
-        self.row_switch = ROW_SWITCH + lift
-        self.top_tracks = tuple(y + lift for y in TOP_TRACKS)
-        self.inner_top = INNER_TOP + lift
-        self.hold_cap_bottom = HOLD_CAP_BOTTOM + lift
-
-    def track_y(self, name):
-        """Height of a Metal2 track, or of the vcas line on Metal4."""
-        if name == "vcas":
-            return self.track_first
-        return self.track_first + TRACK_PITCH * TRACKS.index(name)
+        self.lines = {}
 
     def device(self, name):
         return self.devices[name].device
@@ -115,29 +96,36 @@ class Layout:
     def net(self, name, terminal):
         return self.devices[name].net[terminal]
 
-    def stack_to_track(self, x, y, track, net):
-        """Rise from a Metal1 pad at a drawn point to a Metal2 track on Metal3.
+    def track_y(self, name):
+        """Height of a Metal2 row of cell A, the lowest one for vss."""
+        return TRACK_FIRST + TRACK_PITCH * TRACKS.index(name)
 
-        A riser that lands beside another of its net's vias on the same track shares that via,
-        and one to the vcas line lands on Metal4.
-        """
+    def riser(self, x, low, high, net, bottom="Metal1", top_via=None):
+        """A Metal3 riser between two Metal1 points, or onto a Metal2 row at high."""
         draw = self.drawing
-        target = self.track_y(track) if isinstance(track, str) else track
-        draw.stack(x, y, "Metal1", "Metal3", net, first="s", last="v")
-        low, high = sorted((y, target))
+        draw.stack(x, low, bottom, "Metal3", net, last="v")
         draw.rect("Metal3", x - 100, low - 100, x + 100, high + 100, net)
-        shared = [x0 for x0, y0, n0 in self.landings if y0 == target and n0 == net and abs(x0 - x) < 500]
-        if track == "vcas":
-            draw.via("Via3", x, target, net, ("s", "h"))
-        elif shared:
-            draw.rect("Metal3", min(shared[0], x) - 100, target - 100, max(shared[0], x) + 100, target + 100, net)
+        if top_via == "row":
+            draw.via("Via2", x, high, net, ("mh", "v"))
         else:
-            draw.via("Via2", x, target, net, ("mh", "v"))
-            self.landings.append((x, target, net))
+            draw.stack(x, high, "Metal1", "Metal3", net, last="v")
         self.risers.append((x, low, high, net))
 
-    def storage_half(self, side, cell):
-        """Row of the storage node: switch with dummy, memory and cascode."""
+    def gate_to_row(self, pad, row, net):
+        """Take a gate pad up on Metal1 to a row and drop a Via1 onto it."""
+        draw = self.drawing
+        y = self.track_y(row)
+        draw.rect("Metal1", pad.left, min(pad.bottom, y - 150), pad.right, max(pad.top, y + 150), net)
+        draw.via("Via1", pad.center_x, y, net, ("s", "mh"))
+
+    def row_net(self, row, cell):
+        """The port that a Metal2 row of one cell carries, from the netlist's gates."""
+        if row in ("vss", "park"):
+            return row
+        return self.net(f"{ROW_GATES[row]}_{cell}", "g")
+
+    def storage_row(self, cell):
+        """One cell's storage row: switch with dummy, memory and cascode."""
         draw = self.drawing
         n = lambda device, terminal: self.net(f"{device}_{cell}", terminal)
         store = n("memory", "g")
@@ -148,17 +136,16 @@ class Layout:
         pair = switch_dummy(draw, switch, dummy, HALF_START, ROW_STORE - 20,
                             {"store": store, "mid": n("series_store", "d"), "clock": n("series_store", "g"),
                              "clock_n": n("dummy", "g")},
-                            side=side, window_to=self.track_y("samp.own") + 100,
-                            names=(f"series_store_{cell}", f"dummy_{cell}"))
+                            window_to=self.track_y("samp") + 100, names=(f"series_store_{cell}", f"dummy_{cell}"))
         self.windows[cell] = pair["window"]
         pair_right = HALF_START + switch_dummy_width(switch, dummy)
 
         # Draw the memory transistor, gate down to the storage strap
         memory = self.device(f"memory_{cell}")
         memory_left = pair_right + DEVICE_GAP + 410
-        placed = place_row(draw, side, f"memory_{cell}", memory, memory_left, ROW_STORE, "MX")
+        placed = place_row(draw, f"memory_{cell}", memory, memory_left, ROW_STORE, "MX")
         memory_wires = wire_mos(draw, placed, {"gate": store, "far": n("memory", "d"), "near": n("memory", "s")},
-                                "bottom", side.end("left"))
+                                "bottom", "left")
         gate = memory_wires["gate"]
         strap = pair["store"]
         join_left, join_right = sorted([strap.left, strap.right, gate.left, gate.right])[::3]
@@ -168,395 +155,321 @@ class Layout:
         source = memory_wires["near"]
         draw.rect("Metal1", source.left, -RING_WIDTH + 90, source.right, source.top, "vss")
 
-        # Draw the storage via stack and join it to the strap
-        via_x = side.x(STORE_VIA_X)
-        via_y = strap.center_y
-        draw.stack(via_x, via_y, "Metal1", "Metal5", store)
-        far_end = strap.left if not side.mirrored else strap.right
-        low, high = side.span(STORE_VIA_X - 150, side.x(far_end))
-        draw.rect("Metal1", low, strap.bottom, high, strap.top, store)
-        self.store_via[cell] = (via_x, via_y)
+        # Draw the storage via stack level with the plate's TopMetal1 and join it to the strap
+        via_y = self.plate_bottom(cell) + RULES["TopVia1.size"] // 2 + RULES["TopVia1.top_enclosure"]
+        draw.stack(STORE_VIA_X, via_y, "Metal1", "Metal5", store)
+        draw.rect("Metal1", STORE_VIA_X - 150, strap.bottom, strap.left, strap.top, store)
+        draw.rect("Metal1", STORE_VIA_X - 150, strap.bottom, STORE_VIA_X + 150, via_y + 150, store)
+        self.store_via[cell] = (STORE_VIA_X, via_y)
 
-        # Draw the cascode, its source strap low
+        # Draw the cascode, its drain strap high
         cascode = self.device(f"cascode_{cell}")
         memory_width = width_of(NMOS, memory)
         jog_x = memory_left + memory_width - 70 + 180 + 80
         cascode_left = jog_x + 80 + 180 + 70 + 410
-        placed = place_row(draw, side, f"cascode_{cell}", cascode, cascode_left, ROW_STORE)
+        placed = place_row(draw, f"cascode_{cell}", cascode, cascode_left, ROW_STORE)
         cascode_wires = wire_mos(draw, placed, {"gate": "vcas", "far": n("cascode", "s"), "near": n("cascode", "d")},
-                                 "top", side.end("left"))
+                                 "top", "left")
 
         # Join memory drain and cascode source with a jog
         upper = memory_wires["far"]
         lower = cascode_wires["far"]
-        jog_low, jog_high = side.span(jog_x - 80, jog_x + 80)
         inner = n("memory", "d")
-        if side.mirrored:
-            draw.rect("Metal1", jog_low, upper.bottom, upper.right, upper.top, inner)
-            draw.rect("Metal1", lower.left, lower.bottom, jog_high, lower.top, inner)
-        else:
-            draw.rect("Metal1", upper.left, upper.bottom, jog_high, upper.top, inner)
-            draw.rect("Metal1", jog_low, lower.bottom, lower.right, lower.top, inner)
-        draw.rect("Metal1", jog_low, lower.bottom, jog_high, upper.top, inner)
+        draw.rect("Metal1", upper.left, upper.bottom, jog_x + 80, upper.top, inner)
+        draw.rect("Metal1", jog_x - 80, lower.bottom, lower.right, lower.top, inner)
+        draw.rect("Metal1", jog_x - 80, lower.bottom, jog_x + 80, upper.top, inner)
 
-        # Rise from each gate to its track
-        self.stack_to_track(pair["clock_n"].center_x, pair["clock_n"].center_y, "samp_n.own", n("dummy", "g"))
-        self.stack_to_track(pair["clock"].center_x, pair["clock"].center_y, "samp.own", n("series_store", "g"))
-        self.stack_to_track(cascode_wires["gate"].center_x, cascode_wires["gate"].center_y, "vcas", "vcas")
-        self.half_right = max(self.half_right, cascode_left + width_of(NMOS, cascode) + 410)
+        # Rise from the switch gates to their rows
+        self.riser_to_row(pair["clock_n"], "samp_n", n("dummy", "g"))
+        self.riser_to_row(pair["clock"], "samp", n("series_store", "g"))
+
+        # Take the cascode gate up to the vcas line
+        pad = cascode_wires["gate"]
+        draw.stack(pad.center_x, pad.center_y, "Metal1", "Metal4", "vcas")
+        self.lines["vcas"] = pad.center_x
+        self.row_right = cascode_left + width_of(NMOS, cascode) + 410
         return {"mid": pair["mid"], "drain": cascode_wires["near"]}
 
-    def switch_half(self, side, cell, lower):
-        """Row above the tracks: hold tie, drain switch, input and read switches, gates down."""
+    def plate_bottom(self, cell):
+        """Height of a storage capacitor's TopMetal1 above the MIM's lower edge."""
+        probe = instance("cap_cmim", self.device(f"storage_{cell}"), "probe")
+        pins = TEMPLATES["cap_cmim"].pins(probe.params)
+        return int(Box.of(pins["TOP"].xy).bottom - Box.of(pins["BOT"].xy).bottom) - RULES["MIM.bottom_enclosure"]
+
+    def riser_to_row(self, pad, row, net):
+        """A Metal3 riser from a gate pad onto a Metal2 row."""
+        self.drawing.stack(pad.center_x, pad.center_y, "Metal1", "Metal3", net, last="v")
+        y = self.track_y(row)
+        self.drawing.rect("Metal3", pad.center_x - 100, pad.center_y - 100, pad.center_x + 100, y + 100, net)
+        self.drawing.via("Via2", pad.center_x, y, net, ("mh", "v"))
+        self.risers.append((pad.center_x, pad.center_y, y, net))
+
+    def switch_row(self, cell, lower):
+        """One cell's read, drain and input switches under its rows, gates down."""
         draw = self.drawing
         n = lambda device, terminal: self.net(f"{device}_{cell}", terminal)
-        left = HALF_START
+        strip_bottom = self.track_y("samp") + 240
+        left = SWITCH_START
         wires = {}
-        for name in ("series_drain", "input", "read"):
+        for name in ("read", "series_drain", "input"):
             device = self.device(f"{name}_{cell}")
-            placed = place_row(draw, side, f"{name}_{cell}", device, left + 410, self.row_switch, "MX")
-            self.placed[f"{name}_{cell}"] = placed
+            placed = place_row(draw, f"{name}_{cell}", device, left + 410, strip_bottom, "MX")
             near_terminal = {"series_drain": "d", "input": "s", "read": "s"}[name]
             far_terminal = {"series_drain": "s", "input": "d", "read": "d"}[name]
-            swap = name in ("input",)
             wires[name] = wire_mos(draw, placed, {"gate": n(name, "g"), "far": n(name, far_terminal),
                                                   "near": n(name, near_terminal)},
-                                   "bottom", side.end("left"), swap=swap)
+                                   "bottom", "left", swap=name == "input")
             left += 410 + width_of(NMOS, device) + DEVICE_GAP + 70
-        self.half_right = max(self.half_right, left)
 
-        # Join the drain straps along the bottom
-        drains = [wires[name]["near"] for name in ("series_drain", "input", "read")]
-        strap = drains[0]
-        draw.rect("Metal1", min(b.left for b in drains), strap.bottom, max(b.right for b in drains), strap.top,
-                  n("read", "s"))
+        # Take each gate to its row
+        for name, row in (("read", "read"), ("series_drain", "samp"), ("input", "in")):
+            self.gate_to_row(wires[name]["gate"], row, n(name, "g"))
 
-        # Rise from each gate to its track
-        for name, track in (("series_drain", "samp.own"), ("input", "in.own"), ("read", "read.own")):
-            pad = wires[name]["gate"]
-            self.stack_to_track(pad.center_x, pad.center_y, track, n(name, "g"))
+        # Join the drain straps and the cascode drain on Metal1
+        drain = n("read", "s")
+        straps = [wires[name]["near"] for name in ("read", "series_drain", "input")]
+        cascode = lower["drain"]
+        x = cascode.left + 150
+        draw.rect("Metal1", straps[0].left, straps[0].bottom, x + 150, straps[0].top, drain)
+        draw.rect("Metal1", x - 150, cascode.bottom, x + 150, straps[0].top, drain)
 
-        # Take the input and read switches to the top tracks
-        top = wires["input"]["far"]
-        x = top.left + 80 if not side.mirrored else top.right - 80
-        draw.via("Via1", x, top.center_y, "iin", ("s", "v"))
-        draw.rect("Metal2", x - 100, top.center_y, x + 100, self.top_tracks[0], "iin")
+        # Take the read switch up to the column line
         column = wires["read"]["far"]
-        self.stack_to_track(column.center_x, column.center_y, self.top_tracks[1], "col")
+        x = column.left + 150
+        draw.rect("Metal1", x - 150, column.bottom, x + 150, COLUMN_STACK_Y + 150, "col")
+        draw.stack(x, COLUMN_STACK_Y, "Metal1", "Metal4", "col")
+        self.lines["col"] = x
 
-        # Carry the T-switch midpoint up from the storage row, over the vhold track
-        hold = n("series_drain", "s")
+        # Take the drain switch's hold side to the vhold row on the axis
+        hold = wires["series_drain"]["far"]
+        x = hold.center_x
+        draw.rect("Metal1", x - 150, hold.bottom, x + 150, AXIS, "vhold")
+        draw.via("Via1", x, AXIS, "vhold", ("s", "mh"))
+        self.hold_x = [x]
+
+        # Take the input switch's far side to the axis, where iin joins across
+        top = wires["input"]["far"]
+        x = top.center_x
+        draw.rect("Metal1", x - 150, top.bottom, x + 150, AXIS, "iin")
+        self.iin_x = x
+
+        # Carry the T-switch midpoint up to the vhold row
         mid = lower["mid"]
-        hold_top = wires["series_drain"]["far"]
-        drain_switch = self.placed[f"series_drain_{cell}"]
-        far_strips = [box for index, box in sorted(strips(drain_switch).items()) if index % 2 == 0]
-        x = min(far_strips, key=lambda box: (abs(box.center_x - mid.center_x), side.x(box.center_x))).center_x
-        if not mid.left <= x <= mid.right:
-            draw.rect("Metal1", min(mid.left, x - 150), mid.bottom, max(mid.right, x + 150), mid.top, hold)
-        draw.stack(x, mid.center_y, "Metal1", "Metal3", hold, last="v")
-        draw.stack(x, hold_top.center_y, "Metal1", "Metal3", hold, last="v")
-        draw.rect("Metal3", x - 100, mid.center_y, x + 100, hold_top.center_y, hold)
-        draw.via("Via2", x, self.track_y("vhold"), hold, ("mh", "v"))
-        self.landings.append((x, self.track_y("vhold"), hold))
-        self.risers.append((x, mid.center_y, hold_top.center_y, f"vhold_{cell}"))
+        x = mid.center_x
+        self.drawing.stack(x, mid.center_y, "Metal1", "Metal3", "vhold", last="v")
+        self.drawing.rect("Metal3", x - 100, mid.center_y - 100, x + 100, AXIS + 100, "vhold")
+        self.drawing.via("Via2", x, AXIS, "vhold", ("mh", "v"))
+        self.risers.append((x, mid.center_y, AXIS, f"vhold_{cell}"))
+        self.hold_x.append(x)
+        self.switch_right = left
 
-        # Carry the drain node up from the cascode
-        drain = lower["drain"]
-        x = drain.right - 100 if not side.mirrored else drain.left + 100
-        draw.rect("Metal1", min(strap.left, x - 150), strap.bottom, max(strap.right, x + 150), strap.top, n("read", "s"))
-        draw.stack(x, drain.center_y, "Metal1", "Metal3", n("read", "s"), last="v")
-        draw.stack(x, strap.center_y, "Metal1", "Metal3", n("read", "s"), last="v")
-        draw.rect("Metal3", x - 100, drain.center_y, x + 100, strap.center_y, n("read", "s"))
-        self.risers.append((x, drain.center_y, strap.center_y, f"drain_{cell}"))
-
-    def center(self, axis):
-        """Park switch and replica on the mirror axis."""
+    def rows(self, cell):
+        """One cell's Metal2 rows from edge to edge, tied to the ring at both ends where on vss."""
         draw = self.drawing
-        side = Side()
-        replica_memory = self.device("replica_memory")
-        replica_cascode = self.device("replica_cascode")
-        park = self.device("park")
-        diode = self.device("replica_diode")
-
-        # Place the replica in the storage row, clear of the crossover block
-        memory_width = width_of(NMOS, replica_memory)
-        cascode_width = width_of(NMOS, replica_cascode)
-        total = 410 + memory_width + 520 + cascode_width + 410
-        left = axis - total // 2
-        left -= left % 5
-        placed = place_row(draw, side, "replica_memory", replica_memory, left + 410, ROW_STORE)
-        memory_wires = wire_mos(draw, placed, {"gate": "vhold", "far": "vss", "near": self.net("replica_memory", "d")},
-                                "top", "left")
-        draw.rect("Metal1", memory_wires["far"].left, -RING_WIDTH + 90, memory_wires["far"].right,
-                  memory_wires["far"].top, "vss")
-        cascode_left = left + 410 + memory_width + 520
-        placed = place_row(draw, side, "replica_cascode", replica_cascode, cascode_left, ROW_STORE)
-        cascode_wires = wire_mos(draw, placed, {"gate": "vcas", "far": self.net("replica_cascode", "s"),
-                                                "near": self.net("replica_cascode", "d")}, "top", "right")
-
-        # Join the replica memory drain to the cascode source
-        upper, lower = memory_wires["near"], cascode_wires["far"]
-        jog = upper.right + 260
-        inner = self.net("replica_memory", "d")
-        draw.rect("Metal1", upper.left, upper.bottom, jog + 80, upper.top, inner)
-        draw.rect("Metal1", jog - 80, lower.bottom, jog + 80, upper.top, inner)
-        draw.rect("Metal1", jog - 80, lower.bottom, lower.right, lower.top, inner)
-
-        # Place the park switch and the diode switch above the tracks
-        park_left = axis - (410 + width_of(NMOS, park) + DEVICE_GAP + 70 + 410 + width_of(NMOS, diode) + 410) // 2
-        park_left -= park_left % 5
-
-        # Keep the park gate's riser clear of the replica's gate riser below it
-        replica_gate = memory_wires["gate"].center_x
-        while abs(park_left + 410 - 260 - replica_gate) < 520:
-            park_left += 10
-        placed = place_row(draw, side, "park", park, park_left + 410, self.row_switch, "MX")
-        park_wires = wire_mos(draw, placed, {"gate": "park", "far": "iin", "near": self.net("park", "s")},
-                              "bottom", "left", swap=True)
-        if abs(park_wires["gate"].center_x - replica_gate) < 520:
-            raise RuntimeError("the park gate riser runs too close to the replica gate riser")
-        diode_left = park_left + 410 + width_of(NMOS, park) + DEVICE_GAP + 70 + 410
-        placed = place_row(draw, side, "replica_diode", diode, diode_left, self.row_switch, "MX")
-        diode_wires = wire_mos(draw, placed, {"gate": "park", "far": "vhold", "near": self.net("replica_diode", "d")},
-                               "bottom", "right")
-        drains = (park_wires["near"], diode_wires["near"])
-        draw.rect("Metal1", drains[0].left, drains[0].bottom, drains[1].right, drains[0].top, self.net("park", "s"))
-
-        # Rise from the gates
-        self.stack_to_track(memory_wires["gate"].center_x, memory_wires["gate"].center_y, "vhold", "vhold")
-        self.stack_to_track(cascode_wires["gate"].center_x, cascode_wires["gate"].center_y, "vcas", "vcas")
-        self.stack_to_track(park_wires["gate"].center_x, park_wires["gate"].center_y, "park", "park")
-        self.stack_to_track(diode_wires["gate"].center_x, diode_wires["gate"].center_y, "park", "park")
-
-        # Take the park switch to iin and the diode switch to vhold
-        top = park_wires["far"]
-        draw.via("Via1", top.left + 80, top.center_y, "iin", ("s", "v"))
-        draw.rect("Metal2", top.left - 20, top.center_y, top.left + 180, self.top_tracks[0], "iin")
-        hold = diode_wires["far"]
-        self.stack_to_track(hold.center_x, hold.center_y, "vhold", "vhold")
-
-        # Carry the replica drain up across the tracks
-        low_strap = cascode_wires["near"]
-        x = cascode_wires["gate"].right + 450
-        draw.rect("Metal1", low_strap.left, low_strap.bottom, x + 150, low_strap.top, self.net("park", "s"))
-        high_strap = drains[1]
-        draw.rect("Metal1", min(high_strap.left, x - 150), high_strap.bottom, max(high_strap.right, x + 150),
-                  high_strap.top, self.net("park", "s"))
-        draw.stack(x, low_strap.center_y, "Metal1", "Metal3", self.net("park", "s"), last="v")
-        draw.stack(x, high_strap.center_y, "Metal1", "Metal3", self.net("park", "s"), last="v")
-        draw.rect("Metal3", x - 100, low_strap.center_y, x + 100, high_strap.center_y, self.net("park", "s"))
-        self.risers.append((x, low_strap.center_y, high_strap.center_y, "replica_drain"))
-
-        # Report the span of the axis column, its risers included
-        center_x = [riser[0] for riser in self.risers if not riser[3].endswith(("_a", "_b", "_a_n", "_b_n"))
-                    and abs(riser[0] - axis) < total]
-        span_left = min([left, park_left] + [x - 400 for x in center_x])
-        span_right = max([left + total, diode_left + width_of(NMOS, diode) + 410] + [x + 400 for x in center_x])
-        return {"left": int(span_left), "right": int(span_right)}
-
-    def tracks(self, left, right, axis, inner_right):
-        """Metal2 rows with the own-clock crossovers at the axis and at the right edge."""
-        draw = self.drawing
-        edge = inner_right - 150
-        for name in TRACKS:
-            y = self.track_y(name)
+        left, right = -MARGIN, INNER + MARGIN
+        for index, name in enumerate(TRACKS):
+            y = TRACK_FIRST + TRACK_PITCH * index
+            net = self.row_net(name, cell)
+            draw.rect("Metal2", left, y - 100, right, y + 100, net)
             if name == "vss":
-                draw.rect("Metal2", left, y - 100, right, y + 100, "vss")
-                for x in (-RING_WIDTH // 2, inner_right + RING_WIDTH // 2):
-                    draw.via("Via1", x, y, "vss", ("s", "h"))
-            elif name == "vhold":
-                start = min(riser[0] for riser in self.risers if riser[3].startswith("vhold")) - 300
-                draw.rect("Metal2", start, y - 100, 2 * axis - start, y + 100, "vhold")
-            elif "." not in name:
-                draw.rect("Metal2", left, y - 100, right, y + 100, name)
+                for x in (-RING_WIDTH // 2, INNER + RING_WIDTH // 2):
+                    draw.via("Via1", x, y, "vss", ("s", "mh"))
+            else:
+                draw.label(net, "Metal2", Box(left, y - 100, left + 400, y + 100))
 
-        # Swap each pair of own and other tracks twice
-        for own, other in PAIRS:
-            low, high = self.track_y(own), self.track_y(other)
-            a_own, b_own = clock_net(own, "a"), clock_net(own, "b")
-            # a_own runs on the own track left of the axis and on the other track right of it
-            positions = [axis - CROSSOVER_STEP, axis, axis + CROSSOVER_STEP]
-            edge_positions = [edge, edge + CROSSOVER_STEP, edge + 2 * CROSSOVER_STEP]
-            self.crossover(positions, low, high, a_own, b_own)
-            self.crossover(edge_positions, low, high, b_own, a_own)
-            draw.rect("Metal2", left, low - 100, positions[1] + 100, low + 100, a_own)
-            draw.rect("Metal2", positions[2] - 100, low - 100, edge_positions[1] + 100, low + 100, b_own)
-            draw.rect("Metal2", edge_positions[2] - 100, low - 100, right, low + 100, a_own)
-            draw.rect("Metal2", left, high - 100, positions[0] + 100, high + 100, b_own)
-            draw.rect("Metal2", positions[1] - 100, high - 100, edge_positions[0] + 100, high + 100, a_own)
-            draw.rect("Metal2", edge_positions[1] - 100, high - 100, right, high + 100, b_own)
-        return edge + 2 * CROSSOVER_STEP
-
-    def crossover(self, positions, low, high, down_net, up_net):
-        """Move down_net from the low track to the high one and up_net the other way.
-
-        down_net leaves the low track at the middle position on Metal3. up_net leaves the high
-        track at the first position, bridges over on Metal4 and comes down at the last one.
-        """
+    def link_park(self):
+        """Join the park rows of both cells on Metal3 near the left edge."""
         draw = self.drawing
-        first, middle, last = positions
-        draw.via("Via2", middle, low, down_net, ("mh", "s"))
-        draw.via("Via2", middle, high, down_net, ("mh", "s"))
-        draw.rect("Metal3", middle - 190, low - 190, middle + 190, high + 190, down_net)
-        draw.via("Via2", first, high, up_net, ("mh", "s"))
-        draw.via("Via3", first, high, up_net, ("s", "mh"))
-        draw.rect("Metal4", first - 100, high - 100, last + 100, high + 100, up_net)
-        draw.via("Via3", last, high, up_net, ("s", "mh"))
-        draw.via("Via2", last, low, up_net, ("mh", "s"))
-        draw.rect("Metal3", last - 190, low - 190, last + 190, high + 190, up_net)
+        low, high = self.track_y("park"), 2 * AXIS - self.track_y("park")
+        draw.via("Via2", PARK_LINK_X, low, "park", ("mh", "v"))
+        draw.via("Via2", PARK_LINK_X, high, "park", ("mh", "v"))
+        draw.rect("Metal3", PARK_LINK_X - 100, low - 100, PARK_LINK_X + 100, high + 100, "park")
 
-    def capacitors(self, axis):
-        """Storage capacitors over each half and the hold capacitor on the axis."""
+    def capacitor(self, cell):
+        """One cell's storage capacitor, its way up from the via stack and its plate's ties."""
         draw = self.drawing
-        bottom_margin = RULES["MIM.bottom_enclosure"]
-        for cell, side in (("a", Side()), ("b", Side(axis))):
-            storage = self.device(f"storage_{cell}")
-            placed = side.place(draw, "cap_cmim", storage, f"storage_{cell}", CAP_LEFT - bottom_margin,
-                                CAP_BOTTOM - bottom_margin)
-            top_plate = Box.of(placed.pins["TOP"].xy)
-            plate = Box.of(placed.pins["BOT"].xy)
-
-            # Reach the top plate from the storage via stack
-            via_x, via_y = self.store_via[cell]
-            store = self.net(f"memory_{cell}", "g")
-            raised = top_plate.bottom + RULES["TopMetal1.width"] // 2 + 100
-            island = RULES["TopVia1.size"] // 2 + RULES["TopVia1.bottom_enclosure"]
-            draw.rect("Metal5", via_x - island, via_y - island, via_x + island, raised, store)
-            self.top_via(via_x, raised, top_plate, store)
-
-            # Tie the bottom plate to the ring below it
-            for x in (plate.left + 1200, plate.right - 1200):
-                draw.stack(x, -RING_WIDTH // 2, "Metal1", "Metal5", "vss")
-            self.plates.append(plate)
-
-        # Place the hold capacitor and tie its plate to both storage plates
-        hold = self.device("hold_cap")
-        hold_width = int(round(hold.w * 1000))
-        left = axis - hold_width // 2 - bottom_margin
-        left -= left % 5
-        placed = draw.place("cap_cmim", hold, "hold_cap", left, self.hold_cap_bottom - bottom_margin)
+        margin = RULES["MIM.bottom_enclosure"]
+        storage = self.device(f"storage_{cell}")
+        placed = draw.place("cap_cmim", storage, f"storage_{cell}", CAP_LEFT - margin, -margin)
         top_plate = Box.of(placed.pins["TOP"].xy)
         plate = Box.of(placed.pins["BOT"].xy)
-        strap_bottom = plate.bottom
-        strap_top = min(p.top for p in self.plates)
-        for storage_plate in self.plates:
-            low, high = sorted((storage_plate.center_x, plate.center_x))
-            draw.rect("Metal5", low, strap_bottom, high, strap_top, "vss")
+        self.plates.append(plate)
 
-        # Reach the hold plate from the vhold track on Metal4
-        island_y = plate.bottom - 210 - 310 - 400
-        self.top_via(axis, island_y, top_plate, "vhold", below=True)
-        # Find room for the drop between the crossovers and a storage plate
-        right_limit = min(p.left for p in self.plates if p.left > axis) - 500
-        left_limit = max(p.right for p in self.plates if p.right < axis) + 500
-        reach = CROSSOVER_STEP + 100 + 100 + 210
-        candidates = list(range(axis + reach, right_limit, 10)) + list(range(axis - reach, left_limit, -10))
-        # A vhold riser is a free spot too, since the drop joins its net there
-        hold_risers = sorted((riser[0] for riser in self.risers if riser[3].startswith("vhold") and riser[0] > axis + reach),
-                             key=lambda x: x - axis)
-        candidates = hold_risers + candidates
-        free = [x for x in candidates
-                if all(abs(riser[0] - x) >= 520 or riser[3].startswith("vhold") for riser in self.risers)]
-        if not free:
-            raise RuntimeError("no room for the vhold drop beside the crossovers")
-        drop = free[0]
-        draw.rect("Metal5", min(axis, drop) - 100, island_y - 100, max(axis, drop) + 100, island_y + 100, "vhold")
-        draw.via("Via4", drop, island_y, "vhold", ("v", "s"))
-        target = self.track_y("vhold")
-        draw.rect("Metal4", drop - 100, min(island_y, target) - 100, drop + 100, max(island_y, target) + 100, "vhold")
-        draw.via("Via3", drop, target, "vhold", ("s", "v"))
-        self.risers.append((drop, island_y, target, "vhold"))
-        draw.via("Via2", drop, target, "vhold", ("h", "s"))
-
-    def shield(self, axis):
-        """A TopMetal2 plate on vss over both storage plates.
-
-        It keeps wires that the chip team may route on TopMetal2 off the storage nodes. It reaches
-        vss through a TopMetal1 island above each storage plate, which sits on a Metal5 tongue of
-        that plate, so the two plates see the same neighbours.
-        """
-        draw = self.drawing
-        plate = self.plates[0]
-        top_plate_top = plate.top - RULES["MIM.bottom_enclosure"] - 320
-        island_bottom = top_plate_top + RULES["TopMetal1.space"]
-        side = RULES["TopVia2.size"] + 2 * RULES["TopVia2.enclosure"]
-        left = plate.left + 2000
-        for mirror in (Side(), Side(axis)):
-            island = mirror.box(Box(left, island_bottom, left + 2 * side, island_bottom + side))
-            draw.rect("Metal5", island.left, plate.top - 200, island.right, island.top, "vss")
-            draw.box("TopMetal1", island, "vss")
-            half = RULES["TopVia2.size"] // 2
-            draw.rect("TopVia2", island.center_x - half, island.center_y - half, island.center_x + half,
-                      island.center_y + half, "vss")
-            cut = RULES["TopVia1.size"] // 2
-            inset = cut + RULES["TopVia1.top_enclosure"]
-            for x in (island.left + inset, island.right - inset):
-                draw.rect("TopVia1", x - cut, island.center_y - cut, x + cut, island.center_y + cut, "vss")
-        right = self.plates[1].right
-        self.shield_box = draw.rect("TopMetal2", plate.left, plate.bottom, right, island.top, "vss")
-
-    def top_via(self, x, y, top_plate, net, below=False):
-        """A TopVia1 on a Metal5 island and a TopMetal1 tab out to the plate."""
-        draw = self.drawing
+        # Reach the top plate from the storage via stack through a TopVia1 and a TopMetal1 tab
+        via_x, via_y = self.store_via[cell]
+        store = self.net(f"memory_{cell}", "g")
         cut = RULES["TopVia1.size"] // 2
         island = cut + RULES["TopVia1.bottom_enclosure"]
         reach = cut + RULES["TopVia1.top_enclosure"]
-        tab = RULES["TopMetal1.width"] // 2
-        draw.rect("TopVia1", x - cut, y - cut, x + cut, y + cut, net)
-        draw.rect("Metal5", x - island, y - island, x + island, y + island, net)
-        if below:
-            draw.rect("TopMetal1", x - tab, y - reach, x + tab, top_plate.bottom + 400, net)
-        elif x < top_plate.left:
-            draw.rect("TopMetal1", x - reach, y - tab, top_plate.left + 400, y + tab, net)
-        else:
-            draw.rect("TopMetal1", top_plate.right - 400, y - tab, x + reach, y + tab, net)
+        half = RULES["TopMetal1.width"] // 2
+        draw.rect("TopVia1", via_x - cut, via_y - cut, via_x + cut, via_y + cut, store)
+        draw.rect("Metal5", via_x - island, via_y - island, via_x + island, via_y + island, store)
+        tab_bottom = via_y - reach
+        draw.rect("TopMetal1", via_x - reach, tab_bottom, top_plate.left, tab_bottom + 2 * half, store)
+
+        # Tie the bottom plate to the ring below it
+        for x in (plate.left + 1500, plate.right - 1500):
+            draw.stack(x, -RING_WIDTH // 2, "Metal1", "Metal5", "vss")
+
+        # Tie the TopMetal1 vss column to the middle vss row
+        x = (COLUMN_LEFT + COLUMN_RIGHT) // 2
+        y = TRACK_FIRST + TRACK_PITCH * 2
+        draw.stack(x, y, "Metal2", "Metal5", "vss", first="mh")
+        draw.rect("Metal5", x - island, y - island, x + island, y + island, "vss")
+        draw.rect("TopVia1", x - cut, y - cut, x + cut, y + cut, "vss")
+
+        # Put a TopVia2 on the column for the TopMetal2 plate
+        cut = RULES["TopVia2.size"] // 2
+        draw.rect("TopVia2", x - cut, COLUMN_VIA_Y - cut, x + cut, COLUMN_VIA_Y + cut, "vss")
+
+    def shared(self):
+        """Park switch, replica and hold capacitor, drawn once for both cells."""
+        draw = self.drawing
+
+        # Draw the park switch and the replica diode under cell A's park row
+        park = self.device("park")
+        diode = self.device("replica_diode")
+        strip_bottom = self.track_y("park") + 240
+        park_left = max(self.switch_right, self.iin_x + 600) + 410
+        placed = place_row(draw, "park", park, park_left, strip_bottom, "MX")
+        park_wires = wire_mos(draw, placed, {"gate": "park", "far": "iin", "near": self.net("park", "s")},
+                              "bottom", "left", swap=True)
+        diode_left = park_left + width_of(NMOS, park) + DEVICE_GAP + 70 + 410
+        placed = place_row(draw, "replica_diode", diode, diode_left, strip_bottom, "MX")
+        diode_wires = wire_mos(draw, placed, {"gate": "park", "far": "vhold", "near": self.net("replica_diode", "d")},
+                               "bottom", "left")
+        for wires in (park_wires, diode_wires):
+            self.gate_to_row(wires["gate"], "park", "park")
+        self.shared_left = park_wires["extent"].left - 300
+        replica_drain = self.net("park", "s")
+        straps = (park_wires["near"], diode_wires["near"])
+        draw.rect("Metal1", straps[0].left, straps[0].bottom, straps[1].right, straps[0].top, replica_drain)
+
+        # Join iin from both input switches to the park switch across the axis
+        far = park_wires["far"]
+        draw.rect("Metal1", self.iin_x - 150, AXIS - 80, far.left + 150, AXIS + 80, "iin")
+        draw.rect("Metal1", far.left, min(far.bottom, AXIS - 80), far.left + 300, max(far.top, AXIS + 80), "iin")
+        draw.label("iin", "Metal1", Box(self.iin_x - 150, AXIS - 80, self.iin_x + 150, AXIS + 80))
+
+        # Take the diode's hold side onto the vhold row
+        hold = diode_wires["far"]
+        x = hold.center_x
+        draw.rect("Metal1", x - 150, hold.bottom, x + 150, max(hold.top, AXIS + 150), "vhold")
+        draw.via("Via1", x, AXIS, "vhold", ("s", "mh"))
+        self.hold_x.append(x)
+
+        # Join the replica drain on Metal1 up to cell B's row, where the replica cascode sits
+        replica_x = INNER - 560
+        draw.rect("Metal1", straps[1].left, straps[1].bottom, replica_x + 150, straps[1].top, replica_drain)
+        self.replica_drain_x = replica_x
+
+        # Draw the replica memory at the end of cell A's storage row
+        replica_memory = self.device("replica_memory")
+        left = self.row_right + 410
+        placed = place_row(draw, "replica_memory", replica_memory, left, ROW_STORE, "MX")
+        memory_wires = wire_mos(draw, placed, {"gate": "vhold", "far": self.net("replica_memory", "d"),
+                                               "near": "vss"}, "bottom", "left")
+        source = memory_wires["near"]
+        draw.rect("Metal1", source.left, -RING_WIDTH + 90, source.right, source.top, "vss")
+        gate = memory_wires["gate"]
+        self.riser_to_axis(gate.center_x, gate.center_y)
+
+        # Draw the replica cascode at the end of cell B's storage row, gate toward the axis as cell B's own
+        replica_cascode = self.device("replica_cascode")
+        strip_top = 2 * AXIS - ROW_STORE
+        strip_bottom = strip_top - int(round(replica_cascode.w * 1000))
+        placed = place_row(draw, "replica_cascode", replica_cascode, left, strip_bottom, "MX")
+        cascode_wires = wire_mos(draw, placed, {"gate": "vcas", "far": self.net("replica_cascode", "s"),
+                                                "near": replica_drain}, "bottom", "left")
+
+        # Join the replica memory drain to the cascode source on Metal3
+        upper = memory_wires["far"]
+        lower = cascode_wires["far"]
+        inner = self.net("replica_memory", "d")
+        x = max(upper.right - 150, memory_wires["gate"].center_x + 520)
+        draw.stack(x, upper.center_y, "Metal1", "Metal3", inner, last="v")
+        draw.stack(x, lower.center_y, "Metal1", "Metal3", inner, last="v")
+        draw.rect("Metal3", x - 100, upper.center_y, x + 100, lower.center_y, inner)
+        self.risers.append((x, upper.center_y, lower.center_y, inner))
+
+        # Join the replica drain from the park switch to the cascode drain on Metal1
+        near = cascode_wires["near"]
+        draw.rect("Metal1", replica_x - 150, straps[1].bottom, replica_x + 150, near.top, replica_drain)
+        draw.rect("Metal1", min(near.left, replica_x - 150), near.bottom, max(near.right, replica_x + 150), near.top,
+                  replica_drain)
+
+        # Take the replica cascode gate to the vcas line on Metal4
+        pad = cascode_wires["gate"]
+        draw.stack(pad.center_x, pad.center_y, "Metal1", "Metal4", "vcas")
+        draw.rect("Metal4", self.lines["vcas"] - 100, pad.center_y - 100, pad.center_x + 100, pad.center_y + 100, "vcas")
+
+    def hold(self):
+        """The vhold row on the axis, the hold capacitor and the TopMetal1 vss column over it."""
+        draw = self.drawing
+        margin = RULES["MIM.bottom_enclosure"]
+
+        # Place the hold capacitor on the axis, its bottom plate on vhold
+        hold = self.device("hold_cap")
+        width, height = int(round(hold.w * 1000)), int(round(hold.l * 1000))
+        placed = draw.place("cap_cmim", hold, "hold_cap", HOLD_LEFT - margin, AXIS - height // 2 - margin)
+        plate = Box.of(placed.pins["BOT"].xy)
+        self.hold_plate = plate
+
+        # Run the vhold row between its furthest joins and rise onto the hold plate
+        drop = plate.right - 1100
+        left, right = min(self.hold_x) - 200, max(self.hold_x + [drop]) + 200
+        draw.rect("Metal2", left, AXIS - 100, right, AXIS + 100, "vhold")
+        draw.stack(drop, AXIS, "Metal2", "Metal5", "vhold", first="mh")
+
+        # Draw the TopMetal1 vss column from edge to edge
+        draw.rect("TopMetal1", COLUMN_LEFT, -MARGIN, COLUMN_RIGHT, INNER + MARGIN, "vss")
+
+    def lines_and_plate(self):
+        """Column lines, the ring and the TopMetal2 vss plate."""
+        draw = self.drawing
+        low, high = -MARGIN, INNER + MARGIN
+        for net, x in self.lines.items():
+            draw.rect("Metal4", x - 100, low, x + 100, high, net)
+            draw.label(net, "Metal4", Box(x - 100, low, x + 100, low + 400))
+        self.ring = ring_ptap(draw, Box(0, 0, INNER, INNER), "vss")
+        bar = self.ring["bars"][0]
+        draw.label("vss", "Metal1", Box(bar.left + 400, bar.bottom + 200, bar.left + 800, bar.top - 200))
+
+        # Cover both storage plates with a TopMetal2 strip from edge to edge and the hold capacitor with a bridge
+        cap_left = CAP_LEFT
+        cap_right = max(plate.right for plate in self.plates) - RULES["MIM.bottom_enclosure"]
+        draw.rect("TopMetal2", cap_left, low, cap_right, high, "vss")
+        reach = RULES["TopVia2.size"] // 2 + RULES["TopVia2.enclosure"]
+        self.shield_box = draw.rect("TopMetal2", cap_right - 400, COLUMN_VIA_Y - reach, COLUMN_RIGHT,
+                                    2 * AXIS - COLUMN_VIA_Y + reach, "vss")
+        self.boundary = Box(low, low, high, high)
+
+    def riser_to_axis(self, x, y):
+        """A vhold riser from a gate pad to the vhold row on the axis."""
+        draw = self.drawing
+        draw.stack(x, y, "Metal1", "Metal3", "vhold", last="v")
+        draw.rect("Metal3", x - 100, y - 100, x + 100, AXIS + 100, "vhold")
+        draw.via("Via2", x, AXIS, "vhold", ("mh", "v"))
+        self.hold_x.append(x)
 
     def draw(self):
         draw = self.drawing
 
-        # Draw half A and find the axis
-        lower_a = self.storage_half(Side(), "a")
-        self.switch_half(Side(), "a", lower_a)
-        center_width = 410 + width_of(NMOS, self.device("replica_memory")) + 520 + \
-            width_of(NMOS, self.device("replica_cascode")) + 410
-        axis = self.half_right + CENTER_GAP + center_width // 2
-        axis = int(axis - axis % 10)
-        self.axis = axis
-
-        # Draw half B as the mirror image
-        lower_b = self.storage_half(Side(axis), "b")
-        self.switch_half(Side(axis), "b", lower_b)
-        self.center_span = self.center(axis)
-
-        # Close the ring and run the tracks across
-        inner_right = 2 * axis
-        ring = ring_ptap(draw, Box(0, 0, inner_right, self.inner_top), "vss")
-        outer = ring["outer"]
-        left = outer.left
-        right = inner_right + 100 + 2 * CROSSOVER_STEP + 400
-        self.tracks(left, right, axis, inner_right)
-        for y, net in zip(self.top_tracks, ("iin", "col")):
-            draw.rect("Metal2", left, y - 100, right, y + 100, net)
-        draw.rect(BIAS_LAYER, left, self.track_y("vcas") - 100, right, self.track_y("vcas") + 100, "vcas")
-        self.capacitors(axis)
-        self.shield(axis)
-        self.ring = ring
-        self.boundary = Box(left, outer.bottom, right, outer.top)
-
-        # Label the ports at the left edge
-        label_right = left + 400
-        for name in TRACKS:
-            if name == "vss" or name == "vhold":
-                continue
-            net = clock_net(name, "a") if "." in name else name
-            y = self.track_y(name)
-            draw.label(net, "Metal2", Box(left, y - 100, label_right, y + 100))
-        for y, net in zip(self.top_tracks, ("iin", "col")):
-            draw.label(net, "Metal2", Box(left, y - 100, label_right, y + 100))
-        y = self.track_y("vcas")
-        draw.label("vcas", BIAS_LAYER, Box(left, y - 100, label_right, y + 100))
-        bar = ring["bars"][0]
-        draw.label("vss", "Metal1", Box(bar.left + 200, bar.bottom + 200, bar.left + 600, bar.top - 200))
+        # Draw cell A, then cell B by the same steps and move it to its image about the axis
+        for cell in ("a", "b"):
+            mark = draw.mark()
+            lower = self.storage_row(cell)
+            self.switch_row(cell, lower)
+            self.rows(cell)
+            self.capacitor(cell)
+        draw.mirror_since(mark, AXIS)
+        self.windows["b"] = mirrored(self.windows["b"])
+        self.store_via["b"] = (self.store_via["b"][0], 2 * AXIS - self.store_via["b"][1])
+        self.plates[1] = mirrored(self.plates[1])
+        self.shared()
+        self.link_park()
+        self.hold()
+        self.lines_and_plate()
         return self
 
 

@@ -167,13 +167,17 @@ def storage_nets(layout, nets, storage):
 
 
 def check_windows(windows, hole):
-    """The two windows are exact images about the ring's centre line."""
+    """The two windows are exact images about the ring's horizontal centre line.
+
+    The square cell stacks cell B over cell A as its mirror image, so each window keeps its x
+    span and takes the other's height reflected.
+    """
     box = hole.bbox()
-    doubled = box.left + box.right
+    doubled = box.bottom + box.top
     a, b = windows["a"], windows["b"]
-    print(f"windows: A {box_text(a)}, B {box_text(b)}, mirror axis at x = {doubled / 2000:.3f} um")
-    if (a.left + b.right, a.right + b.left, a.bottom, a.top) != (doubled, doubled, b.bottom, b.top):
-        return ["the keep-out windows of A and B are not mirror images about the ring's centre line"]
+    print(f"windows: A {box_text(a)}, B {box_text(b)}, mirror axis at y = {doubled / 2000:.3f} um")
+    if (a.bottom + b.top, a.top + b.bottom, a.left, a.right) != (doubled, doubled, b.left, b.right):
+        return ["the keep-out windows of A and B are not mirror images about the ring's horizontal centre line"]
     return []
 
 

@@ -67,9 +67,11 @@ class Drawing:
 
     def place(self, kind, device, name, left, bottom, transform="R0"):
         """Place a PCell so that its box corner sits at (left, bottom) whatever the transform."""
+        return self.put(instance(kind, device, name, transform), kind, name, left, bottom, transform)
+
+    def put(self, inst, kind, name, left, bottom, transform):
         if left % PLACEMENT_PITCH or bottom % PLACEMENT_PITCH:
             raise ValueError(f"{name} at ({left}, {bottom}) is off the {PLACEMENT_PITCH} nm placement grid")
-        inst = instance(kind, device, name, transform)
         size_x, size_y = TEMPLATES[kind].size(inst.params)
         x = left + (size_x if transform in ("MY", "R180") else 0)
         y = bottom + (size_y if transform in ("MX", "R180") else 0)
@@ -115,6 +117,46 @@ class Drawing:
 
     def layout(self):
         return export.to_layout(self.design, self.labels)
+
+    def mark(self):
+        """What is drawn so far, for mirror_since."""
+        return set(self.design.instances), set(self.design.rects), {port: len(found) for port, found in self.labels.items()}
+
+    def mirror_since(self, mark, axis):
+        """Move all that was drawn after mark to its image about the line y = axis.
+
+        Every PCell is mirrored about its horizontal axis, so a part drawn twice with the same code
+        and moved once is an exact image of the other.
+        """
+        instances, rects, labels = mark
+        flip = {"R0": "MX", "MX": "R0", "MY": "R180", "R180": "MY"}
+
+        # Mirror the PCells
+        for name in [name for name in self.design.instances if name not in instances]:
+            inst = self.design.instances.pop(name)
+            self.design.elements.pop(name)
+            kind = inst.cellname
+            size_x, size_y = (int(value) for value in TEMPLATES[kind].size(inst.params))
+            x, y = (int(value) for value in inst.xy)
+            left = x - (size_x if inst.transform in ("MY", "R180") else 0)
+            bottom = y - (size_y if inst.transform in ("MX", "R180") else 0)
+            transform = flip[inst.transform]
+            image = TEMPLATES[kind].generate(name=name, transform=transform, params=dict(inst.params))
+            self.put(image, kind, name, left, 2 * axis - bottom - size_y, transform)
+
+        # Mirror the wires and vias
+        for name in [name for name in self.design.rects if name not in rects]:
+            rect = self.design.rects.pop(name)
+            self.design.elements.pop(name)
+            box = export.rect_box(rect)
+            self.rect(rect.layer[0], box.left, 2 * axis - box.top, box.right, 2 * axis - box.bottom, rect.netname)
+
+        # Mirror the port labels
+        for port, found in self.labels.items():
+            start = labels.get(port, 0)
+            found[start:] = [(layer, db.Box(box.left, 2 * axis - box.top, box.right, 2 * axis - box.bottom))
+                             for layer, box in found[start:]]
+
 
 
 class Side:
