@@ -1,5 +1,7 @@
 """Memory cell device sizing"""
 
+from baymem.devices import Mim
+
 from .design import Requirement, size
 from .ngspice import KIT
 
@@ -11,22 +13,41 @@ LARGEST_CURRENT = PEDESTAL_CURRENT + SIGNAL_CURRENT
 # Current through Mc and the bias diode at the design point
 DESIGN_CURRENT = 1.1e-6
 
+# One frame, the age difference of the two samples that the column end subtracts
+FRAME_TIME = 10e-6
+
+# Storage capacitor of each copier at the 15 um pitch
+STORAGE = Mim(w=8.05, l=5.85)
+
 # Mm stores the sample on its gate
-# Its width is the narrowest that meets the headroom. Every disturbance of the storage node
-# becomes a current error through gm, so Mm gets no more gm than the headroom forces on it.
+# At each candidate length its width is the narrowest that meets the headroom. Every disturbance
+# of the storage node becomes a current error through gm, so Mm gets no more gm than the headroom
+# forces on it. The sizes come from direct ngspice operating points, not the tables, because the
+# candidate lengths lie between the table's and the headroom now counts Vth mismatch.
 MEMORY = Requirement(
     device="Mm",
     # Headroom and gate current are worst at the top of the signal range
     current=LARGEST_CURRENT,
-    # The switches that pass the storage node stay conducting at ss_cold only up to about 0.45 V
+    # The switches that pass the storage node stay conducting at ss_cold only up to about 0.45 V.
+    # Near that limit the input node rises about 10 mV for each mV of Mm's gate, so four sigma of
+    # Vth mismatch count against it.
     max_vgs_slow=0.45,
+    mismatch_sigmas=4.0,
     # Behind Mc's gain of at least 20 this keeps the gds term of the CDS gain error at 0.5 %.
-    # The tables hold the drain at 0.2 V and do not see the narrow cascode window at ff_hot.
+    # The operating points hold the drain at 0.2 V and do not see the narrow cascode window at ff_hot.
     min_gain=10.0,
     # Mm takes 3 pA of the plan's 5 pA net storage leakage at ff_hot, the T-switch and dummy keep 2 pA
     max_gate_current_fast=3.0e-12,
-    # The longest length that passes has the largest gate area and so the least flicker noise
-    # over a frame, which the plan lists as a risk of the small Mm
+    # The gate current drains the sample taken first for one frame longer than the second, and gm
+    # turns that into held current at ff_hot, the leakiest corner
+    max_age_offset_fast=1.0e-9,
+    frame_time=FRAME_TIME,
+    storage=STORAGE,
+    lengths=(0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 1.0, 1.2, 1.4, 1.7, 2.0),
+    # The first cut's Mm and the two smaller gates of the plan's schematic runs
+    also_weigh=((0.59, 1.7), (0.42, 1.2), (0.35, 1.0)),
+    # Among the lengths that reach the offset target the longest has the largest gate area and so
+    # the least flicker noise over a frame, which the plan lists as a risk of the small Mm
     pick="longest",
 )
 
@@ -52,9 +73,9 @@ CASCODE_BIAS = Requirement(
 )
 
 
-def size_memory(kit=KIT, tables=None):
-    """Size the memory transistor Mm."""
-    return size(MEMORY, kit, tables)
+def size_memory(kit=KIT, tables=None, folder=None):
+    """Size the memory transistor Mm by direct operating points, run in folder or build/sizing/Mm."""
+    return size(MEMORY, kit, tables, folder)
 
 
 def size_cascode(kit=KIT, tables=None):
