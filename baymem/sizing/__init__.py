@@ -1,16 +1,19 @@
 """Device sizing from gm/ID tables"""
 
 from .corners import CORNER_NAMES, CORNERS, FAST, NOMINAL, SLOW, Corner, corner
-from .design import Requirement, Sized, SizingError, greatest, least, size
+from .design import Candidate, Requirement, Sized, SizingError, choose, greatest, least, size, weigh
+from .kit import KitModelError, mim_capacitance, vth_mismatch_coefficient
 from .lookup import TABLE_FOLDER, Point, Table, TableError, load_table, load_tables
 from .memory import (
     CASCODE,
     CASCODE_BIAS,
     DESIGN_CURRENT,
+    FRAME_TIME,
     LARGEST_CURRENT,
     MEMORY,
     PEDESTAL_CURRENT,
     SIGNAL_CURRENT,
+    STORAGE,
     size_cascode,
     size_cascode_bias,
     size_memory,
@@ -18,6 +21,7 @@ from .memory import (
 from .ngspice import KIT, SimulationError
 
 __all__ = [
+    "Candidate",
     "CASCODE",
     "CASCODE_BIAS",
     "CORNERS",
@@ -25,7 +29,9 @@ __all__ = [
     "Corner",
     "DESIGN_CURRENT",
     "FAST",
+    "FRAME_TIME",
     "KIT",
+    "KitModelError",
     "LARGEST_CURRENT",
     "MEMORY",
     "NOMINAL",
@@ -34,19 +40,24 @@ __all__ = [
     "Requirement",
     "SIGNAL_CURRENT",
     "SLOW",
+    "STORAGE",
     "SimulationError",
     "Sized",
     "SizingError",
     "TABLE_FOLDER",
     "Table",
     "TableError",
+    "choose",
     "corner",
     "greatest",
     "least",
     "load_table",
     "load_tables",
+    "mim_capacitance",
     "size",
     "size_cascode",
     "size_cascode_bias",
     "size_memory",
+    "vth_mismatch_coefficient",
+    "weigh",
 ]
