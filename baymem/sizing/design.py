@@ -30,7 +30,7 @@ SEARCH_RATIO = 1.15
 
 
 class SizingError(ValueError):
-    """Requirements that no length in the tables can meet."""
+    """Requirements that no candidate length or size can meet."""
 
 
 @dataclass(frozen=True)
@@ -70,6 +70,9 @@ class Requirement:
     model: str = TABLE_MODEL
 
     def __post_init__(self):
+        # Hold the candidate lists as tuples, so that a requirement can key a cache
+        object.__setattr__(self, "lengths", tuple(self.lengths))
+        object.__setattr__(self, "also_weigh", tuple(tuple(pair) for pair in self.also_weigh))
         if self.model != TABLE_MODEL:
             raise ValueError(f"{self.device}: no gm/ID tables for {self.model!r}, only for {TABLE_MODEL}")
         if not (math.isfinite(self.current) and self.current > 0):
