@@ -11,6 +11,7 @@ import pytest
 import deck_runs
 from kit_models import mim
 from baymem import build
+from baymem.cells.dual_memory import HOLD, STORAGE
 from baymem.sizing import NOMINAL, size_memory
 from baymem.sizing import ngspice
 from baymem.sizing.memory import LARGEST_CURRENT
@@ -74,7 +75,7 @@ def test_sizing_against_kt_over_c(tmp_path):
     memory = size_memory()
     assert memory.requirement.current == LARGEST_CURRENT
     gm = memory.gm(NOMINAL)
-    capacitance = mim(8.2, 8.2) + mim(2.5, 2.5) + memory.gate_capacitance(NOMINAL)
+    capacitance = mim(STORAGE.w, STORAGE.l) + mim(HOLD.w, HOLD.l) + memory.gate_capacitance(NOMINAL)
     kt = BOLTZMANN * ROOM
     white_hand = 4 * kt * GAMMA * gm
     sample_hand = math.sqrt(GAMMA * kt / capacitance) * gm

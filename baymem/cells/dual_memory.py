@@ -2,7 +2,7 @@
 
 from baymem.devices import Mim, Mos
 from baymem.netlist import Circuit, element
-from baymem.sizing import size_cascode, size_memory
+from baymem.sizing import STORAGE, size_cascode, size_memory
 
 NAME = "dual_memory"
 PORTS = ("vss", "iin", "col", "vcas", "samp_a", "samp_a_n", "samp_b", "samp_b_n", "in_a", "in_b", "read_a", "read_b", "park")
@@ -36,8 +36,6 @@ INPUT = Mos("sg13_lv_nmos", w=1.2, l=0.13, fingers=4)
 READ = Mos("sg13_lv_nmos", w=0.3, l=0.13, fingers=1)
 
 # Capacitors
-# The largest pair that the 15 um pitch leaves, doc/studies/pitch.rst
-STORAGE = Mim(w=8.35, l=6.15)
 HOLD = Mim(w=1.7, l=3.7)
 
 

@@ -402,6 +402,7 @@ class Layout:
         pad = cascode_wires["gate"]
         draw.stack(pad.center_x, pad.center_y, "Metal1", "Metal4", "vcas")
         draw.rect("Metal4", self.lines["vcas"] - 100, pad.center_y - 100, pad.center_x + 100, pad.center_y + 100, "vcas")
+        self.shared_left = min(self.shared_left, self.lines["vcas"] - 400)
 
     def hold(self):
         """The vhold row on the axis, the hold capacitor and the TopMetal1 vss column over it."""

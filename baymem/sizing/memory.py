@@ -16,8 +16,9 @@ DESIGN_CURRENT = 1.1e-6
 # One frame, the age difference of the two samples that the column end subtracts
 FRAME_TIME = 10e-6
 
-# Storage capacitor of each copier at the 15 um pitch
-STORAGE = Mim(w=8.05, l=5.85)
+# Storage capacitor of each copier at the 15 um pitch, the largest pair that the pitch leaves
+# (doc/studies/pitch.rst); the cell's netlist takes it from here
+STORAGE = Mim(w=8.35, l=6.15)
 
 # Mm stores the sample on its gate
 # At each candidate length its width is the narrowest that meets the headroom. Every disturbance
