@@ -5,6 +5,7 @@ import json
 from pathlib import Path
 
 from baymem.cells import cascode_bias, cascode_bias_layout, dual_memory, dual_memory_layout
+from baymem.cells import dual_memory_quad, dual_memory_quad_layout
 from baymem.cells import primitives
 from baymem.layout.export import write_gds
 from baymem.layout.lef import write_lef
@@ -15,6 +16,7 @@ GENERATOR = "python -m baymem.build netlists"
 # Cells in build order, each as its schematic and its layout module
 CELLS = (
     (dual_memory, dual_memory_layout),
+    (dual_memory_quad, dual_memory_quad_layout),
     (cascode_bias, cascode_bias_layout),
 ) + tuple((module, module) for module in primitives.modules())
 

@@ -83,7 +83,7 @@ def test_import_check_fails_on_a_missing_folder(tmp_path):
 def test_netlists_go_to_the_folder_given(tmp_path):
     print("build.netlists: one netlist a cell in the folder given")
     build.netlists(tmp_path)
-    expected = ["cascode_bias.spice", "dual_memory.spice"] + [f"{name}.spice" for name in primitives.NAMES]
+    expected = ["cascode_bias.spice", "dual_memory.spice", "dual_memory_quad.spice"] + [f"{name}.spice" for name in primitives.NAMES]
     assert sorted(path.name for path in tmp_path.iterdir()) == sorted(expected)
 
 

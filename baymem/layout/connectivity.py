@@ -60,6 +60,33 @@ class Nets:
             return None
         return net.name or f"unnamed@{x_um:.3f},{y_um:.3f}"
 
+    def reaching(self, box):
+        """Names of the top circuit's nets whose wiring reaches each edge of a box from inside it.
+
+        A net reaches an edge when a conductor of it overlaps the band one database unit deep inside
+        that edge. Nets that lie wholly inside a sub-cell are not seen; flatten the layout first.
+        """
+        if box is None:
+            raise ValueError("no box whose edges to look at")
+        left, bottom, right, top = box.left, box.bottom, box.right, box.top
+        bands = {
+            "left": db.Box(left, bottom, left + 1, top),
+            "right": db.Box(right - 1, bottom, right, top),
+            "bottom": db.Box(left, bottom, right, bottom + 1),
+            "top": db.Box(left, top - 1, right, top),
+        }
+        found = {edge: set() for edge in bands}
+        for net in self.circuit.each_net():
+            for name in CONDUCTORS:
+                drawn = self.extractor.shapes_of_net(net, self.layers[name], True)
+                for edge, band in bands.items():
+                    touching = drawn.overlapping(db.Region(band))
+                    if not touching.is_empty():
+                        center = touching.bbox().center()
+                        label = net.name or f"unnamed@{center.x * self.layout.dbu:.3f},{center.y * self.layout.dbu:.3f}"
+                        found[edge].add(label)
+        return found
+
     def shapes(self, name, layer):
         """The region of one labelled net on one layer."""
         for net in self.circuit.each_net():
@@ -78,3 +105,21 @@ def read(path):
     if layout.top_cell() is None:
         raise ValueError(f"layout {path} has no single top cell")
     return layout
+
+
+def flattened(layout):
+    """A copy of a layout with its top cell made flat, keeping only the top cell's own labels."""
+    if layout is None or layout.top_cell() is None:
+        raise ValueError("no layout with a single top cell to flatten")
+    copy = layout.dup()
+    top = copy.top_cell()
+
+    # Drop the labels of the cells below, which would name nets of the top cell once flat
+    texts = [copy.find_layer(LAYERS[name][0], TEXT_DATATYPE) for name in LABELLED]
+    for cell in copy.each_cell():
+        if cell.cell_index() != top.cell_index():
+            for index in texts:
+                if index is not None and index >= 0:
+                    cell.shapes(index).clear()
+    top.flatten(True)
+    return copy

@@ -75,6 +75,16 @@ def to_layout(design, labels):
         insert_rect(top, rect)
 
     # Label ports on metal
+    insert_labels(top, labels)
+    return layout
+
+
+def insert_labels(top, labels):
+    """Give each port a pin shape and a text in the top cell, on metal drawn there or below.
+
+    labels maps each port name to a list of (metal, box in nm).
+    """
+    layout = top.layout()
     for port, shapes in labels.items():
         if not shapes:
             raise ValueError(f"port {port} has no shape to label")
@@ -85,7 +95,6 @@ def to_layout(design, labels):
                 raise ValueError(f"pin of {port} on {metal} at {box} is not inside drawn {metal}")
             top.shapes(layout.layer(number, PIN_DATATYPE)).insert(box)
             top.shapes(layout.layer(number, TEXT_DATATYPE)).insert(db.Text(port, db.Trans(box.center().x, box.center().y)))
-    return layout
 
 
 def write_gds(layout, path):
