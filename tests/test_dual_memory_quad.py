@@ -6,6 +6,7 @@ import pytest
 from baymem.cells import dual_memory, dual_memory_quad, dual_memory_quad_layout
 from baymem.layout.connectivity import Nets, flattened
 from baymem.layout.coverage import LIMITS, RULES, coverage
+from baymem.layout.drawing import Box, Drawing
 from baymem.netlist import Instance, NetlistError
 
 # Outline of the square pixel in nm, from issue 10
@@ -170,3 +171,67 @@ def test_labels_are_derived_from_the_pixel(drawn):
         x, y = quad.offsets[(row, column)]
         moved = [(layer, db.Trans(x, y) * box) for layer, box in pixel_iin]
         assert quad.labels[f"iin_{row}_{column}"] == moved
+
+
+# A stand-in square pixel, to hold the array code apart from the cell being redrawn
+
+class SquarePixel:
+    """A 15 um cell wired as issue 10 plans the dual memory, with no devices."""
+
+    def __init__(self):
+        draw = Drawing(dual_memory.NAME)
+        self.boundary = Box(0, 0, PITCH, PITCH)
+
+        # Run vss and each row clock edge to edge on Metal2
+        for index, port in enumerate(("vss",) + dual_memory_quad.ROW_PORTS):
+            y = 500 + 420 * index
+            wire = draw.rect("Metal2", 0, y - 100, PITCH, y + 100, port)
+            draw.label(port, "Metal2", Box(0, wire.bottom, 400, wire.top))
+
+        # Join vss to a Metal1 line from bottom to top
+        draw.rect("Metal1", 13900, 0, 14100, PITCH, "vss")
+        draw.via("Via1", 14000, 500, "vss")
+
+        # Run col and vcas from bottom to top
+        for port, layer, x in (("col", "Metal3", 5000), ("vcas", "Metal4", 9000)):
+            draw.rect(layer, x - 100, 0, x + 100, PITCH, port)
+            draw.label(port, layer, Box(x - 100, 200, x + 100, 600))
+
+        # Keep iin inside
+        stub = draw.rect("Metal1", 11000, 12000, 12000, 12500, "iin")
+        draw.label("iin", "Metal1", stub)
+        self.drawing = draw
+
+
+@pytest.fixture(scope="module")
+def stand_in():
+    print("tiling a stand-in 15 um pixel")
+    quad = dual_memory_quad_layout.build(SquarePixel())
+    layout = quad.drawing.layout()
+    return quad, layout, flattened(layout)
+
+
+def test_stand_in_tiles_to_thirty_um(stand_in):
+    quad, layout, _ = stand_in
+    extent = layout.top_cell().bbox()
+    print(f"boundary {um(quad.boundary.width)} x {um(quad.boundary.height)}, drawn {extent}")
+    assert (quad.boundary.width, quad.boundary.height) == (2 * PITCH, 2 * PITCH)
+    assert extent == quad.boundary.klayout()
+
+
+def test_stand_in_labels_every_port(stand_in):
+    _, _, flat = stand_in
+    labels = Nets(flat).labels()
+    print("labels", sorted(labels))
+    assert sorted(labels) == sorted(dual_memory_quad.PORTS)
+
+
+def test_stand_in_edges_carry_only_shared_lines(stand_in):
+    quad, _, flat = stand_in
+    reaching = Nets(flat).reaching(quad.boundary)
+    rows = {f"{port}_{row}" for port in dual_memory_quad.ROW_PORTS for row in range(2)}
+    columns = {f"{port}_{column}" for port in ("col", "vcas") for column in range(2)}
+    for edge, names in reaching.items():
+        print(f"{edge}: {', '.join(sorted(names))}")
+    assert reaching["left"] == reaching["right"] == rows | {"vss"}
+    assert reaching["bottom"] == reaching["top"] == columns | {"vss"}
