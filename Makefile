@@ -100,6 +100,15 @@ study-npn: layouts
 	signoff extract signoff/primitives.toml npn_centroid
 	$(PYTHON) tools/npn_study.py all
 
+# Run the 15 um pitch study: capacitor budget, rebudget and schematic candidates
+#
+# The candidates run the cds bench through signoff on copies of the configuration
+# whose schematics the study writes, four runs at a time on one core each.
+.PHONY: study-pitch
+study-pitch: netlists models
+	@echo "study: 15 um pitch into build/studies/pitch"
+	$(PYTHON) tools/pitch_study.py all
+
 # Sign off every configuration
 signoff: netlists layouts lef models kpex
 	$(if $(CONFIGS),,@echo "signoff: no configuration found in signoff/" >&2; exit 1)
