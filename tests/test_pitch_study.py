@@ -186,3 +186,29 @@ def test_candidate_circuit_changes_only_the_named_devices():
             assert changed[name].net == {"top": "vss", "bottom": "vhold"}
         else:
             assert changed[name] == item
+
+
+@pytest.mark.parametrize("status, printed, says", [
+    (0, "", None),
+    (1, "row input_headroom, missed on the schematic: 0.86 V (at most 0.75) at ss_cold\n", None),
+    (1, "ngspice failed\n", "exited with 1"),
+    (0, "row input_headroom, missed on the schematic: 0.86 V (at most 0.75) at ss_cold\n", "exited with 0"),
+    (2, "", "exited with 2"),
+])
+def test_simulate_takes_a_missed_row_but_no_failed_run(monkeypatch, tmp_path, status, printed, says):
+    folder = tmp_path / "tt"
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "spec" / "values.csv").write_text(VALUES.format(rows=GOOD_ROWS))
+
+    # Stand in for signoff with a fixed exit status and output
+    class Result:
+        returncode, stdout, stderr = status, printed, ""
+    monkeypatch.setattr(pitch_study.subprocess, "run", lambda *arguments, **options: Result())
+    progress(f"pitch study: exit status {status} with {printed.strip()!r}")
+    if says:
+        with pytest.raises(pitch_study.StudyError, match=says):
+            pitch_study.simulate(pitch_study.CONFIG, "tt", folder)
+    else:
+        _, values, missed = pitch_study.simulate(pitch_study.CONFIG, "tt", folder)
+        assert values["offset_abs_na"] == 2.1622
+        assert missed == (["input_headroom"] if status else [])

@@ -546,16 +546,25 @@ def read_values(path):
     return {ROWS[name]: value for name, value in found.items()}
 
 
+def shown(path):
+    """A path relative to the clone when it lies inside it."""
+    path = Path(path).resolve()
+    return str(path.relative_to(REPOSITORY) if path.is_relative_to(REPOSITORY) else path)
+
+
 def simulate(config, corner_name, folder):
     """One schematic run of the cds bench through signoff."""
-    command = ["signoff", "sim", str(config.relative_to(REPOSITORY)), "cds", "--corner", corner_name, "--schematic",
-               "--out", str(folder.relative_to(REPOSITORY)), "-j", "1"]
+    command = ["signoff", "sim", shown(config), "cds", "--corner", corner_name, "--schematic", "--out", shown(folder),
+               "-j", "1"]
     result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder.parent / f"{folder.name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+
+    # Take exit status 1 only from a run that names the rows it missed
+    missed = re.findall(r"(?m)^row (\w+), missed on the schematic", result.stdout)
+    if result.returncode not in (0, 1) or (result.returncode == 1) != bool(missed):
         raise StudyError(f"{' '.join(command)} exited with {result.returncode}, see {folder.parent / folder.name}.log")
-    return " ".join(command), read_values(folder / "spec" / "values.csv")
+    return " ".join(command), read_values(folder / "spec" / "values.csv"), missed
 
 
 def candidates(study):
@@ -573,11 +582,11 @@ def candidates(study):
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
         futures = [(job, pool.submit(simulate, job[2], job[1], job[3])) for job in jobs]
         for (candidate, corner_name, _, _), future in futures:
-            command, values = future.result()
+            command, values, missed = future.result()
             study.report(f"{candidate.name:11s} {corner_name:8s} Mm {candidate.memory.w:g}/{candidate.memory.l:g} "
                          f"Cs {candidate.storage.w:g}x{candidate.storage.l:g} area {candidate.area_um2:.2f} um2 "
                          f"offset {values['offset_abs_na']:.3f} nA gain_error {values['gain_error_pct']:.3f} % "
-                         f"iin_max {values['iin_max_v']:.4f} V ({command})")
+                         f"iin_max {values['iin_max_v']:.4f} V missed {', '.join(missed) or 'none'} ({command})")
 
 
 RUNS = {"budget": budget, "capacitance": simulated_capacitance, "rebudget": rebudget, "candidates": candidates}
