@@ -32,7 +32,7 @@ KIT_RULES = {"TM1_a": 1.64, "TM1_b": 1.64, "TM1_c": 0.25, "TM1_d": 0.7, "TM2_a":
 
 VALUES = "row,where,value,unit,netlist\n{rows}"
 GOOD_ROWS = ("offset,tt,2.1622,nA,schematic\ngain_error,tt,0.146008,%,schematic\n"
-             "input_headroom,tt,0.3945255,V,schematic\n")
+             "input_headroom,tt,0.3945255,V,schematic\ndroop,tt,3.3,nA,schematic\n")
 
 
 def progress(message):
@@ -144,12 +144,13 @@ def test_read_values_good_missing_and_garbled(tmp_path):
     path.write_text(VALUES.format(rows=GOOD_ROWS))
     values = pitch_study.read_values(path)
     progress(f"pitch study: read {values}")
-    assert values == {"offset_abs_na": 2.1622, "gain_error_pct": 0.146008, "iin_max_v": 0.3945255}
+    assert values == {"offset_abs_na": 2.1622, "gain_error_pct": 0.146008, "iin_max_v": 0.3945255,
+                      "droop_abs_na": 3.3}
 
     # Refuse a missing file, a missing row, a garbled value, a doubled row and an extracted figure
     cases = {
         "is missing": None,
-        "lacks input_headroom": GOOD_ROWS.rsplit("input_headroom", 1)[0],
+        "lacks droop": GOOD_ROWS.rsplit("droop", 1)[0],
         "not a plain number": GOOD_ROWS.replace("2.1622", "n/a"),
         "twice": GOOD_ROWS + "offset,tt,2.0,nA,schematic\n",
         "not the schematic": GOOD_ROWS.replace("0.146008,%,schematic", "0.146008,%,extracted"),

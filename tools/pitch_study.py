@@ -60,8 +60,10 @@ FIRST_CUT = {
     "droop_na": {"tt": 4.73, "ss_cold": 2.05, "ff_hot": 9.52},
 }
 
-# Rows of the cds bench that the study reads from signoff's values.csv
-ROWS = {"offset": "offset_abs_na", "gain_error": "gain_error_pct", "input_headroom": "iin_max_v"}
+# Benches of each candidate run, and the rows that the study reads from signoff's values.csv
+BENCHES = ("cds", "droop")
+ROWS = {"offset": "offset_abs_na", "gain_error": "gain_error_pct", "input_headroom": "iin_max_v",
+        "droop": "droop_abs_na"}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -88,15 +90,19 @@ SQUARE_AREA_UM2 = (PITCH / 1000) ** 2
 CANDIDATES = (
     Candidate("first_cut", memory(0.59, 1.7), Mim(w=8.2, l=8.2), Mim(w=2.5, l=2.5), False, FIRST_CUT_AREA_UM2,
               "first cut, as built"),
-    Candidate("square_059", memory(0.59, 1.7), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
+    Candidate("square_059_170", memory(0.59, 1.7), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
               "square cell, first-cut Mm"),
-    Candidate("square_050", memory(0.50, 1.45), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
-              "square cell, Mm between the first cut and the plan's 0.42/1.2"),
-    Candidate("square_042", memory(0.42, 1.2), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
+    Candidate("square_050_145", memory(0.50, 1.45), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
+              "square cell, Mm of the first cut's W/L between 0.59/1.7 and 0.42/1.2"),
+    Candidate("square_042_120", memory(0.42, 1.2), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
               "square cell, the plan's 0.42/1.2"),
-    Candidate("square_038", memory(0.38, 1.1), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
-              "square cell, Mm between 0.42/1.2 and 0.35/1.0"),
-    Candidate("square_035", memory(0.35, 1.0), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
+    Candidate("square_045_110", memory(0.45, 1.1), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
+              "square cell, about the gate area of 0.42/1.2 at a larger W/L"),
+    Candidate("square_040_100", memory(0.40, 1.0), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
+              "square cell, a shorter gate at a larger W/L"),
+    Candidate("square_038_110", memory(0.38, 1.1), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
+              "square cell, Mm of the first cut's W/L between 0.42/1.2 and 0.35/1.0"),
+    Candidate("square_035_100", memory(0.35, 1.0), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
               "square cell, the plan's 0.35/1.0"),
 )
 
@@ -525,7 +531,7 @@ def prepare(candidate, config_text):
 
 
 def read_values(path):
-    """The cds rows of one corner from signoff's values.csv, each once and finite."""
+    """The study's rows of one corner from signoff's values.csv, each once and finite."""
     path = Path(path)
     if not path.is_file():
         raise StudyError(f"{path} is missing")
@@ -553,9 +559,9 @@ def shown(path):
 
 
 def simulate(config, corner_name, folder):
-    """One schematic run of the cds bench through signoff."""
-    command = ["signoff", "sim", shown(config), "cds", "--corner", corner_name, "--schematic", "--out", shown(folder),
-               "-j", "1"]
+    """One schematic run of the candidate's benches through signoff."""
+    command = ["signoff", "sim", shown(config), *BENCHES, "--corner", corner_name, "--schematic", "--out",
+               shown(folder), "-j", "1"]
     result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder.parent / f"{folder.name}.log").write_text(result.stdout + result.stderr)
@@ -568,7 +574,7 @@ def simulate(config, corner_name, folder):
 
 
 def candidates(study):
-    """Schematic runs of the cds bench for every candidate at every corner, four at a time."""
+    """Schematic runs of the cds and droop benches for every candidate at every corner, four at a time."""
     commit, tree = git_state()
     study.report(f"commit {commit}, tree {tree}")
     config_text = CONFIG.read_text()
@@ -586,7 +592,7 @@ def candidates(study):
             study.report(f"{candidate.name:11s} {corner_name:8s} Mm {candidate.memory.w:g}/{candidate.memory.l:g} "
                          f"Cs {candidate.storage.w:g}x{candidate.storage.l:g} area {candidate.area_um2:.2f} um2 "
                          f"offset {values['offset_abs_na']:.3f} nA gain_error {values['gain_error_pct']:.3f} % "
-                         f"iin_max {values['iin_max_v']:.4f} V missed {', '.join(missed) or 'none'} ({command})")
+                         f"iin_max {values['iin_max_v']:.4f} V droop {values['droop_abs_na']:.3f} nA missed {', '.join(missed) or 'none'} ({command})")
 
 
 RUNS = {"budget": budget, "capacitance": simulated_capacitance, "rebudget": rebudget, "candidates": candidates}
