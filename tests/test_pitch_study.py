@@ -3,6 +3,7 @@
 import importlib.util
 import json
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -195,6 +196,8 @@ def test_candidate_circuit_changes_only_the_named_devices():
     (1, "ngspice failed\n", "exited with 1"),
     (0, "row input_headroom, missed on the schematic: 0.86 V (at most 0.75) at ss_cold\n", "exited with 0"),
     (2, "", "exited with 2"),
+    (0, "row droop, missed on the schematic: 11.6 nA (at most 10) at ff_hot\n", None),
+    (1, "row droop, missed on the schematic: 11.6 nA (at most 10) at ff_hot\n", "exited with 1"),
 ])
 def test_simulate_takes_a_missed_row_but_no_failed_run(monkeypatch, tmp_path, status, printed, says):
     folder = tmp_path / "tt"
@@ -212,4 +215,4 @@ def test_simulate_takes_a_missed_row_but_no_failed_run(monkeypatch, tmp_path, st
     else:
         _, values, missed = pitch_study.simulate(pitch_study.CONFIG, "tt", folder)
         assert values["offset_abs_na"] == 2.1622
-        assert missed == (["input_headroom"] if status else [])
+        assert missed == re.findall(r"row (\w+), missed", printed)

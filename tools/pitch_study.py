@@ -65,6 +65,9 @@ BENCHES = ("cds", "droop")
 ROWS = {"offset": "offset_abs_na", "gain_error": "gain_error_pct", "input_headroom": "iin_max_v",
         "droop": "droop_abs_na"}
 
+# Stretch rows, which signoff prints as missed without failing the run
+STRETCH = ("droop",)
+
 
 @dataclasses.dataclass(frozen=True)
 class Candidate:
@@ -566,9 +569,10 @@ def simulate(config, corner_name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     (folder.parent / f"{folder.name}.log").write_text(result.stdout + result.stderr)
 
-    # Take exit status 1 only from a run that names the rows it missed
+    # Take exit status 1 only from a run that missed a binding or design row, and 0 from one that missed none
     missed = re.findall(r"(?m)^row (\w+), missed on the schematic", result.stdout)
-    if result.returncode not in (0, 1) or (result.returncode == 1) != bool(missed):
+    gating = [name for name in missed if name not in STRETCH]
+    if result.returncode not in (0, 1) or (result.returncode == 1) != bool(gating):
         raise StudyError(f"{' '.join(command)} exited with {result.returncode}, see {folder.parent / folder.name}.log")
     return " ".join(command), read_values(folder / "spec" / "values.csv"), missed
 
