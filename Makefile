@@ -102,8 +102,8 @@ study-npn: layouts
 
 # Run the 15 um pitch study: capacitor budget, rebudget and schematic candidates
 #
-# The candidates run the cds bench through signoff on copies of the configuration
-# whose schematics the study writes, four runs at a time on one core each.
+# The candidates run the cds, droop and mismatch benches through signoff on copies of
+# the configuration whose schematics the study writes, four runs at a time on one core each.
 .PHONY: study-pitch
 study-pitch: netlists models
 	@echo "study: 15 um pitch into build/studies/pitch"

@@ -68,6 +68,11 @@ ROWS = {"offset": "offset_abs_na", "gain_error": "gain_error_pct", "input_headro
 # Stretch rows, which signoff prints as missed without failing the run
 STRETCH = ("droop",)
 
+# Mismatch runs at the corner where the input node runs out of headroom
+MISMATCH_CORNER = "ss_cold"
+MISMATCH_SAMPLES = 40
+HEADROOM_LIMIT_V = 0.75
+
 
 @dataclasses.dataclass(frozen=True)
 class Candidate:
@@ -599,7 +604,50 @@ def candidates(study):
                          f"iin_max {values['iin_max_v']:.4f} V droop {values['droop_abs_na']:.3f} nA missed {', '.join(missed) or 'none'} ({command})")
 
 
-RUNS = {"budget": budget, "capacitance": simulated_capacitance, "rebudget": rebudget, "candidates": candidates}
+def read_samples(folder, corner_name, count):
+    """iin_max_v of each mismatch sample from its ngspice log, every sample present once."""
+    values = []
+    for index in range(count):
+        log = Path(folder) / "spec" / "mismatch" / f"{corner_name}_sample_{index}" / "run.log"
+        if not log.is_file():
+            raise StudyError(f"{log} is missing")
+        values.append(read_printed(log, ["iin_max_v"])["iin_max_v"])
+    return values
+
+
+def simulate_mismatch(config, corner_name, folder):
+    """One schematic run of the mismatch bench's samples through signoff."""
+    command = ["signoff", "sim", shown(config), "mismatch", "--corner", corner_name, "--schematic", "--samples",
+               str(MISMATCH_SAMPLES), "--out", shown(folder), "-j", "1"]
+    result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder.parent / f"{folder.name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise StudyError(f"{' '.join(command)} exited with {result.returncode}, see {folder.parent / folder.name}.log")
+    return " ".join(command), read_samples(folder, corner_name, MISMATCH_SAMPLES)
+
+
+def mismatch(study):
+    """The input node's peak in each mismatch sample of every candidate at the slow corner, four runs at a time."""
+    commit, tree = git_state()
+    study.report(f"commit {commit}, tree {tree}")
+    config_text = CONFIG.read_text()
+    jobs = [(candidate, prepare(candidate, config_text)) for candidate in CANDIDATES]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        futures = [(candidate, pool.submit(simulate_mismatch, config, MISMATCH_CORNER,
+                                           config.parent / f"mismatch_{MISMATCH_CORNER}"))
+                   for candidate, config in jobs]
+        for candidate, future in futures:
+            command, peaks = future.result()
+            over = sum(peak > HEADROOM_LIMIT_V for peak in peaks)
+            ordered = sorted(peaks)
+            study.report(f"{candidate.name:14s} {MISMATCH_CORNER} iin_max_v of {len(peaks)} samples: "
+                         f"least {ordered[0]:.4f} V, median {ordered[len(ordered) // 2]:.4f} V, "
+                         f"greatest {ordered[-1]:.4f} V, {over} over {HEADROOM_LIMIT_V} V ({command})")
+
+
+RUNS = {"budget": budget, "capacitance": simulated_capacitance, "rebudget": rebudget, "candidates": candidates,
+        "mismatch": mismatch}
 
 
 def main(arguments):
