@@ -220,7 +220,7 @@ def test_simulate_takes_a_missed_row_but_no_failed_run(monkeypatch, tmp_path, st
 
 def test_read_samples_good_missing_and_garbled(tmp_path):
     for index in range(3):
-        folder = tmp_path / "spec" / "mismatch" / f"ss_cold_sample_{index}"
+        folder = tmp_path / "spec" / "mismatch" / f"ss_cold_sample_{index + 1}"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(f"offset_na = 1.0\niin_max_v = 0.{5 + index}\n")
     peaks = pitch_study.read_samples(tmp_path, "ss_cold", 3)
@@ -228,8 +228,8 @@ def test_read_samples_good_missing_and_garbled(tmp_path):
     assert peaks == [0.5, 0.6, 0.7]
 
     # Refuse a missing sample and a garbled figure
-    with pytest.raises(pitch_study.StudyError, match="ss_cold_sample_3"):
+    with pytest.raises(pitch_study.StudyError, match="ss_cold_sample_4"):
         pitch_study.read_samples(tmp_path, "ss_cold", 4)
-    (tmp_path / "spec" / "mismatch" / "ss_cold_sample_1" / "run.log").write_text("iin_max_v = nan\n")
+    (tmp_path / "spec" / "mismatch" / "ss_cold_sample_2" / "run.log").write_text("iin_max_v = nan\n")
     with pytest.raises(pitch_study.StudyError, match="iin_max_v"):
         pitch_study.read_samples(tmp_path, "ss_cold", 3)

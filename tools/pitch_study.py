@@ -607,7 +607,7 @@ def candidates(study):
 def read_samples(folder, corner_name, count):
     """iin_max_v of each mismatch sample from its ngspice log, every sample present once."""
     values = []
-    for index in range(count):
+    for index in range(1, count + 1):
         log = Path(folder) / "spec" / "mismatch" / f"{corner_name}_sample_{index}" / "run.log"
         if not log.is_file():
             raise StudyError(f"{log} is missing")
