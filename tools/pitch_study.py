@@ -8,6 +8,7 @@ import math
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parents[1]
@@ -660,7 +661,9 @@ def main(arguments):
     for name in names:
         print(f"pitch study: {name}, results in {(RUN_FOLDER / name).relative_to(REPOSITORY)}.txt", flush=True)
         study = Study(name)
+        start = time.monotonic()
         RUNS[name](study)
+        study.report(f"{name} took {time.monotonic() - start:.0f} s")
         study.save()
 
 

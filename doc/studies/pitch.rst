@@ -1,0 +1,403 @@
+15 um pitch study
+=================
+
+The square cell of issue 10 holds ``dual_memory`` in a 15 um x 15 um outline
+that a pixel array tiles by abutment. Cell A sits below cell B, mirrored about
+the horizontal axis, inside one ptap ring whose outer edge is the outline. The
+clocks and the vss rows of each row of pixels run horizontally on Metal2 from
+edge to edge, and ``col`` and ``vcas`` run vertically from edge to edge at the
+same x on top and bottom. ``iin``, ``vhold`` and the storage nets stay inside.
+
+This study sets the largest pair of storage capacitors that the kit's rules
+leave in that outline, works the offset, gain error, noise and droop budgets
+again at that capacitance, and weighs eight sizes of the memory transistor Mm
+on the schematic. Every figure says whether it comes from a hand calculation
+or from a run, and every run names its command and commit. No layout of the
+square cell existed when it was written, so the extracted figures have a
+section of their own for the lead engineer to fill.
+
+The capacitors
+--------------
+
+Each storage capacitor is a cap_cmim of 8.05 um x 5.85 um, and the hold
+capacitor one of 1.9 um x 3.3 um, turned over so that its TopMetal1 plate is
+on vss and its Metal5 plate on ``vhold``. The drawing from the left edge of
+the outline to the right is as follows.
+
+=====================================  ===========  ==========================================
+piece                                  width (um)   rule
+=====================================  ===========  ==========================================
+TopMetal1 margin to the outline        0.82         half of TM1.b, so that plates of
+                                                    neighbours keep 1.64 um across the edge
+storage via tab                        1.75         0.6 Metal5 beyond the MIM (MIM.c), 0.21
+                                                    Metal5 space (Mn.b), 0.1 island enclosure
+                                                    (TV1.c), 0.42 TopVia1 (TV1.a), 0.42
+                                                    TopMetal1 enclosure (TV1.d)
+storage MIM                            8.05         bound 8.07
+space to the hold column               1.64         TM1.b
+hold column on TopMetal1 (vss)         1.90         TopVia2 0.9 (TV2.a) with 0.5 on each side
+                                                    (TV2.c), wider than TM1.a's 1.64
+TopMetal1 margin to the outline        0.82         half of TM1.b
+=====================================  ===========  ==========================================
+
+The storage via reaches its plate through a TopVia1 on a Metal5 island that
+lies outside the plate's own Metal5 bottom plate. The tab therefore places the
+MIM's left edge 2.57 um from the outline. Vertically, A and B each keep
+0.82 um to the outline and 1.64 um between their plates, so each MIM is at
+most (15 - 2 x 0.82 - 1.64) / 2 = 5.86 um high. The width left is
+15 - 0.82 - 1.75 - 1.64 - 1.90 - 0.82 = 8.07 um. The decided sizes are 10 nm
+and 20 nm below these bounds. The ptap ring is 0.78 um wide (ptap1), drawn
+whole inside the outline, which leaves 13.44 um x 13.44 um for the devices
+under the plates. The hold MIM lies in the right-hand column at 12.28 um to
+14.18 um. Its Metal5 plate, on ``vhold``, reaches 0.6 um beyond it and keeps
+0.46 um from the storage bottom plates and 0.22 um from the outline. The
+bottom plates of A and B keep at least 0.44 um from each other and from those
+of the neighbours, above Metal5's 0.21 um.
+
+Metal coverage of the tiled cell
+--------------------------------
+
+The TopMetal2 vss plate is a strip as wide as the storage MIMs that runs the
+full height of the cell, so that the strips of neighbours above and below
+abut, and a bridge of 3.56 um x 3.3 um from the strip over the hold MIM, where
+it lands on the TopVia2 cuts of the vss column. The table counts only the
+shapes named here. Metal5 wiring that the drawing adds comes on top.
+
+===========================================  ==========
+shape, per cell                              um2
+===========================================  ==========
+Metal5, two bottom plates, 9.25 x 7.05 um    130.425
+Metal5, two via islands, 0.62 x 0.62 um      0.769
+Metal5, hold bottom plate, 3.1 x 4.5 um      13.950
+TopMetal1, two plates, 8.05 x 5.85 um        94.185
+TopMetal1, two via tabs, 1.75 x 1.64 um      5.740
+TopMetal1, vss column, 1.9 x 13.36 um        25.384
+TopMetal2, strip, 8.05 x 15 um               120.750
+TopMetal2, hold bridge, 3.56 x 3.3 um        11.748
+===========================================  ==========
+
+The via tabs are as tall as TM1.a's 1.64 um, and the vss column is taken over
+the full height between the margins, the most it can cover.
+
+==========  ==========  ==========  ==================================================
+layer       um2         coverage    kit limit
+==========  ==========  ==========  ==================================================
+Metal5      145.144     64.51 %     MFil.k, at most 75 % in every 800 um window
+Metal5      145.144     64.51 %     Mn.k, at most 60 % over the chip
+TopMetal1   125.309     55.69 %     TM1.c and TM1.d, 25 % to 70 % over the chip
+TopMetal2   132.498     58.89 %     TM2.c and TM2.d, 25 % to 70 % over the chip
+==========  ==========  ==========  ==================================================
+
+Metal5 leaves 23.6 um2 a cell under MFil.k for wiring. The global rule Mn.k
+caps Metal5 at 60 % of the chip, which the counted shapes already exceed. An
+array of these cells can therefore cover only part of a chip. With the rest
+of the chip at the 35 % minimum of Mn.j, the array may take at most
+(60 - 35) / (64.51 - 35) = 85 % of the chip's area, and less once its wiring
+is counted. TopMetal2 strips of neighbouring columns keep 6.95 um, above the
+5 um that the recommended TM2.bR asks of lines wider than 5 um, and the
+bridges come within 3.39 um of the next strip over only 3.3 um of run.
+
+The recommended total MIM per chip, MIM.gR, is 174,800 um2. A cell holds
+2 x 47.09 + 6.27 = 100.46 um2 of MIM, so MIM.gR allows at most 1,740 cells,
+a square array of 41 x 41.
+
+Capacitance from the kit's model
+--------------------------------
+
+cap_cmim in ``capacitors_mod.lib`` is a 55 mohm resistor in series with
+``cmim_core``, a semiconductor capacitor with CJ = ``cap_carea`` and CJSW =
+40e-18. The subcircuit passes w/sf and l/sf with sf = 1e-6, so both terms read
+per um. ``cornerCAP.lib`` sets ``cap_carea`` to 1.5e-15 in ``cap_typ``,
+1.1 times that in ``cap_wcs`` (ss_cold) and 0.9 times that in ``cap_bcs``
+(ff_hot), and leaves CJSW alone. The value is
+C = cap_carea x w x l + 2 x CJSW x (w + l). TC1 = 3.6e-6 per K moves it by
+under 0.02 % over the range, which the table leaves out.
+
+===================  ===========  ============  ===========  ==========
+capacitor            tt (fF)      ss_cold (fF)  ff_hot (fF)  to first cut
+===================  ===========  ============  ===========  ==========
+storage 8.2 x 8.2    102.172      112.258       92.086       1
+storage 8.05 x 5.85  71.751       78.815        64.687       0.702
+hold 2.5 x 2.5       9.775        10.713        8.838
+hold 1.9 x 3.3       9.821        10.761        8.881
+===================  ===========  ============  ===========  ==========
+
+These are hand figures. An AC run of each capacitor on the kit's card at 27 C
+gives the same to the last digit shown (8.880 fF against 8.881 fF for the
+hold capacitor at ff_hot).
+
+Budgets at the square cell's Cs
+-------------------------------
+
+All figures in this section are hand figures. Mm's Vgs, gm, gate current and
+Cgg come from a direct ngspice operating point of each size at each corner,
+with the drain at 0.2 V as in the gm/ID tables, at 1.2 uA for the offset and
+droop and at 1.0 uA for noise. The first cut's figures that they scale come
+from ``make signoff`` at commit 8401283, as ``doc/dual_memory.rst`` gives
+them. With Mm of the first cut's size (0.59 um / 1.7 um):
+
+=================================  ========  ========  ========  ==================================
+figure                             tt        ss_cold   ff_hot    how
+=================================  ========  ========  ========  ==================================
+Cs                                 71.75 fF  78.81 fF  64.69 fF  the table above
+Mm gm at 1.2 uA                    13.99 uS  15.86 uS  12.85 uS  operating point
+Mm gate current at 1.2 uA          0.949 pA  0.373 pA  2.507 pA  operating point
+age offset, gm IG 10 us / Cs       1.85 nA   0.75 nA   4.98 nA   first cut 1.30 / 0.53 / 3.50 nA
+20 aF of own-clock coupling        4.68 nA   4.35 nA   5.24 nA   gm x 20 aF x vdd / Cs
+coupling that costs 3 nA           12.8 aF   13.8 aF   11.4 aF   the same, solved for the coupling
+kT/C of one sample, 1.0 uA         3.01 nA   2.99 nA   3.07 nA   gm sqrt(kT / Cs)
+kT/C of the CDS difference         4.25 nA   4.22 nA   4.34 nA   sqrt 2 times that
+noise, first cut's scaled          4.20 nA   3.52 nA   4.38 nA   3.52 / 2.95 / 3.67 nA x sqrt(C1/C)
+droop, first cut's scaled          6.74 nA   2.92 nA   13.55 nA  4.73 / 2.05 / 9.52 nA x C1/C
+gain error, first cut's scaled     0.551 %   1.429 %   1.676 %   0.387 / 1.003 / 1.177 % x C1/C
+=================================  ========  ========  ========  ==================================
+
+C1/C is the first cut's Cs over the square cell's at the same corner, 1.424 at
+each. The cell note's own hand check of the age term takes 9.75 us, the age at
+the read, and adds Mm's Cgg (7.0 fF at ff_hot) to Cs. Taken that way, the
+ff_hot figure with the first cut's Mm is 4.38 nA in place of 4.98 nA. The offset budget of the plan gives 5 nA to storage leakage, 3 nA to
+clock coupling and 2 nA to layout. The age term alone nearly fills the
+leakage share at ff_hot with the first cut's Mm. The design row
+``own_clock_coupling`` allows 20 aF, which was 3 nA at 100 fF and is 5.2 nA at
+64.7 fF. To keep its 3 nA share the row would need about 11 aF. The first
+cut's extracted difference is 0.03 aF, so the layout has room, but the row's
+derivation no longer holds at this Cs. The common-mode charge injection, about
+22 nA below the input at 1 uA in the plan's schematic run, grows to about
+31 nA with 1/Cs. It cancels in the CDS difference to first order, and its
+change with the current sets the gain error. Scaling the first cut's gain
+error by C1/C keeps it under 2 % at every corner, with 0.32 % left at ff_hot.
+The candidate runs below show that the gain error does not follow 1/Cs
+closely. kT/C noise stays under the 10 nA stretch limit at every corner. The
+flicker noise of a smaller Mm is not counted here. The droop at ff_hot scales
+past the 10 nA stretch limit with the first cut's Mm. The same operating point
+puts Mm's gate current at 2.51 pA of the first cut's 3.41 pA net storage leak
+at ff_hot (9.52 nA x 92.09 fF / 12.85 uS / 20 us), so a smaller Mm takes most
+of the droop back.
+
+Candidates
+----------
+
+Each candidate is the product's netlist with only Mm (in both copiers and the
+replica), the storage capacitors and the hold capacitor changed. The first cut
+is the product's netlist as it stands. The square candidates carry Cs of
+8.05 um x 5.85 um and the turned-over hold capacitor of 1.9 um x 3.3 um. All
+figures in these tables come from schematic runs of the cds and droop benches at
+commit 1563aa7 (``make study-pitch``). The area of the first cut is the
+layout's, from the sign-off run at 8401283, and that of the square candidates
+is the outline, since no square layout exists yet.
+
+==============  =========  ===========  ==========
+candidate       Mm W/L     Cs (um)      area (um2)
+==============  =========  ===========  ==========
+first_cut       0.59/1.7   8.2 x 8.2    376.07
+square_059_170  0.59/1.7   8.05 x 5.85  225
+square_050_145  0.50/1.45  8.05 x 5.85  225
+square_042_120  0.42/1.2   8.05 x 5.85  225
+square_045_110  0.45/1.1   8.05 x 5.85  225
+square_040_100  0.40/1.0   8.05 x 5.85  225
+square_038_110  0.38/1.1   8.05 x 5.85  225
+square_035_100  0.35/1.0   8.05 x 5.85  225
+==============  =========  ===========  ==========
+
+The offset ``cds.offset_abs_na`` is in nA and its row allows 10 nA.
+
+==============  ==========  ==========  ==========
+candidate       tt          ss_cold     ff_hot
+==============  ==========  ==========  ==========
+first_cut       2.162       0.814       4.377
+square_059_170  2.880       1.108       5.718
+square_050_145  2.454       0.961       4.339
+square_042_120  2.101       0.805       2.911
+square_045_110  2.014       0.754       1.988
+square_040_100  1.594       0.683       1.564
+square_038_110  1.879       0.736       2.361
+square_035_100  1.635       0.668       1.806
+==============  ==========  ==========  ==========
+
+The gain error ``cds.gain_error_pct`` is in % and its row allows 2 %.
+
+==============  ==========  ==========  ==========
+candidate       tt          ss_cold     ff_hot
+==============  ==========  ==========  ==========
+first_cut       0.146       0.600       0.949
+square_059_170  0.234       0.559       1.121
+square_050_145  0.218       0.629       1.176
+square_042_120  0.163       0.684       1.328
+square_045_110  0.063       0.476       1.707
+square_040_100  0.048       0.559       1.705
+square_038_110  0.021       0.753       1.322
+square_035_100  0.009       0.788       1.352
+==============  ==========  ==========  ==========
+
+The input node's peak ``cds.iin_max_v`` is in V and its design row allows 0.75 V.
+
+==============  ==========  ==========  ==========
+candidate       tt          ss_cold     ff_hot
+==============  ==========  ==========  ==========
+first_cut       0.3945      0.5605      0.3404
+square_059_170  0.3953      0.5605      0.3463
+square_050_145  0.4006      0.5946      0.3501
+square_042_120  0.4057      0.6929      0.3528
+square_045_110  0.3982      0.5993      0.3458
+square_040_100  0.4029      0.7011      0.3490
+square_038_110  0.4099      0.8621      0.3548
+square_035_100  0.4124      1.0365      0.3556
+==============  ==========  ==========  ==========
+
+The droop ``droop.droop_abs_na`` is in nA and its stretch row allows 10 nA.
+
+==============  ==========  ==========  ==========
+candidate       tt          ss_cold     ff_hot
+==============  ==========  ==========  ==========
+first_cut       4.404       1.660       8.900
+square_059_170  5.929       2.263       11.587
+square_050_145  5.051       1.960       8.793
+square_042_120  4.119       1.640       5.887
+square_045_110  3.639       1.530       4.048
+square_040_100  3.285       1.390       3.079
+square_038_110  3.755       1.502       4.828
+square_035_100  3.369       1.368       3.663
+==============  ==========  ==========  ==========
+
+square_038_110 and square_035_100 miss the headroom row at ss_cold, and
+square_059_170 misses the stretch droop row at ff_hot. On the same schematic the first
+cut's figures lie below its extracted ones from 8401283 (offset 2.308, 1.191
+and 4.715 nA, gain error 0.387, 1.003 and 1.177 %, droop 4.73, 2.05 and
+9.52 nA), so the extracted square cell should be expected above these runs.
+
+Mm's operating point at ss_cold and 1.2 uA, and the input node's peak in the
+40 samples of the mismatch bench at ss_cold, are these. The Vgs is a hand
+figure from the direct operating point, without the four sigma of Vth
+mismatch that the sizing rule adds. The samples come from
+``signoff sim CONFIG mismatch --corner ss_cold --schematic --samples 40`` at
+commit 1563aa7. The other corners were not run with mismatch.
+
+==============  ====================  =================  ===========  ===========
+candidate       Vgs at ss_cold (V)    age offset at      samples      greatest
+                                      ff_hot, hand (nA)  over 0.75 V  (V)
+==============  ====================  =================  ===========  ===========
+first_cut       0.4482                3.50               7 of 40      1.441
+square_059_170  0.4482                4.98               6 of 40      1.208
+square_050_145  0.4567                3.96               19 of 40     2.009
+square_042_120  0.4657                3.02               35 of 40     3.140
+square_045_110  0.4576                2.69               21 of 40     2.278
+square_040_100  0.4652                2.35               35 of 40     3.171
+square_038_110  0.4718                2.67               40 of 40     3.489
+square_035_100  0.4765                2.33               40 of 40     3.645
+==============  ====================  =================  ===========  ===========
+
+A peak above the 1.08 V supply means that the sensor stand-in, an ideal
+current source, charged the input node while no switch conducted.
+
+What limits each candidate
+--------------------------
+
+The square cell's Cs is 0.702 of the first cut's, and with the first cut's Mm
+the offset at ff_hot rises from 4.38 to 5.72 nA and the droop from 8.90 to
+11.59 nA on the schematic. The offset stays inside its 10 nA row, and the
+droop misses its stretch row. A smaller gate of the same W/L lowers the gate
+current and with it the offset and the droop, and raises Vgs at ss_cold.
+0.50/1.45 and 0.42/1.2 keep the nominal input node under 0.75 V. 0.38/1.1 and
+0.35/1.0 do not, and between 0.42/1.2 (Vgs 0.4657 V, node 0.693 V) and
+0.38/1.1 (Vgs 0.4718 V, node 0.862 V) the node rises about 28 mV for each
+millivolt of Vgs. That is the cliff of the plan, steeper here than its
+10 mV a millivolt. A larger W/L at a short gate (0.45/1.1 and 0.40/1.0)
+lowers Vgs and the gate current together and gives the lowest offsets that
+keep the nominal headroom, 1.99 and 1.56 nA at ff_hot. It raises the gain
+error at ff_hot to 1.71 %, against 1.33 % for 0.42/1.2, and the first cut's
+extraction added 0.23 % to its schematic figure there. The gain error does
+not fall with the larger Cs as 1/Cs would have it. From the first cut to
+square_059_170 it rises by 18 % at ff_hot and falls at ss_cold.
+
+Under mismatch none of the candidates holds every sample of the input node
+under 0.75 V at ss_cold, not even the first cut. The count follows the gate
+area more than the nominal Vgs. square_059_170 keeps the first cut's 6 to 7
+failing samples while its Cs shrinks, and 0.45/1.1, whose nominal Vgs lies
+within 1 mV of that of 0.50/1.45, fails as often (21 against 19) with two
+thirds of its gate area. So Mm's Vth mismatch looks like the cause, but the runs
+vary every device at once, and no run here isolates it. With this bench the
+design row of issue 10, item 3, fails on every size of Mm that this study
+tried, and the headroom rule of Vgs at ss_cold plus four sigma at most 0.45 V
+cannot hold either, since the first cut's Vgs alone is 0.448 V. No candidate
+reaches 1 nA at ff_hot. The nearest inside the nominal headroom is 0.40/1.0
+at 1.56 nA.
+
+Choice
+------
+
+The capacitors are those of the budget, 8.05 um x 5.85 um each, since the
+TopMetal1 rules bound them and nothing larger fits. For Mm, this study
+chooses 0.59 um / 1.7 um, the first cut's size, while the headroom under
+mismatch stands as it does. Every smaller gate multiplies the samples that
+leave the input node without headroom at ss_cold, which is a failure of the
+cell's function, whereas the first cut's size misses only the stretch droop
+row and meets the offset row with 4.3 nA to spare on the schematic. Once the
+input node's headroom under mismatch is mended elsewhere (the input and park
+switches' drive at ss_cold, or the sensor's compliance), 0.45 um / 1.1 um is
+the candidate to take. It brings the ff_hot offset down to 1.99 nA with its Vgs
+at ss_cold 8 mV below that of 0.42/1.2, and its droop of 4.05 nA meets the
+stretch row. Its gain
+error at ff_hot must then be checked on the extracted cell against 2 %.
+
+Extracted figures of the square cell
+------------------------------------
+
+This section is for the lead engineer, once the square layout of issue 10
+stands and ``signoff run signoff/dual_memory.toml`` has been run on it. It
+holds no figure yet.
+
+=================================  ========  ========  ========  ===================
+row                                tt        ss_cold   ff_hot    run and commit
+=================================  ========  ========  ========  ===================
+offset (nA)
+gain_error (%)
+input_headroom (V)
+droop, stretch (nA)
+noise, stretch (nA)
+area_pitch15 (um2)
+Metal5 coverage of the quad
+TopMetal2 coverage of the quad
+=================================  ========  ========  ========  ===================
+
+The hand calculation of the age offset at ff_hot, gm x IG x 10 us / Cs with
+Cs = 64.69 fF (cap_bcs) and Mm as drawn, goes beside the extracted offset
+here. For the first cut's Mm the hand figure is 4.98 nA and for 0.45/1.1 it is
+2.69 nA (operating points at commit 1563aa7).
+
+Runs
+----
+
+Every figure above that is not a hand figure or a citation of
+``doc/dual_memory.rst`` comes from ``make study-pitch`` at commit 1563aa7, on
+a clean tree, after ``make netlists models``. It runs
+``tools/pitch_study.py all``, which changes no product file. For each
+candidate it writes the product's devices, ``dual_memory.devices()``, with
+the candidate's Mm, Cs and hold capacitor through baymem's netlist writer
+into ``build/studies/pitch/candidates/NAME/netlist``, copies the other
+built netlists beside it, and writes a copy of
+``signoff/dual_memory.toml`` whose only change is the ``schematic`` line,
+which names that folder. signoff then runs on that copy.
+
+==========================  ===========  ===============================================
+figures                     time         command, from the repository's root
+==========================  ===========  ===============================================
+capacitor budget, coverage  under 1 s    ``.venv/bin/python tools/pitch_study.py budget``
+capacitance by ngspice      under 1 s    the same with ``capacitance``
+operating points, rebudget  TIME_R       the same with ``rebudget``
+candidate tables            TIME_C       the same with ``candidates``
+mismatch samples            TIME_M       the same with ``mismatch``
+==========================  ===========  ===============================================
+
+For each candidate NAME and corner C, ``candidates`` runs
+``signoff sim build/studies/pitch/candidates/NAME/dual_memory.toml cds droop
+--corner C --schematic --out build/studies/pitch/candidates/NAME/C -j 1``, and
+``mismatch`` runs the same configuration with ``mismatch --corner ss_cold
+--schematic --samples 40``.
+
+The whole target took 2 min 16 s with four signoff runs at a time, one core
+each. Each study prints its lines as it goes and writes them to
+``build/studies/pitch/STUDY.txt``, and each signoff run leaves its output in
+the candidate's folder. ``tests/test_pitch_study.py`` holds the budget's
+arithmetic, the capacitance formula, the reading of the kit's files and of
+signoff's values, and the handling of a run's exit status to the hand figures
+above.
