@@ -153,13 +153,16 @@ gain error, first cut's scaled     0.551 %   1.429 %   1.676 %   0.387 / 1.003 /
 =================================  ========  ========  ========  ==================================
 
 C1/C is the first cut's Cs over the square cell's at the same corner, 1.424 at
-each. The cell note's own hand check of the age term takes 9.75 us, the age at
+each. The hand check in ``doc/dual_memory.rst`` takes 9.75 us, the age at
 the read, and adds Mm's Cgg (7.0 fF at ff_hot) to Cs. Taken that way, the
-ff_hot figure with the first cut's Mm is 4.38 nA in place of 4.98 nA. The offset budget of the plan gives 5 nA to storage leakage, 3 nA to
-clock coupling and 2 nA to layout. The age term alone nearly fills the
-leakage share at ff_hot with the first cut's Mm. The design row
-``own_clock_coupling`` allows 20 aF, which was 3 nA at 100 fF and is 5.2 nA at
-64.7 fF. To keep its 3 nA share the row would need about 11 aF. The first
+ff_hot figure with the first cut's Mm is 4.38 nA in place of 4.98 nA.
+
+The offset budget of the plan gives 5 nA to storage leakage, 3 nA to clock
+coupling and 2 nA to layout. The age term alone nearly fills the leakage share
+at ff_hot with the first cut's Mm. The design row ``own_clock_coupling``
+allows 20 aF, which the plan set at 3 nA for 100 fF. By the hand figure above
+it costs 3.7 nA at the first cut's 92.1 fF and 5.2 nA at 64.7 fF, both at
+ff_hot. To keep its 3 nA share the row would need about 11 aF. The first
 cut's extracted difference is 0.03 aF, so the layout has room, but the row's
 derivation no longer holds at this Cs. The common-mode charge injection, about
 22 nA below the input at 1 uA in the plan's schematic run, grows to about
@@ -182,7 +185,7 @@ replica), the storage capacitors and the hold capacitor changed. The first cut
 is the product's netlist as it stands. The square candidates carry Cs of
 8.05 um x 5.85 um and the turned-over hold capacitor of 1.9 um x 3.3 um. All
 figures in these tables come from schematic runs of the cds and droop benches at
-commit 1563aa7 (``make study-pitch``). The area of the first cut is the
+commit 2f18ae9 (``make study-pitch``). The area of the first cut is the
 layout's, from the sign-off run at 8401283, and that of the square candidates
 is the outline, since no square layout exists yet.
 
@@ -270,7 +273,7 @@ Mm's operating point at ss_cold and 1.2 uA, and the input node's peak in the
 figure from the direct operating point, without the four sigma of Vth
 mismatch that the sizing rule adds. The samples come from
 ``signoff sim CONFIG mismatch --corner ss_cold --schematic --samples 40`` at
-commit 1563aa7. The other corners were not run with mismatch.
+commit 2f18ae9. The other corners were not run with mismatch.
 
 ==============  ====================  =================  ===========  ===========
 candidate       Vgs at ss_cold (V)    age offset at      samples      greatest
@@ -302,8 +305,9 @@ current and with it the offset and the droop, and raises Vgs at ss_cold.
 0.38/1.1 (Vgs 0.4718 V, node 0.862 V) the node rises about 28 mV for each
 millivolt of Vgs. That is the cliff of the plan, steeper here than its
 10 mV a millivolt. A larger W/L at a short gate (0.45/1.1 and 0.40/1.0)
-lowers Vgs and the gate current together and gives the lowest offsets that
-keep the nominal headroom, 1.99 and 1.56 nA at ff_hot. It raises the gain
+lowers the gate current at a Vgs no higher than that of 0.42/1.2, and gives
+the lowest offsets that keep the nominal headroom, 1.99 and 1.56 nA at
+ff_hot. It raises the gain
 error at ff_hot to 1.71 %, against 1.33 % for 0.42/1.2, and the first cut's
 extraction added 0.23 % to its schematic figure there. The gain error does
 not fall with the larger Cs as 1/Cs would have it. From the first cut to
@@ -318,7 +322,8 @@ thirds of its gate area. So Mm's Vth mismatch looks like the cause, but the runs
 vary every device at once, and no run here isolates it. With this bench the
 design row of issue 10, item 3, fails on every size of Mm that this study
 tried, and the headroom rule of Vgs at ss_cold plus four sigma at most 0.45 V
-cannot hold either, since the first cut's Vgs alone is 0.448 V. No candidate
+cannot hold either, since the first cut's Vgs alone is 0.448 V in this
+operating point. No candidate
 reaches 1 nA at ff_hot. The nearest inside the nominal headroom is 0.40/1.0
 at 1.56 nA.
 
@@ -330,14 +335,14 @@ TopMetal1 rules bound them and nothing larger fits. For Mm, this study
 chooses 0.59 um / 1.7 um, the first cut's size, while the headroom under
 mismatch stands as it does. Every smaller gate multiplies the samples that
 leave the input node without headroom at ss_cold, which is a failure of the
-cell's function, whereas the first cut's size misses only the stretch droop
-row and meets the offset row with 4.3 nA to spare on the schematic. Once the
-input node's headroom under mismatch is mended elsewhere (the input and park
-switches' drive at ss_cold, or the sensor's compliance), 0.45 um / 1.1 um is
-the candidate to take. It brings the ff_hot offset down to 1.99 nA with its Vgs
-at ss_cold 8 mV below that of 0.42/1.2, and its droop of 4.05 nA meets the
-stretch row. Its gain
-error at ff_hot must then be checked on the extracted cell against 2 %.
+cell's function. The first cut's size has the fewest such samples (6 of 40),
+meets the offset row with 4.3 nA to spare on the schematic and misses the
+stretch droop row at ff_hot. Once the input node's headroom under mismatch is
+mended by some other means, which this study did not look into,
+0.45 um / 1.1 um is the candidate to take. It brings the ff_hot offset down to
+1.99 nA with its Vgs at ss_cold 8 mV below that of 0.42/1.2, and its droop of
+4.05 nA meets the stretch row. Its gain error at ff_hot must then be checked
+on the extracted cell against 2 %.
 
 Extracted figures of the square cell
 ------------------------------------
@@ -362,13 +367,13 @@ TopMetal2 coverage of the quad
 The hand calculation of the age offset at ff_hot, gm x IG x 10 us / Cs with
 Cs = 64.69 fF (cap_bcs) and Mm as drawn, goes beside the extracted offset
 here. For the first cut's Mm the hand figure is 4.98 nA and for 0.45/1.1 it is
-2.69 nA (operating points at commit 1563aa7).
+2.69 nA (operating points at commit 2f18ae9).
 
 Runs
 ----
 
 Every figure above that is not a hand figure or a citation of
-``doc/dual_memory.rst`` comes from ``make study-pitch`` at commit 1563aa7, on
+``doc/dual_memory.rst`` comes from ``make study-pitch`` at commit 2f18ae9, on
 a clean tree, after ``make netlists models``. It runs
 ``tools/pitch_study.py all``, which changes no product file. For each
 candidate it writes the product's devices, ``dual_memory.devices()``, with
@@ -383,9 +388,9 @@ figures                     time         command, from the repository's root
 ==========================  ===========  ===============================================
 capacitor budget, coverage  under 1 s    ``.venv/bin/python tools/pitch_study.py budget``
 capacitance by ngspice      under 1 s    the same with ``capacitance``
-operating points, rebudget  TIME_R       the same with ``rebudget``
-candidate tables            TIME_C       the same with ``candidates``
-mismatch samples            TIME_M       the same with ``mismatch``
+operating points, rebudget  1 s          the same with ``rebudget``
+candidate tables            63 s         the same with ``candidates``
+mismatch samples            101 s        the same with ``mismatch``
 ==========================  ===========  ===============================================
 
 For each candidate NAME and corner C, ``candidates`` runs
@@ -394,10 +399,11 @@ For each candidate NAME and corner C, ``candidates`` runs
 ``mismatch`` runs the same configuration with ``mismatch --corner ss_cold
 --schematic --samples 40``.
 
-The whole target took 2 min 16 s with four signoff runs at a time, one core
-each. Each study prints its lines as it goes and writes them to
+The whole target took 2 min 47 s with four signoff runs at a time, one core
+each. An earlier run at commit 1563aa7, whose study code differed only in
+printing no times, gave the same figures. Each study prints its lines as it goes and writes them to
 ``build/studies/pitch/STUDY.txt``, and each signoff run leaves its output in
-the candidate's folder. ``tests/test_pitch_study.py`` holds the budget's
-arithmetic, the capacitance formula, the reading of the kit's files and of
-signoff's values, and the handling of a run's exit status to the hand figures
-above.
+the candidate's folder. ``tests/test_pitch_study.py`` checks the budget's
+arithmetic and the capacitance formula against the hand figures above, and
+the reading of the kit's files, of signoff's values and of a run's exit
+status.
