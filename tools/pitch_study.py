@@ -54,12 +54,16 @@ CAPACITOR_SECTIONS = {"tt": "cap_typ", "ss_cold": "cap_wcs", "ff_hot": "cap_bcs"
 
 # First-cut figures of make signoff at 8401283, extracted, from doc/dual_memory.rst
 FIRST_CUT = {
-    "offset_na": {"tt": 2.308, "ss_cold": 1.191, "ff_hot": 4.715},
     "gain_error_pct": {"tt": 0.387, "ss_cold": 1.003, "ff_hot": 1.177},
-    "iin_max_v": {"tt": 0.447, "ss_cold": 0.511, "ff_hot": 0.392},
     "noise_na": {"tt": 3.52, "ss_cold": 2.95, "ff_hot": 3.67},
     "droop_na": {"tt": 4.73, "ss_cold": 2.05, "ff_hot": 9.52},
 }
+
+# Common-mode charge injection below the input at 1 uA, the plan's schematic figure for the first cut
+PLAN_INJECTION_A = 22e-9
+
+# Least global Metal5 density of the kit (Mn.j), taken for the chip outside the array
+METAL5_LEAST = 0.35
 
 # Benches of each candidate run, and the rows that the study reads from signoff's values.csv
 BENCHES = ("cds", "droop")
@@ -330,6 +334,12 @@ def budget(study):
         against = ", ".join(f"{rule} {limit * 100:.0f} % {kind}" for rule, limit, kind in checks)
         study.report(f"{layer} {sum(plan[layer].values()) / 1e6:.3f} um2, coverage {share * 100:.2f} % ({against})")
 
+    # Give the Metal5 left for wiring and the array's largest share of a chip under Mn.k
+    metal5 = coverage(plan["metal5"])
+    study.report(f"metal5 left under MFil.k {(kit['MFil_k'] - metal5) * PITCH ** 2 / 1e6:.1f} um2 a cell, "
+                 f"array at most {(kit['Mn_k'] - METAL5_LEAST) / (metal5 - METAL5_LEAST) * 100:.1f} % of a chip "
+                 f"whose rest holds {METAL5_LEAST * 100:.0f} % Metal5")
+
     # Give the largest array that the recommended MIM total allows
     mim_um2 = plan["mim_area"] / 1e6
     cells = math.floor(kit["Mim_gR"] / mim_um2)
@@ -485,6 +495,8 @@ def rebudget(study):
             rest = leak_first - first_high["ig"]
             droop = high["gm"] * (high["ig"] + rest) * HOLD_S / storage
             gain = FIRST_CUT["gain_error_pct"][corner_name] * first_storage / storage
+            noise = FIRST_CUT["noise_na"][corner_name] * math.sqrt(first_storage / storage)
+            injection = PLAN_INJECTION_A * first_storage / storage
             study.report(
                 f"  {corner_name:8s} Cs {storage * 1e15:.2f} fF, Vgs {high['vgs']:.4f} V at 1.2 uA "
                 f"({low['vgs']:.4f} V at 1.0 uA), gm {high['gm'] * 1e6:.2f} uS, IG {high['ig'] * 1e12:.3f} pA, "
@@ -492,7 +504,8 @@ def rebudget(study):
                 f"coupling of 20 aF {coupling * 1e9:.2f} nA ({COUPLING_SHARE_A / coupling * 20:.1f} aF for 3 nA), "
                 f"kT/C {one * 1e9:.2f} nA a sample, {difference * 1e9:.2f} nA CDS, "
                 f"droop {droop * 1e9:.2f} nA (first cut's net leak {leak_first * 1e12:.3f} pA, "
-                f"Mm {first_high['ig'] * 1e12:.3f} pA), gain error scaled by Cs {gain:.3f} %")
+                f"Mm {first_high['ig'] * 1e12:.3f} pA), gain error scaled by Cs {gain:.3f} %, "
+                f"noise scaled by Cs {noise:.2f} nA, injection scaled by Cs {injection * 1e9:.1f} nA")
 
 
 def candidate_circuit(candidate):
@@ -593,6 +606,9 @@ def candidates(study):
         config = prepare(candidate, config_text)
         for corner_name in CAPACITOR_SECTIONS:
             jobs.append((candidate, corner_name, config, config.parent / corner_name))
+
+    for candidate in CANDIDATES:
+        study.report(f"{candidate.name}: {candidate.about}")
 
     # Run at most four benches at once, one core each
     with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
