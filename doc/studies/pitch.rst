@@ -92,7 +92,7 @@ Metal5 leaves 23.6 um2 a cell under MFil.k for wiring. The global rule Mn.k
 caps Metal5 at 60 % of the chip, which the counted shapes already exceed. An
 array of these cells can therefore cover only part of a chip. With the rest
 of the chip at the 35 % minimum of Mn.j, the array may take at most
-(60 - 35) / (64.51 - 35) = 85 % of the chip's area, and less once its wiring
+(60 - 35) / (64.51 - 35) = 84.7 % of the chip's area, and less once its wiring
 is counted. TopMetal2 strips of neighbouring columns keep 6.95 um, above the
 5 um that the recommended TM2.bR asks of lines wider than 5 um, and the
 bridges come within 3.39 um of the next strip over only 3.3 um of run.
@@ -185,7 +185,7 @@ replica), the storage capacitors and the hold capacitor changed. The first cut
 is the product's netlist as it stands. The square candidates carry Cs of
 8.05 um x 5.85 um and the turned-over hold capacitor of 1.9 um x 3.3 um. All
 figures in these tables come from schematic runs of the cds and droop benches at
-commit 2f18ae9 (``make study-pitch``). The area of the first cut is the
+commit 106a889 (``make study-pitch``). The area of the first cut is the
 layout's, from the sign-off run at 8401283, and that of the square candidates
 is the outline, since no square layout exists yet.
 
@@ -273,7 +273,7 @@ Mm's operating point at ss_cold and 1.2 uA, and the input node's peak in the
 figure from the direct operating point, without the four sigma of Vth
 mismatch that the sizing rule adds. The samples come from
 ``signoff sim CONFIG mismatch --corner ss_cold --schematic --samples 40`` at
-commit 2f18ae9. The other corners were not run with mismatch.
+commit 106a889. The other corners were not run with mismatch.
 
 ==============  ====================  =================  ===========  ===========
 candidate       Vgs at ss_cold (V)    age offset at      samples      greatest
@@ -367,13 +367,13 @@ TopMetal2 coverage of the quad
 The hand calculation of the age offset at ff_hot, gm x IG x 10 us / Cs with
 Cs = 64.69 fF (cap_bcs) and Mm as drawn, goes beside the extracted offset
 here. For the first cut's Mm the hand figure is 4.98 nA and for 0.45/1.1 it is
-2.69 nA (operating points at commit 2f18ae9).
+2.69 nA (operating points at commit 106a889).
 
 Runs
 ----
 
 Every figure above that is not a hand figure or a citation of
-``doc/dual_memory.rst`` comes from ``make study-pitch`` at commit 2f18ae9, on
+``doc/dual_memory.rst`` comes from ``make study-pitch`` at commit 106a889, on
 a clean tree, after ``make netlists models``. It runs
 ``tools/pitch_study.py all``, which changes no product file. For each
 candidate it writes the product's devices, ``dual_memory.devices()``, with
@@ -389,8 +389,8 @@ figures                     time         command, from the repository's root
 capacitor budget, coverage  under 1 s    ``.venv/bin/python tools/pitch_study.py budget``
 capacitance by ngspice      under 1 s    the same with ``capacitance``
 operating points, rebudget  1 s          the same with ``rebudget``
-candidate tables            63 s         the same with ``candidates``
-mismatch samples            101 s        the same with ``mismatch``
+candidate tables            61 s         the same with ``candidates``
+mismatch samples            93 s         the same with ``mismatch``
 ==========================  ===========  ===============================================
 
 For each candidate NAME and corner C, ``candidates`` runs
@@ -399,9 +399,9 @@ For each candidate NAME and corner C, ``candidates`` runs
 ``mismatch`` runs the same configuration with ``mismatch --corner ss_cold
 --schematic --samples 40``.
 
-The whole target took 2 min 47 s with four signoff runs at a time, one core
-each. An earlier run at commit 1563aa7, whose study code differed only in
-printing no times, gave the same figures. Each study prints its lines as it goes and writes them to
+The whole target took 2 min 37 s with four signoff runs at a time, one core
+each. Earlier runs at commits 1563aa7 and 2f18ae9, whose study code differed
+only in lines printed beside the figures, gave the same figures. Each study prints its lines as it goes and writes them to
 ``build/studies/pitch/STUDY.txt``, and each signoff run leaves its output in
 the candidate's folder. ``tests/test_pitch_study.py`` checks the budget's
 arithmetic and the capacitance formula against the hand figures above, and
