@@ -134,7 +134,8 @@ Cgg come from a direct ngspice operating point of each size at each corner,
 with the drain at 0.2 V as in the gm/ID tables, at 1.2 uA for the offset and
 droop and at 1.0 uA for noise. The first cut's figures that they scale come
 from ``make signoff`` at commit 8401283, as ``doc/dual_memory.rst`` gives
-them. With Mm of the first cut's size (0.59 um / 1.7 um):
+them. The table takes Mm of the first cut's size, 0.59 um / 1.7 um, and the
+candidates' own figures follow in the next section.
 
 =================================  ========  ========  ========  ==================================
 figure                             tt        ss_cold   ff_hot    how
