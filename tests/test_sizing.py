@@ -209,12 +209,18 @@ def test_memory_meets_its_requirements(memory):
 
     assert requirement.current == LARGEST_CURRENT == pytest.approx(1.2e-6)
     assert requirement.mismatch_sigmas == 4 and requirement.max_vgs_slow == 0.45
-    assert requirement.storage == Mim(w=8.05, l=5.85) and requirement.frame_time == 10e-6
+    assert requirement.storage == STORAGE == Mim(w=11.46, l=4.04) and requirement.frame_time == 10e-6
     assert chosen.device == memory.device and chosen in memory.candidates
     assert chosen.headroom <= requirement.max_vgs_slow
     assert chosen.gate_current_fast <= requirement.max_gate_current_fast
     assert chosen.worst_gain[1] >= requirement.min_gain
-    assert memory.age_offset <= requirement.max_age_offset_fast == 1e-9
+    assert chosen.gm_fast <= requirement.max_gm_fast
+
+    # Check that the gm bound keeps every size that reaches 1 nA out, so the least offset is taken
+    assert requirement.max_age_offset_fast == 1e-9 < memory.age_offset
+    assert "no candidate reaches" in memory.note
+    reaching = [candidate for candidate in memory.candidates if candidate.meets_target]
+    assert reaching and all(candidate.gm_fast > requirement.max_gm_fast for candidate in reaching)
 
     # Check that the sized points are the chosen candidate's
     assert memory.vgs(SLOW) == chosen.vgs_slow
@@ -383,49 +389,63 @@ def moved(memory, case):
     """A Mm requirement moved just past, or just inside, one limit of the sized Mm."""
     chosen = memory.chosen
     lengths = MEMORY.lengths
-    longer = candidate_at(memory, lengths[lengths.index(chosen.device.l) + 1])
+    shorter = candidate_at(memory, lengths[lengths.index(chosen.device.l) - 1])
     if case == "headroom just under Mm's own":
         return replace(MEMORY, max_vgs_slow=round(chosen.headroom - 1e-4, 6))
-    if case == "age target just under Mm's own":
-        return replace(MEMORY, max_age_offset_fast=chosen.age_offset * (1 - 1e-4))
-    if case == "age target just over the next longer length's":
-        return replace(MEMORY, max_age_offset_fast=longer.age_offset * (1 + 1e-4))
+    if case == "gm bound just under Mm's own":
+        return replace(MEMORY, max_gm_fast=chosen.gm_fast * (1 - 1e-4))
+    if case == "gm bound just over the next shorter length's":
+        return replace(MEMORY, max_gm_fast=shorter.gm_fast * (1 + 1e-4))
     if case == "gain just over Mm's worst":
         return replace(MEMORY, min_gain=chosen.worst_gain[1] * (1 + 1e-4))
     if case == "gate current just under Mm's own":
         return replace(MEMORY, max_gate_current_fast=chosen.gate_current_fast * (1 - 1e-4))
     if case == "age target just over Mm's own":
         return replace(MEMORY, max_age_offset_fast=chosen.age_offset * (1 + 1e-4))
+    if case == "age target just under Mm's own":
+        return replace(MEMORY, max_age_offset_fast=chosen.age_offset * (1 - 1e-4))
     raise ValueError(f"unknown case {case!r}")
 
 
+# Mm is the one size that meets every limit, so most limits moved just past it leave none. A
+# tighter headroom widens Mm at its length, and the gm bound moved just over the next shorter
+# length's takes that length, whose age offset is smaller
 @pytest.mark.parametrize(
-    "case",
+    "case, outcome",
     [
-        "headroom just under Mm's own",
-        "age target just under Mm's own",
-        "age target just over the next longer length's",
-        "gain just over Mm's worst",
-        "gate current just under Mm's own",
+        ("headroom just under Mm's own", "wider"),
+        ("gm bound just under Mm's own", "refused"),
+        ("gain just over Mm's worst", "refused"),
+        ("gate current just under Mm's own", "refused"),
+        ("gm bound just over the next shorter length's", "shorter"),
     ],
 )
-def test_limit_just_past_moves_memory(memory, variants, case):
+def test_limit_just_past_moves_memory(memory, variants, case, outcome):
     baseline = memory.device
     requirement = moved(memory, case)
-    progress(f"{case}: headroom {requirement.max_vgs_slow:.4f} V, age target {requirement.max_age_offset_fast * 1e9:.4f} nA,"
+    progress(f"{case}: headroom {requirement.max_vgs_slow:.4f} V, gm {requirement.max_gm_fast * 1e6:.4f} uS,"
              f" gain {requirement.min_gain:.3f}, gate current {requirement.max_gate_current_fast * 1e12:.4f} pA")
+    if outcome == "refused":
+        with pytest.raises(SizingError, match="no candidate meets"):
+            size(requirement, folder=variants)
+        progress("  refused, no size left")
+        return
     sized = size(requirement, folder=variants)
     progress(f"  moved from W {baseline.w:g} / L {baseline.l:g} um to W {sized.device.w:g} / L {sized.device.l:g} um,"
              f" age offset {sized.age_offset * 1e9:.3f} nA ({sized.note})")
-    assert sized.device != baseline
-    if case == "age target just over the next longer length's":
-        assert sized.device.l > baseline.l
+    if outcome == "wider":
+        assert sized.device.l == baseline.l and sized.device.w > baseline.w
+    else:
+        assert sized.device.l < baseline.l
+        assert sized.age_offset < memory.age_offset
 
 
-def test_age_target_just_over_keeps_memory(memory, variants):
-    requirement = moved(memory, "age target just over Mm's own")
+@pytest.mark.parametrize("case", ["age target just over Mm's own", "age target just under Mm's own"])
+def test_age_target_on_either_side_keeps_memory(memory, variants, case):
+    requirement = moved(memory, case)
     sized = size(requirement, folder=variants)
-    progress(f"age target {requirement.max_age_offset_fast * 1e9:.4f} nA keeps W {sized.device.w:g} / L {sized.device.l:g} um")
+    progress(f"{case}, {requirement.max_age_offset_fast * 1e9:.4f} nA: W {sized.device.w:g} / L {sized.device.l:g} um"
+             f" ({sized.note})")
     assert sized.device == memory.device
 
 
@@ -459,6 +479,28 @@ def test_age_offset_just_past_the_target(offset, status):
     assert candidate.age_offset == pytest.approx(offset, rel=1e-12)
     assert shown == (status if status == "over" else "chosen")
     assert chosen is (other if status == "over" else candidate)
+
+
+@pytest.mark.parametrize("bound, failing", [(10e-6 * (1 - 1e-6), True), (10e-6 * (1 + 1e-6), False)])
+def test_gm_just_past_the_bound(bound, failing):
+    requirement = replace(MADE_UP, max_gm_fast=bound)
+    candidate = made_up(0.5, 0.42, 0.5e-9, requirement=requirement)
+    progress(f"gm 10 uS against {bound * 1e6:.6f} uS: failures {candidate.failures}")
+    assert bool(candidate.failures) is failing
+    if failing:
+        assert "gm 10.00 uS at ff_hot over" in candidate.failures[0]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_gm_bound_skips_the_smaller_offset_in_both_orders(reverse):
+    requirement = replace(MADE_UP, max_gm_fast=12e-6)
+    low_gm = made_up(1.7, 0.42, 2.5e-9, requirement=requirement)
+    high_gm = made_up(0.55, 0.42, 0.9e-9, requirement=requirement)
+    high_gm.points[FAST] = replace(high_gm.points[FAST], gm=19.5e-6)
+    order = [high_gm, low_gm][::-1] if reverse else [high_gm, low_gm]
+    chosen, note = choose(order, requirement)
+    progress(f"order {[c.device.l for c in order]}: taken L {chosen.device.l:g}, {note}")
+    assert chosen is low_gm and "no candidate reaches" in note
 
 
 @pytest.mark.parametrize("vgs, failing", [(0.43 + 1e-6, True), (0.43 - 1e-6, False)])
@@ -500,8 +542,8 @@ def test_pick_among_candidates_in_both_orders(reverse):
 
 def test_longest_length_in_both_orders(variants):
     progress("Mm with candidate lengths 0.45, 0.5, 0.55 um given rising and falling")
-    rising = replace(MEMORY, lengths=(0.45, 0.5, 0.55), also_weigh=())
-    falling = replace(MEMORY, lengths=(0.55, 0.5, 0.45), also_weigh=())
+    rising = replace(MEMORY, lengths=(0.45, 0.5, 0.55), also_weigh=(), max_gm_fast=None)
+    falling = replace(MEMORY, lengths=(0.55, 0.5, 0.45), also_weigh=(), max_gm_fast=None)
     first, second = size(rising, folder=variants), size(falling, folder=variants)
     progress(f"  rising: W {first.device.w:g} / L {first.device.l:g} um, falling: W {second.device.w:g} / L {second.device.l:g} um")
     assert first.device == second.device
@@ -551,6 +593,8 @@ def test_missing_width_setter_is_refused():
         ({"max_vgs_slow": None}, "max_vgs_slow"),
         ({"gm_over_id": 11.0}, "max_vgs_slow alone"),
         ({"also_weigh": ((0.42, 1.203),)}, "off the 5 nm grid"),
+        ({"max_gm_fast": 0.0}, "gm limit must be positive"),
+        ({"max_gm_fast": float("nan")}, "gm limit must be positive"),
     ],
 )
 def test_bad_age_offset_inputs_are_refused(change, message):
@@ -559,9 +603,10 @@ def test_bad_age_offset_inputs_are_refused(change, message):
         replace(MEMORY, **change)
 
 
-@pytest.mark.parametrize("given", ["frame_time", "storage", "mismatch_sigmas", "also_weigh"])
+@pytest.mark.parametrize("given", ["frame_time", "storage", "mismatch_sigmas", "also_weigh", "max_gm_fast"])
 def test_age_offset_inputs_without_a_target_are_refused(given):
-    value = {"frame_time": 10e-6, "storage": STORAGE, "mismatch_sigmas": 4.0, "also_weigh": ((0.42, 1.2),)}[given]
+    value = {"frame_time": 10e-6, "storage": STORAGE, "mismatch_sigmas": 4.0, "also_weigh": ((0.42, 1.2),),
+             "max_gm_fast": 14e-6}[given]
     progress(f"Mm requirement without an age offset target but with {given}")
     with pytest.raises(ValueError, match=f"{given} need max_age_offset_fast"):
         Requirement("Mm", 1.2e-6, max_vgs_slow=0.45, **{given: value})

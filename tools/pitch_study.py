@@ -90,14 +90,25 @@ class Candidate:
     hold_turned: bool
     area_um2: float
     about: str
+    store_switch: Mos = Mos("sg13_lv_nmos", w=0.3, l=0.13, fingers=2)
+    dummy: Mos = Mos("sg13_lv_nmos", w=0.15, l=0.13, fingers=1)
 
 
 def memory(width, length):
     return Mos("sg13_lv_nmos", w=width, l=length, fingers=1)
 
 
+def switch(width, fingers):
+    return Mos("sg13_lv_nmos", w=width, l=0.13, fingers=fingers)
+
+
 SQUARE_STORAGE = Mim(w=DRAWN_STORAGE[0] / 1000, l=DRAWN_STORAGE[1] / 1000)
 SQUARE_HOLD = Mim(w=DRAWN_HOLD[0] / 1000, l=DRAWN_HOLD[1] / 1000)
+
+# The capacitors of the laid-out square cell, larger than the budget found because the cap_cmim
+# PCell draws its TopMetal1 inside the MIM
+LAYOUT_STORAGE = Mim(w=11.46, l=4.04)
+LAYOUT_HOLD = Mim(w=5.2, l=1.2)
 SQUARE_AREA_UM2 = (PITCH / 1000) ** 2
 
 CANDIDATES = (
@@ -117,10 +128,22 @@ CANDIDATES = (
               "square cell, Mm of the first cut's W/L between 0.42/1.2 and 0.35/1.0"),
     Candidate("square_035_100", memory(0.35, 1.0), SQUARE_STORAGE, SQUARE_HOLD, True, SQUARE_AREA_UM2,
               "square cell, the plan's 0.35/1.0"),
+    Candidate("layout_072_055", memory(0.72, 0.55), LAYOUT_STORAGE, LAYOUT_HOLD, True, SQUARE_AREA_UM2,
+              "as laid out, the age offset's own pick without a bound on gm"),
+    Candidate("layout_069_170", memory(0.69, 1.7), LAYOUT_STORAGE, LAYOUT_HOLD, True, SQUARE_AREA_UM2,
+              "as laid out, the sizing's Mm with the plan's storage-side switch"),
+    Candidate("layout_069_170_s044", memory(0.69, 1.7), LAYOUT_STORAGE, LAYOUT_HOLD, True, SQUARE_AREA_UM2,
+              "as laid out, the sizing's Mm, storage-side switch 0.44 um with a 0.22 um dummy",
+              switch(0.44, 2), switch(0.22, 1)),
+    Candidate("layout_069_170_s050", memory(0.69, 1.7), LAYOUT_STORAGE, LAYOUT_HOLD, True, SQUARE_AREA_UM2,
+              "as laid out, the sizing's Mm, storage-side switch 0.5 um with a 0.25 um dummy",
+              switch(0.5, 2), switch(0.25, 1)),
 )
 
 MEMORY_NAMES = ("memory_a", "memory_b", "replica_memory")
 STORAGE_NAMES = ("storage_a", "storage_b")
+STORE_SWITCH_NAMES = ("series_store_a", "series_store_b")
+DUMMY_NAMES = ("dummy_a", "dummy_b")
 
 
 class StudyError(RuntimeError):
@@ -516,13 +539,17 @@ def candidate_circuit(candidate):
             item = dataclasses.replace(item, device=candidate.memory)
         elif item.name in STORAGE_NAMES:
             item = dataclasses.replace(item, device=candidate.storage)
+        elif item.name in STORE_SWITCH_NAMES:
+            item = dataclasses.replace(item, device=candidate.store_switch)
+        elif item.name in DUMMY_NAMES:
+            item = dataclasses.replace(item, device=candidate.dummy)
         elif item.name == "hold_cap":
             # Turn the hold capacitor over, top plate on vss and bottom plate on vhold
             nets = (("top", "vss"), ("bottom", "vhold")) if candidate.hold_turned else item.nets
             item = dataclasses.replace(item, device=candidate.hold, nets=nets)
         changed.append(item)
     names = [item.name for item in changed]
-    for wanted in (*MEMORY_NAMES, *STORAGE_NAMES, "hold_cap"):
+    for wanted in (*MEMORY_NAMES, *STORAGE_NAMES, *STORE_SWITCH_NAMES, *DUMMY_NAMES, "hold_cap"):
         if wanted not in names:
             raise StudyError(f"dual_memory.devices() has no device {wanted}")
     return Circuit.of(dual_memory.NAME, dual_memory.PORTS, changed)

@@ -32,11 +32,18 @@ def sizes():
 # Switches
 SERIES = Mos("sg13_lv_nmos", w=0.3, l=0.13, fingers=2)
 FINGER = Mos("sg13_lv_nmos", w=0.15, l=0.13, fingers=1)
+
+# The storage-side series switch is wider than the drain-side one. At ss_cold it passes the
+# storage node near the top of its conduction range, where its own Vth mismatch moves the input
+# node's headroom. 0.44 um takes the most of that margin that the gain row leaves at ff_hot
+# (doc/studies/pitch.rst). Its dummy stays half of it.
+STORE_SERIES = Mos("sg13_lv_nmos", w=0.44, l=0.13, fingers=2)
+DUMMY = Mos("sg13_lv_nmos", w=0.22, l=0.13, fingers=1)
 INPUT = Mos("sg13_lv_nmos", w=1.2, l=0.13, fingers=4)
 READ = Mos("sg13_lv_nmos", w=0.3, l=0.13, fingers=1)
 
 # Capacitors
-HOLD = Mim(w=1.7, l=3.7)
+HOLD = Mim(w=5.2, l=1.2)
 
 
 def copier(cell, memory, cascode):
@@ -51,9 +58,9 @@ def copier(cell, memory, cascode):
     return [
         element(f"memory_{cell}", memory, d=inner, g=store, s="vss", b="vss"),
         element(f"cascode_{cell}", cascode, d=drain, g="vcas", s=inner, b="vss"),
-        element(f"series_store_{cell}", SERIES, d="vhold", g=samp, s=store, b="vss"),
+        element(f"series_store_{cell}", STORE_SERIES, d="vhold", g=samp, s=store, b="vss"),
         element(f"series_drain_{cell}", SERIES, d=drain, g=samp, s="vhold", b="vss"),
-        element(f"dummy_{cell}", FINGER, d=store, g=samp_n, s=store, b="vss"),
+        element(f"dummy_{cell}", DUMMY, d=store, g=samp_n, s=store, b="vss"),
         element(f"input_{cell}", INPUT, d="iin", g=f"in_{cell}", s=drain, b="vss"),
         element(f"read_{cell}", READ, d="col", g=f"read_{cell}", s=drain, b="vss"),
         element(f"storage_{cell}", STORAGE, top=store, bottom="vss"),

@@ -34,14 +34,29 @@ STORE_VIA_X = 480
 HALF_START = 880
 DEVICE_GAP = 300
 SWITCH_START = 1290
-PARK_LINK_X = 700
+PARK_LINK_X = 1100
 
-# Capacitor plan: storage MIM left edge, hold MIM left edge, TopMetal1 vss column and its TopVia2 cuts
+# Capacitor plan in nm: the storage MIMs span the cell's width above and below a TopMetal1 vss
+# band on the axis, which holds the hold capacitor and shields one storage plate from the other.
+# A MIM starts 30 nm above the ring's inner edge, where the TopMetal2 plate may begin.
 CAP_LEFT = 1600
-HOLD_LEFT = 11360
-COLUMN_LEFT = 11310
-COLUMN_RIGHT = 13210
-COLUMN_VIA_Y = 4000
+CAP_BOTTOM = 30
+BAND_HALF = 950
+BAND_LEFT = -150
+BAND_RIGHT = 13210
+BAND_TIE_X = 480
+BAND_VIA_X = (3000, 12000)
+HOLD_LEFT = 6000
+HOLD_DROP_X = 6600
+
+# Shared devices on the right: the replica memory under cell A's rows, the replica cascode under
+# cell B's, their risers and the gate risers' landings in the storage rows' free ends
+REPLICA_LEFT = 10000
+CASCODE_LEFT = 10800
+REPLICA_LANDING_Y = 2150
+VCAS_STUB_RISE = 500
+PARK_LIFT = 150
+REPLICA_DRAIN_X = 11000
 
 # Device whose gate each clock row drives
 ROW_GATES = {"samp_n": "dummy", "samp": "series_store", "in": "input", "read": "read"}
@@ -149,14 +164,14 @@ class Layout:
         gate = memory_wires["gate"]
         strap = pair["store"]
         join_left, join_right = sorted([strap.left, strap.right, gate.left, gate.right])[::3]
-        draw.rect("Metal1", join_left, max(strap.bottom, gate.bottom), join_right, min(strap.top, gate.top), store)
+        draw.rect("Metal1", join_left, strap.bottom, join_right, strap.top, store)
 
         # Tie the memory source to the ring
         source = memory_wires["near"]
         draw.rect("Metal1", source.left, -RING_WIDTH + 90, source.right, source.top, "vss")
 
         # Draw the storage via stack level with the plate's TopMetal1 and join it to the strap
-        via_y = self.plate_bottom(cell) + RULES["TopVia1.size"] // 2 + RULES["TopVia1.top_enclosure"]
+        via_y = CAP_BOTTOM + self.plate_bottom(cell) + RULES["TopVia1.size"] // 2 + RULES["TopVia1.top_enclosure"]
         draw.stack(STORE_VIA_X, via_y, "Metal1", "Metal5", store)
         draw.rect("Metal1", STORE_VIA_X - 150, strap.bottom, strap.left, strap.top, store)
         draw.rect("Metal1", STORE_VIA_X - 150, strap.bottom, STORE_VIA_X + 150, via_y + 150, store)
@@ -290,7 +305,7 @@ class Layout:
         draw = self.drawing
         margin = RULES["MIM.bottom_enclosure"]
         storage = self.device(f"storage_{cell}")
-        placed = draw.place("cap_cmim", storage, f"storage_{cell}", CAP_LEFT - margin, -margin)
+        placed = draw.place("cap_cmim", storage, f"storage_{cell}", CAP_LEFT - margin, CAP_BOTTOM - margin)
         top_plate = Box.of(placed.pins["TOP"].xy)
         plate = Box.of(placed.pins["BOT"].xy)
         self.plates.append(plate)
@@ -311,119 +326,135 @@ class Layout:
         for x in (plate.left + 1500, plate.right - 1500):
             draw.stack(x, -RING_WIDTH // 2, "Metal1", "Metal5", "vss")
 
-        # Tie the TopMetal1 vss column to the middle vss row
-        x = (COLUMN_LEFT + COLUMN_RIGHT) // 2
-        y = TRACK_FIRST + TRACK_PITCH * 2
-        draw.stack(x, y, "Metal2", "Metal5", "vss", first="mh")
-        draw.rect("Metal5", x - island, y - island, x + island, y + island, "vss")
-        draw.rect("TopVia1", x - cut, y - cut, x + cut, y + cut, "vss")
-
-        # Put a TopVia2 on the column for the TopMetal2 plate
-        cut = RULES["TopVia2.size"] // 2
-        draw.rect("TopVia2", x - cut, COLUMN_VIA_Y - cut, x + cut, COLUMN_VIA_Y + cut, "vss")
-
     def shared(self):
-        """Park switch, replica and hold capacitor, drawn once for both cells."""
+        """Park switch, replica and their wiring, drawn once for both cells."""
         draw = self.drawing
+        row_a = self.track_y("park")
+        row_b = 2 * AXIS - row_a
 
-        # Draw the park switch and the replica diode under cell A's park row
+        # Draw the park switch and the replica diode under cell B's park row, gates up to it
         park = self.device("park")
         diode = self.device("replica_diode")
-        strip_bottom = self.track_y("park") + 240
         park_left = max(self.switch_right, self.iin_x + 600) + 410
-        placed = place_row(draw, "park", park, park_left, strip_bottom, "MX")
+        # Lift them by PARK_LIFT over the row, so that the park switch's iin strap clears the vhold row
+        strip_top = row_b - 240 + PARK_LIFT
+        placed = place_row(draw, "park", park, park_left, strip_top - int(round(park.finger_width * 1000)))
         park_wires = wire_mos(draw, placed, {"gate": "park", "far": "iin", "near": self.net("park", "s")},
-                              "bottom", "left", swap=True)
+                              "top", "left", swap=True)
         diode_left = park_left + width_of(NMOS, park) + DEVICE_GAP + 70 + 410
-        placed = place_row(draw, "replica_diode", diode, diode_left, strip_bottom, "MX")
+        placed = place_row(draw, "replica_diode", diode, diode_left, strip_top - int(round(diode.finger_width * 1000)))
         diode_wires = wire_mos(draw, placed, {"gate": "park", "far": "vhold", "near": self.net("replica_diode", "d")},
-                               "bottom", "left")
+                               "top", "left")
         for wires in (park_wires, diode_wires):
-            self.gate_to_row(wires["gate"], "park", "park")
-        self.shared_left = park_wires["extent"].left - 300
-        replica_drain = self.net("park", "s")
-        straps = (park_wires["near"], diode_wires["near"])
-        draw.rect("Metal1", straps[0].left, straps[0].bottom, straps[1].right, straps[0].top, replica_drain)
+            self.gate_to_y(wires["gate"], row_b, "park")
+        self.shared_left = min(park_wires["extent"].left, self.lines["vcas"]) - 400
 
-        # Join iin from both input switches to the park switch across the axis
+        # Join iin from both input switches to the park switch, above the vhold row
         far = park_wires["far"]
-        draw.rect("Metal1", self.iin_x - 150, AXIS - 80, far.left + 150, AXIS + 80, "iin")
-        draw.rect("Metal1", far.left, min(far.bottom, AXIS - 80), far.left + 300, max(far.top, AXIS + 80), "iin")
-        draw.label("iin", "Metal1", Box(self.iin_x - 150, AXIS - 80, self.iin_x + 150, AXIS + 80))
+        draw.rect("Metal1", self.iin_x - 150, far.bottom, far.left + 150, far.top, "iin")
+        draw.label("iin", "Metal1", Box(self.iin_x - 150, far.bottom, self.iin_x + 150, far.top))
 
-        # Take the diode's hold side onto the vhold row
+        # Take the diode's hold side down onto the vhold row
         hold = diode_wires["far"]
         x = hold.center_x
-        draw.rect("Metal1", x - 150, hold.bottom, x + 150, max(hold.top, AXIS + 150), "vhold")
+        draw.rect("Metal1", x - 150, AXIS - 150, x + 150, hold.top, "vhold")
         draw.via("Via1", x, AXIS, "vhold", ("s", "mh"))
         self.hold_x.append(x)
 
-        # Join the replica drain on Metal1 up to cell B's row, where the replica cascode sits
-        replica_x = INNER - 560
-        draw.rect("Metal1", straps[1].left, straps[1].bottom, replica_x + 150, straps[1].top, replica_drain)
-        self.replica_drain_x = replica_x
-
-        # Draw the replica memory at the end of cell A's storage row
-        replica_memory = self.device("replica_memory")
-        left = self.row_right + 410
-        placed = place_row(draw, "replica_memory", replica_memory, left, ROW_STORE, "MX")
-        memory_wires = wire_mos(draw, placed, {"gate": "vhold", "far": self.net("replica_memory", "d"),
-                                               "near": "vss"}, "bottom", "left")
-        source = memory_wires["near"]
-        draw.rect("Metal1", source.left, -RING_WIDTH + 90, source.right, source.top, "vss")
-        gate = memory_wires["gate"]
-        self.riser_to_axis(gate.center_x, gate.center_y)
-
-        # Draw the replica cascode at the end of cell B's storage row, gate toward the axis as cell B's own
-        replica_cascode = self.device("replica_cascode")
-        strip_top = 2 * AXIS - ROW_STORE
-        strip_bottom = strip_top - int(round(replica_cascode.w * 1000))
-        placed = place_row(draw, "replica_cascode", replica_cascode, left, strip_bottom, "MX")
-        cascode_wires = wire_mos(draw, placed, {"gate": "vcas", "far": self.net("replica_cascode", "s"),
-                                                "near": replica_drain}, "bottom", "left")
-
-        # Join the replica memory drain to the cascode source on Metal3
-        upper = memory_wires["far"]
-        lower = cascode_wires["far"]
+        # Draw the replica memory under cell A's rows, gate contact on the right
+        replica_drain = self.net("park", "s")
         inner = self.net("replica_memory", "d")
-        x = max(upper.right - 150, memory_wires["gate"].center_x + 520)
-        draw.stack(x, upper.center_y, "Metal1", "Metal3", inner, last="v")
-        draw.stack(x, lower.center_y, "Metal1", "Metal3", inner, last="v")
-        draw.rect("Metal3", x - 100, upper.center_y, x + 100, lower.center_y, inner)
-        self.risers.append((x, upper.center_y, lower.center_y, inner))
+        replica_memory = self.device("replica_memory")
+        placed = place_row(draw, "replica_memory", replica_memory, REPLICA_LEFT, self.track_y("samp") + 240, "MX")
+        memory_wires = wire_mos(draw, placed, {"gate": "vhold", "far": "vss", "near": inner}, "bottom", "right")
 
-        # Join the replica drain from the park switch to the cascode drain on Metal1
-        near = cascode_wires["near"]
-        draw.rect("Metal1", replica_x - 150, straps[1].bottom, replica_x + 150, near.top, replica_drain)
-        draw.rect("Metal1", min(near.left, replica_x - 150), near.bottom, max(near.right, replica_x + 150), near.top,
-                  replica_drain)
+        # Tie its source to the ring on the right
+        source = memory_wires["far"]
+        draw.rect("Metal1", source.left, source.bottom, INNER + RING_WIDTH // 2, source.top, "vss")
 
-        # Take the replica cascode gate to the vcas line on Metal4
+        # Take its gate down to the free end of cell A's storage row and up to the vhold row on Metal3
+        pad = memory_wires["gate"]
+        x = pad.center_x
+        draw.rect("Metal1", pad.left, REPLICA_LANDING_Y - 150, pad.right, pad.top, "vhold")
+        self.riser_to_axis(x, REPLICA_LANDING_Y)
+
+        # Draw the replica cascode under cell B's rows, its drain strap on a bar above the park switch's
+        replica_cascode = self.device("replica_cascode")
+        straps = (park_wires["near"], diode_wires["near"])
+        bar_bottom = straps[0].top + 40
+        placed = place_row(draw, "replica_cascode", replica_cascode, CASCODE_LEFT, bar_bottom + 360)
+        cascode_wires = wire_mos(draw, placed, {"gate": "vcas", "far": replica_drain, "near": inner}, "top", "right")
+        bar = cascode_wires["far"]
+        right = max(straps[1].right, bar.right)
+        draw.rect("Metal1", straps[0].left, bar.bottom, right, bar.top, replica_drain)
+        for strap in straps:
+            draw.rect("Metal1", strap.left, strap.bottom, strap.right, bar.top, replica_drain)
+
+        # Join the replica memory drain to the cascode source through both storage rows' free ends
+        low, high = REPLICA_LANDING_Y, 2 * AXIS - REPLICA_LANDING_Y
+        lower, upper = memory_wires["near"], cascode_wires["near"]
+        x = REPLICA_DRAIN_X
+        draw.rect("Metal1", x - 150, lower.bottom, lower.right, lower.top, inner)
+        draw.rect("Metal1", x - 150, low - 150, x + 150, lower.top, inner)
+        draw.stack(x, low, "Metal1", "Metal3", inner, last="v")
+        draw.rect("Metal3", x - 100, low, x + 100, high, inner)
+        draw.stack(x, high, "Metal1", "Metal3", inner, last="v")
+        draw.rect("Metal1", x - 150, high - 150, upper.right, high + 150, inner)
+        draw.rect("Metal1", upper.left, upper.bottom, upper.right, high + 150, inner)
+        self.risers.append((x, low, high, inner))
+
+        # Take the replica cascode gate up past that landing and over to the vcas line on Metal4
         pad = cascode_wires["gate"]
-        draw.stack(pad.center_x, pad.center_y, "Metal1", "Metal4", "vcas")
-        draw.rect("Metal4", self.lines["vcas"] - 100, pad.center_y - 100, pad.center_x + 100, pad.center_y + 100, "vcas")
-        self.shared_left = min(self.shared_left, self.lines["vcas"] - 400)
+        y = high + VCAS_STUB_RISE
+        draw.rect("Metal1", pad.left, pad.bottom, pad.right, y + 150, "vcas")
+        draw.stack(pad.center_x, y, "Metal1", "Metal4", "vcas")
+        draw.rect("Metal4", self.lines["vcas"] - 100, y - 100, pad.center_x + 100, y + 100, "vcas")
+
+    def gate_to_y(self, pad, y, net):
+        """Take a gate pad on Metal1 to a Metal2 row at height y and drop a Via1 onto it."""
+        draw = self.drawing
+        draw.rect("Metal1", pad.left, min(pad.bottom, y - 150), pad.right, max(pad.top, y + 150), net)
+        draw.via("Via1", pad.center_x, y, net, ("s", "mh"))
 
     def hold(self):
-        """The vhold row on the axis, the hold capacitor and the TopMetal1 vss column over it."""
+        """The vhold row on the axis, the hold capacitor and the TopMetal1 vss band over it."""
         draw = self.drawing
         margin = RULES["MIM.bottom_enclosure"]
 
         # Place the hold capacitor on the axis, its bottom plate on vhold
         hold = self.device("hold_cap")
-        width, height = int(round(hold.w * 1000)), int(round(hold.l * 1000))
+        height = int(round(hold.l * 1000))
         placed = draw.place("cap_cmim", hold, "hold_cap", HOLD_LEFT - margin, AXIS - height // 2 - margin)
-        plate = Box.of(placed.pins["BOT"].xy)
-        self.hold_plate = plate
+        self.hold_plate = Box.of(placed.pins["BOT"].xy)
 
         # Run the vhold row between its furthest joins and rise onto the hold plate
-        drop = plate.right - 1100
-        left, right = min(self.hold_x) - 200, max(self.hold_x + [drop]) + 200
+        left, right = min(self.hold_x) - 200, max(self.hold_x + [HOLD_DROP_X]) + 200
         draw.rect("Metal2", left, AXIS - 100, right, AXIS + 100, "vhold")
-        draw.stack(drop, AXIS, "Metal2", "Metal5", "vhold", first="mh")
+        draw.stack(HOLD_DROP_X, AXIS, "Metal2", "Metal5", "vhold", first="mh")
 
-        # Draw the TopMetal1 vss column from edge to edge
-        draw.rect("TopMetal1", COLUMN_LEFT, -MARGIN, COLUMN_RIGHT, INNER + MARGIN, "vss")
+        # Widen the storage capacitors' Metal5 plates toward the hold plate, on vss, so that the thick
+        # edge of each storage plate sees less of vhold
+        space = RULES["Metal5.space"]
+        lower, upper = self.plates
+        draw.rect("Metal5", lower.left, lower.top - 100, lower.right, self.hold_plate.bottom - space, "vss")
+        draw.rect("Metal5", upper.left, self.hold_plate.top + space, upper.right, upper.bottom + 100, "vss")
+
+        # Draw the TopMetal1 vss band between the storage plates
+        draw.rect("TopMetal1", BAND_LEFT, AXIS - BAND_HALF, BAND_RIGHT, AXIS + BAND_HALF, "vss")
+
+        # Tie the band to the ring through a TopVia1 and a stack at the left
+        cut = RULES["TopVia1.size"] // 2
+        island = cut + RULES["TopVia1.bottom_enclosure"]
+        x = BAND_TIE_X
+        draw.rect("TopVia1", x - cut, AXIS - cut, x + cut, AXIS + cut, "vss")
+        draw.rect("Metal5", x - island, AXIS - island, x + island, AXIS + island, "vss")
+        draw.stack(x, AXIS, "Metal1", "Metal5", "vss")
+        draw.rect("Metal1", -RING_WIDTH + 90, AXIS - 150, x + 150, AXIS + 150, "vss")
+
+        # Put the TopVia2 cuts for the TopMetal2 plate on the band
+        cut = RULES["TopVia2.size"] // 2
+        for x in BAND_VIA_X:
+            draw.rect("TopVia2", x - cut, AXIS - cut, x + cut, AXIS + cut, "vss")
 
     def lines_and_plate(self):
         """Column lines, the ring and the TopMetal2 vss plate."""
@@ -436,13 +467,11 @@ class Layout:
         bar = self.ring["bars"][0]
         draw.label("vss", "Metal1", Box(bar.left + 400, bar.bottom + 200, bar.left + 800, bar.top - 200))
 
-        # Cover both storage plates with a TopMetal2 strip from edge to edge and the hold capacitor with a bridge
-        cap_left = CAP_LEFT
-        cap_right = max(plate.right for plate in self.plates) - RULES["MIM.bottom_enclosure"]
-        draw.rect("TopMetal2", cap_left, low, cap_right, high, "vss")
-        reach = RULES["TopVia2.size"] // 2 + RULES["TopVia2.enclosure"]
-        self.shield_box = draw.rect("TopMetal2", cap_right - 400, COLUMN_VIA_Y - reach, COLUMN_RIGHT,
-                                    2 * AXIS - COLUMN_VIA_Y + reach, "vss")
+        # Cover every MIM with one TopMetal2 plate, which keeps half of TM2.b's 2 um to each edge
+        margin = RULES["MIM.bottom_enclosure"]
+        edge = RULES["TopMetal2.space"] // 2
+        right = max(plate.right for plate in self.plates) - margin
+        self.shield_box = draw.rect("TopMetal2", CAP_LEFT, low + edge, right, high - edge, "vss")
         self.boundary = Box(low, low, high, high)
 
     def riser_to_axis(self, x, y):

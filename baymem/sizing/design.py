@@ -40,7 +40,8 @@ class Requirement:
     gm_over_id is the inversion level at the nominal corner and sets the width when given.
     max_vgs_slow is the headroom limit on Vgs at the slow corner. It sets the width when
     gm_over_id is absent and is checked otherwise. min_gain bounds gm/gds at every corner,
-    max_gate_current_fast bounds the gate current at the fast corner. lengths lists the
+    max_gate_current_fast bounds the gate current at the fast corner, and max_gm_fast the
+    transconductance there. lengths lists the
     candidate gate lengths in um, all table lengths when empty. pick chooses among the lengths
     that meet every requirement, the shortest or the longest.
 
@@ -59,6 +60,7 @@ class Requirement:
     max_vgs_slow: float | None = None
     min_gain: float | None = None
     max_gate_current_fast: float | None = None
+    max_gm_fast: float | None = None
     max_age_offset_fast: float | None = None
     frame_time: float | None = None
     storage: Mim | None = None
@@ -89,6 +91,8 @@ class Requirement:
             raise ValueError(
                 f"{self.device}: gate current limit must be positive, got {self.max_gate_current_fast!r} A"
             )
+        if self.max_gm_fast is not None and not (math.isfinite(self.max_gm_fast) and self.max_gm_fast > 0):
+            raise ValueError(f"{self.device}: gm limit must be positive, got {self.max_gm_fast!r} S")
         if self.fingers < 1:
             raise ValueError(f"{self.device}: finger count must be at least 1, got {self.fingers}")
         if self.pick not in PICKS:
@@ -103,7 +107,7 @@ class Requirement:
 
     def _check_table_sizing(self):
         """Refuse the inputs that only the direct sizing reads."""
-        given = [name for name in ("frame_time", "storage") if getattr(self, name) is not None]
+        given = [name for name in ("frame_time", "storage", "max_gm_fast") if getattr(self, name) is not None]
         given += ["mismatch_sigmas"] if self.mismatch_sigmas else []
         given += ["also_weigh"] if self.also_weigh else []
         if given:
@@ -357,6 +361,9 @@ class Candidate:
         limit = requirement.max_gate_current_fast
         if limit is not None and self.gate_current_fast > limit:
             found.append(f"gate current {self.gate_current_fast * 1e12:.2f} pA at {FAST} over {limit * 1e12:g} pA")
+        limit = requirement.max_gm_fast
+        if limit is not None and self.gm_fast > limit:
+            found.append(f"gm {self.gm_fast * 1e6:.2f} uS at {FAST} over {limit * 1e6:g} uS")
         return tuple(found)
 
     @property

@@ -18,7 +18,7 @@ FRAME_TIME = 10e-6
 
 # Storage capacitor of each copier at the 15 um pitch, the largest pair that the pitch leaves
 # (doc/studies/pitch.rst); the cell's netlist takes it from here
-STORAGE = Mim(w=8.35, l=6.15)
+STORAGE = Mim(w=11.46, l=4.04)
 
 # Mm stores the sample on its gate
 # At each candidate length its width is the narrowest that meets the headroom. Every disturbance
@@ -39,6 +39,10 @@ MEMORY = Requirement(
     min_gain=10.0,
     # Mm takes 3 pA of the plan's 5 pA net storage leakage at ff_hot, the T-switch and dummy keep 2 pA
     max_gate_current_fast=3.0e-12,
+    # The CDS gain error at ff_hot climbs steeply with Mm's gm. On the square cell the extracted
+    # cell read 4.92 % with 0.72/0.55 (19.6 uS), the schematic 1.34 % with 0.69/1.7 (13.7 uS),
+    # against the 2 % row (doc/studies/pitch.rst), so gm at ff_hot stays at 14 uS or less
+    max_gm_fast=14e-6,
     # The gate current drains the sample taken first for one frame longer than the second, and gm
     # turns that into held current at ff_hot, the leakiest corner
     max_age_offset_fast=1.0e-9,
