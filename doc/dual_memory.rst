@@ -29,16 +29,16 @@ stands for a and b.
 ==========================  =====================  ==========================================================
 device                      size (W / L, fingers)  where it comes from
 ==========================  =====================  ==========================================================
-memory_x, replica_memory    0.59 um / 1.7 um, 1    ``size_memory()``
+memory_x, replica_memory    0.69 um / 1.7 um, 1    ``size_memory()``
 cascode_x, replica_cascode  1.03 um / 1 um, 1      ``size_cascode()``
-series_store_x              0.3 um / 0.13 um, 2    the plan
+series_store_x              0.44 um / 0.13 um, 2   headroom under mismatch, doc/studies/pitch.rst
 series_drain_x              0.3 um / 0.13 um, 2    the plan
-dummy_x                     0.15 um / 0.13 um, 1   half the series switch
+dummy_x                     0.22 um / 0.13 um, 1   half the storage-side series switch
 input_x, park               1.2 um / 0.13 um, 4    the plan, after R6
 read_x                      0.3 um / 0.13 um, 1    the plan
 replica_diode               0.15 um / 0.13 um, 1   as the dummy
-storage_x                   cap_cmim 8.2 x 8.2 um  the plan
-hold_cap                    cap_cmim 2.5 x 2.5 um  small, with a TopMetal1 plate above the 1.64 um width rule
+storage_x                   cap_cmim 11.46 x 4.04  the 15 um pitch, doc/studies/pitch.rst
+hold_cap                    cap_cmim 5.2 x 1.2 um  turned over, TopMetal1 on vss, inside the vss band
 cascode_bias diode          0.5 um / 8 um, 1       ``size_cascode_bias()``
 ==========================  =====================  ==========================================================
 
@@ -52,7 +52,7 @@ vss                                        Metal1         the ptap ring, and the
 samp_a_n, samp_a, in_a, read_a, park       Metal2         cell A's rows, from the left edge to the right edge
 samp_b_n, samp_b, in_b, read_b, park       Metal2         cell B's rows, from the left edge to the right edge
 col, vcas                                  Metal4         vertical lines, from the bottom edge to the top edge
-iin                                        Metal1         inside, on the axis, where the sensor connects
+iin                                        Metal1         inside, just above the axis, where the sensor connects
 =========================================  =============  ================================================
 
 Layout
@@ -60,9 +60,11 @@ Layout
 
 The cell is a 15 um x 15 um square that a pixel array tiles by abutment,
 each pixel a translated copy of the next. Cell A fills the lower half and
-cell B is its mirror image about the horizontal axis. The park switch, the
-replica diode and the replica sit on the right, where neither cell has a
-device. One ptap ring holds every device and every MIM. Its active keeps
+cell B is its mirror image about the horizontal axis. The shared devices
+sit on the right, where neither cell has one: the replica memory transistor
+under cell A's rows, the replica cascode under cell B's, and the park switch
+and replica diode between them, under cell B's park row. One ptap ring holds
+every device and every MIM. Its active keeps
 0.19 um from the outline, because the ptap PCells draw pSD 30 nm beyond it
 and pSD needs 0.31 um of space to the ring of the next pixel.
 
@@ -74,15 +76,15 @@ climbs to a TopVia1 and a TopMetal1 tab of the storage capacitor's plate.
 The switch row holds the read, drain and input switches with their gates
 facing the rows, each gate under its own row and joined to it by one Via1.
 
-The storage capacitors lie over the devices of their own cell, with their
-Metal5 plates on ``vss`` below the storage plates. The hold capacitor stands
-on the axis in a column on the right, turned over, with its Metal5 plate on
-``vhold`` and its TopMetal1 plate in a TopMetal1 ``vss`` column that runs from
-edge to edge. A TopMetal2 ``vss`` strip over both storage capacitors runs
-from edge to edge as well, with a bridge over the hold capacitor to the
-TopVia2 cuts on that column, so that no wire of the chip team can run over a
-capacitor. The column and the strip meet those of the pixels above and
-below.
+The storage capacitors lie over the devices of their own cell, each across
+the width of the cell, with their Metal5 plates on ``vss`` below the storage
+plates. Between them a TopMetal1 band on ``vss`` runs along the axis and
+shields one storage plate from the other. The hold capacitor lies inside that
+band, turned over, with its Metal5 plate on ``vhold`` and its TopMetal1 plate
+part of the band. One TopMetal2 plate on ``vss`` covers all three
+capacitors, so that no wire of the chip team can run over them, and reaches
+the band through two TopVia2 cuts. The band and the plate stay inside the
+outline.
 
 The rows of each cell run on Metal2 from the left edge to the right edge at
 0.42 um pitch, so that the rows of a pixel array share them. Cell B's rows
@@ -103,12 +105,12 @@ row  port          what it drives
 7    park          park switch and replica diode, joined to cell B's park row
 ===  ============  ===================================================
 
-The lowest vss row lies between the storage via stack and ``samp_a_n``. The
-left end of ``samp_a_n`` comes within 2 um of the via stack's Metal2 pad, so
-it is the one clock segment that the shield rule checks, and it has ``vss``
-on both sides. Only the switch's and the dummy's own gate risers come nearer,
-inside the keep-out window that ``switch_dummy`` declares around the two
-gates. The windows of A and B are exact images.
+The lowest vss row lies between the storage via stack and ``samp_a_n``.
+``samp_a_n`` runs 2.04 um from the via stack's Metal2 pad, just outside the
+2 um that the shield rule checks, so outside the keep-out windows no clock
+segment lies within its reach. Only the switch's and the dummy's own gate
+risers come nearer, inside the keep-out window that ``switch_dummy`` declares
+around the two gates. The windows of A and B are exact images.
 
 Benches
 -------
@@ -126,8 +128,8 @@ cds          the nominal frame in both sampling orders at equal   offset_abs_na,
              to 200 nA on the 1 uA pedestal
 frame_time   the nominal frame at equal input and 1.2 uA, A       offset_10us_na                   frame_time_offset
              first, with frames of 2, 5, 10 and 20 us
-mismatch     the nominal frame once at equal input and 1.2 uA,    offset_na, iin_max_v             offset_sigma
-             A first
+mismatch     the nominal frame once at equal input and 1.2 uA,    offset_na, iin_max_v             offset_sigma,
+             A first                                                                               input_headroom_mismatch
 settling     200 nA steps with 200 ns and 2 us windows, then      error_pct, tau_ratio             settling, tau_balance
              15 ns and 30 ns windows, in each cell
 frame        three nominal frames with the sensor at 1.2 uA       supply_ua                        supply

@@ -398,3 +398,42 @@ def test_committed_pictures_are_small():
         path = ROOT / "doc" / "pictures" / f"dual_memory_{picture}.png"
         assert path.read_bytes().startswith(b"\x89PNG"), f"{path} is no PNG"
         assert path.stat().st_size < 200_000, f"{path} has {path.stat().st_size} bytes"
+
+
+# Rows that every Monte Carlo sample must hold
+
+SAMPLE_ROWS = [{"name": "headroom", "figure": "mismatch.iin_max_v", "max": 0.75, "samples": 40},
+               {"name": "floor", "figure": "mismatch.level_v", "min": 0.1, "samples": 40},
+               {"name": "spread", "figure": "mismatch.offset_na", "max": 15, "samples": 40, "statistic": "sigma"}]
+SAMPLE_CORNERS = [{"name": corner} for corner in CORNERS]
+
+
+def sample_values(tmp_path, lines):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{line}\n" for line in lines))
+    return datasheet.read_values(path, SAMPLE_ROWS, SAMPLE_CORNERS, ["dual_memory"])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sample_rows_keep_the_worst_sample_in_both_orders(tmp_path, reverse):
+    lines = ["headroom,tt sample 1,0.52,V,layout", "headroom,tt sample 2,1.08,V,layout",
+             "floor,tt sample 1,0.30,V,layout", "floor,tt sample 2,0.20,V,layout"]
+    values = sample_values(tmp_path, lines[::-1] if reverse else lines)
+    progress(f"datasheet test: samples {'falling' if reverse else 'rising'} give {values}")
+    assert values["headroom"]["tt"] == (1.08, "V")
+    assert values["floor"]["tt"] == (0.20, "V")
+
+
+def test_sample_of_a_row_without_samples_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="holds no sample on its own"):
+        sample_values(tmp_path, ["spread,tt sample 1,2.0,nA,layout"])
+
+
+def test_repeated_sample_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="repeats headroom at tt sample 3"):
+        sample_values(tmp_path, ["headroom,tt sample 3,0.5,V,layout", "headroom,tt sample 3,0.6,V,layout"])
+
+
+def test_sample_of_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="names no corner"):
+        sample_values(tmp_path, ["headroom,nocorner sample 1,0.5,V,layout"])

@@ -254,6 +254,10 @@ def read_table(path, rows):
     return table
 
 
+# A row that every Monte Carlo sample must hold gives one line a sample, "tt sample 7"
+SAMPLE = re.compile(r"(\S+) sample (\d+)")
+
+
 def layout_rows(rows, cells):
     """Rows whose figure is one of the layout, the same at every corner."""
     return {row["name"] for row in rows if row["figure"].split(".")[0] in cells}
@@ -270,6 +274,7 @@ def read_values(path, rows, corners, cells):
     if header != VALUES_HEADER:
         raise DatasheetError(f"{path} line 1 is not the header {','.join(VALUES_HEADER)}: {header}")
     values = {}
+    samples = {}
     for fields in reader:
         number = reader.line_num
         if len(fields) != len(VALUES_HEADER):
@@ -286,10 +291,29 @@ def read_values(path, rows, corners, cells):
 
         # Take the corner from the start of where, or no corner for a figure of the layout
         place = where.split(",")[0].strip()
+        sample = SAMPLE.fullmatch(place)
+        if sample:
+            place = sample.group(1)
         corner = place if place in corner_names else None
         if corner is None and (row not in layout or not where):
             raise DatasheetError(f"{path} line {number} names no corner of the configuration: {where!r}")
+
+        # Keep the worst sample of a row that every sample must hold
         entry = values.setdefault(row, {})
+        if sample:
+            spec = next(item for item in rows if item["name"] == row)
+            if not spec.get("samples") or spec.get("statistic"):
+                raise DatasheetError(f"{path} line {number} gives a sample of {row}, which holds no sample on its own")
+            index = int(sample.group(2))
+            seen = samples.setdefault((row, corner), set())
+            if index in seen:
+                raise DatasheetError(f"{path} line {number} repeats {row} at {where}")
+            seen.add(index)
+            if corner in entry:
+                worse = max if "max" in spec else min
+                number_value = worse(number_value, entry[corner][0])
+            entry[corner] = (number_value, unit)
+            continue
         if corner in entry:
             raise DatasheetError(f"{path} line {number} repeats {row} at {corner or where}")
         entry[corner] = (number_value, unit)

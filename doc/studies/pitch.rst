@@ -10,11 +10,12 @@ same x on top and bottom. ``iin``, ``vhold`` and the storage nets stay inside.
 
 This study sets the largest pair of storage capacitors that the kit's rules
 leave in that outline, works the offset, gain error, noise and droop budgets
-again at that capacitance, and weighs eight sizes of the memory transistor Mm
-on the schematic. Every figure says whether it comes from a hand calculation
-or from a run, and every run names its command and commit. No layout of the
-square cell existed when it was written, so the extracted figures have a
-section of their own for the lead engineer to fill.
+again at that capacitance, and weighs candidates of the memory transistor Mm
+and the storage-side switch on the schematic. The budget was worked out before
+the cell was drawn. The section "The capacitors as laid out" says what the
+drawing changed and why, and the last sections give the extracted figures of
+the cell as signed off. Every figure says whether it comes from a hand
+calculation or from a run, and every run names its command and commit.
 
 The capacitors
 --------------
@@ -125,6 +126,50 @@ hold 1.9 x 3.3       9.821        10.761        8.881
 These are hand figures. An AC run of each capacitor on the kit's card at 27 C
 gives the same to the last digit shown (8.880 fF against 8.881 fF for the
 hold capacitor at ff_hot).
+
+The capacitors as laid out
+--------------------------
+
+The drawing found three things that the budget above did not count, and the
+cell as signed off differs from it in its capacitors.
+
+- The ptap1 PCells draw pSD 30 nm beyond their active, and pSD needs 0.31 um
+  of space (pSD.b). The ring's active therefore keeps 0.19 um from the
+  outline, so that the rings of neighbouring pixels stay apart, and 13.06 um x
+  13.06 um are left inside it. Every MIM lies inside the ring's hole, as the
+  project's own rule check asks.
+- The cap_cmim PCell draws its TopMetal1 plate inside the MIM, by 0.06 um to
+  0.34 um at the sides and 0.13 um to 0.56 um at the ends, depending on the
+  size. The 1.64 um of TM1.b count between the TopMetal1 plates, not between
+  the MIMs.
+- With A's plate below B's and 1.64 um of dielectric between their thick
+  TopMetal1 edges, Magic extracted 0.555 fF from one storage net to the other.
+  When cell B samples, cell A's stored voltage follows B's by that share of
+  Cs. On the first layout, with Mm of 0.64 um / 1.2 um and each MIM
+  8.35 um x 6.15 um, the extracted gain error at ff_hot was 3.145 %, and
+  2.562 % with only that capacitor taken out of the extracted netlist.
+
+The signed-off cell therefore lays both storage MIMs across the width,
+11.46 um x 4.04 um each, one above and one below a TopMetal1 band on vss on
+the axis. The band is 1.9 um high, the least that holds the TopVia2 cuts of
+the TopMetal2 plate, and keeps 1.64 um to each storage plate, so it shields
+one storage plate from the other. The hold capacitor, 5.2 um x 1.2 um turned
+over with its TopMetal1 plate on vss, lies inside the band, and the Metal5
+plates of the storage capacitors reach on vss to 0.21 um of its Metal5 plate
+on ``vhold``. Magic's extraction of this cell at commit 29d302f holds no
+capacitor between the two storage nets. The storage MIMs
+hold 46.3 um2 each, 70.7 fF at tt by the formula above, against 47.1 um2 in
+the budget. One TopMetal2 plate covers all three MIMs and keeps 1 um, half
+of TM2.b, to the top and bottom edges.
+
+``tests/test_dual_memory_quad.py`` measures the coverage of the 2 x 2 array
+as the kit's density deck counts it. At commit 29d302f it gave Metal5
+71.4 % (MFil.k allows 75 %, Mn.k 60 % over the whole chip), TopMetal1 52.0 %
+(TM1.c and TM1.d, 25 % to 70 %) and TopMetal2 66.2 % (TM2.c and TM2.d,
+25 % to 70 %). With the rest of the chip at Mn.j's 35 %, an array of these
+pixels may take at most (60 - 35) / (71.4 - 35) = 69 % of a chip's area
+under Mn.k. A cell holds 2 x 46.3 + 6.24 = 98.8 um2 of MIM, so MIM.gR's
+174,800 um2 allows 1,769 pixels, an array of 42 x 42.
 
 Budgets at the square cell's Cs
 -------------------------------
