@@ -205,134 +205,127 @@ at 1.2 uA, nA    1.569     1.475     2.343
 Results
 -------
 
-The figures below come from ``make signoff`` at commit 8401283 on a clean
-tree, the run that ``doc/dual_memory_datasheet.rst`` was made from. Every
-binding and design row holds at every corner. ``pattern`` has no bench yet
-and stands in ``signoff/pending``. Of the stretch rows, droop and noise are
-met and ``area_pitch15`` is missed. Each figure except noise equals that of
-``.ci/run`` at commit 97789e4, whose benches and layout the rows share. The
-column "before" gives the worst corner of the same rows in ``.ci/run`` at
-commit 013675b, which took offset, droop, supply, the Monte Carlo and noise
-at 1.0 uA only.
+The figures below come from ``make signoff`` at commit 3a81053 on a clean
+tree, the run that ``doc/dual_memory_datasheet.rst`` was made from. It drew
+the square cell of the 15 um pitch. Every binding row holds at every corner.
+Two design rows miss and stand in ``signoff/pending``:
+``input_headroom_mismatch``, where 1 of the 40 samples at ss_cold leaves the
+input node at 1.083 V, and ``extraction_agreement``, where the two extractors
+differ by 1.748 on the coupling of ``in_x`` to its storage node.
+``pattern`` has no bench yet. Every stretch row is met, ``area_pitch15``
+among them. The column "first cut" gives the worst corner of the same rows
+in ``make signoff`` at commit 8401283, on the 31 um x 12 um layout with
+Mm of 0.59 um / 1.7 um.
 
-====================  ============  ========  ========  ========  ==========================
-row                   limit         tt        ss_cold   ff_hot    before, worst corner
-====================  ============  ========  ========  ========  ==========================
-offset                10 nA         2.308     1.191     4.715     3.121 (ff_hot)
-offset_sigma          15 nA         1.569     1.475     2.343     2.201 (ff_hot)
-settling              0.5 %         0.0064    0.0001    0.0127    0.0086 (ff_hot)
-supply                3 uA          1.317     1.317     1.317     1.109 (tt)
-gain_error            2 %           0.387     1.003     1.177     1.184 (ff_hot)
-area                  400 um2       376.07                          376.07
-model_agreement       2 %           0.290     0.182     0.412     no bench
-input_headroom        0.75 V        0.447     0.511     0.392     0.511 (ss_cold)
-tau_balance           0.9 to 1.1    0.992     0.986     0.993     0.985 (ss_cold)
-own_clock_coupling    20 aF         0.03                            0.03
-extraction_agreement  1.5           1.367                           1.367
-frame_time_offset     -10 to 10 nA  2.308     1.191     4.715     no bench
-droop (stretch)       10 nA         4.73      2.05      9.52      5.82 (ff_hot)
-noise (stretch)       10 nA         3.52      2.95      3.67      2.97 (tt)
-area_pitch15          225 um2       376.07                          376.07
-====================  ============  ========  ========  ========  ==========================
+=======================  ============  ========  ========  ========  ==========================
+row                      limit         tt        ss_cold   ff_hot    first cut, worst corner
+=======================  ============  ========  ========  ========  ==========================
+offset                   10 nA         2.662     1.163     1.589     4.715 (ff_hot)
+offset_sigma             15 nA         2.821     1.759     4.347     2.343 (ff_hot)
+settling                 0.5 %         0.0054    0.0008    0.0097    0.0127 (ff_hot)
+supply                   3 uA          1.317     1.317     1.316     1.317 (tt)
+gain_error               2 %           0.298     0.874     1.949     1.177 (ff_hot)
+area                     400 um2       225                           376.07
+model_agreement          2 %           0.114     0.132     0.340     0.412 (ff_hot)
+input_headroom           0.75 V        0.383     0.519     0.323     0.511 (ss_cold)
+input_headroom_mismatch  0.75 V        0.396     1.083     0.332     no row
+tau_balance              0.9 to 1.1    1.000     0.999     1.000     0.986 (ss_cold)
+own_clock_coupling       20 aF         0.20                          0.03
+extraction_agreement     1.5           1.748                         1.367
+frame_time_offset        -10 to 10 nA  2.662     1.163     1.589     4.715 (ff_hot)
+droop (stretch)          10 nA         5.50      2.58      3.02      9.52 (ff_hot)
+noise (stretch)          10 nA         3.90      3.38      3.94      3.67 (ff_hot)
+area_pitch15             225 um2       225                           376.07
+=======================  ============  ========  ========  ========  ==========================
 
-At 1.0 uA the offset is 1.887, 0.984 and 3.037 nA with A first, and
--1.118, -0.240 and -2.673 nA with B first. At 1.2 uA it is 2.308, 1.191 and
-4.715 nA with A first, and -1.714, -0.361 and -4.103 nA with B first. The
-droop is worst where a cell holds 1.2 uA and the input falls to 1.0 uA, at
-4.73, 2.05 and 9.52 nA. Holding 1.0 uA while the input rises gives 2.68,
-0.82 and 5.31 nA. Both droop in the same direction, toward a smaller held
-current. The ff_hot droop of 9.52 nA leaves 5 % of the stretch limit. The
-supply is the 1.2 uA sensor, 0.049 uA of reads and 0.069 uA of bias share.
-
-The settling figures lie at the numerical floor of the deck's reltol of 1e-4.
-At ss_cold one of the 40 mismatch seeds lifted ``iin`` to 0.69 V for about
-50 ns after ``read_a`` fell, in a hand run of the mismatch deck at 1.0 uA at
-commit 7343502, where the others stayed under 0.52 V. No row is on that
-figure yet.
+The row of every mismatch sample gives the greatest of the 40 samples at each
+corner. At ss_cold 39 samples stay at or under 0.62 V and one reaches
+1.083 V. The offset at ff_hot fell from 4.715 nA to 1.589 nA with Mm's gate
+current, and the droop at ff_hot from 9.52 nA to 3.02 nA. The gain error at
+ff_hot rose to 1.949 %, 0.05 % under its row, which sets the gm bound of the
+sizing, and the offset's mismatch sigma at ff_hot rose with the larger gm.
+The sizing, the candidates that were weighed and the extracted cells that
+set the storage-side switch are in ``doc/studies/pitch.rst``.
 
 Two whole runs of one layout differ a little. Magic's naming and ordering of
 net pieces changes from run to run, and with reltol 1e-4 that moved the
-offset by up to 0.08 nA between runs at commit 7343502. In ``.ci/run`` at
-commit e09d480, whose benches and layout are those of 97789e4, the offset at
-tt was 2.442 nA against 2.308 nA, and ``offset_sigma`` at ss_cold was
-1.121 nA against 1.475 nA. Two extractions of the same layout by
-``signoff sim`` for the model bench also differed in which wire resistor of
-``col`` and which piece of ``iin`` meets which switch, so the extracted
-circuit is not quite the same from one run to the next (see the model bench
-below). Whether that accounts for the whole spread was not checked. The noise
-figure is one draw of trnoise and moves further (3.21, 3.93 and 3.47 nA at
-e09d480, 3.52, 2.95 and 3.67 nA at 8401283).
+offset of the first cut by up to 0.08 nA between runs at commit 7343502. The
+noise figure is one draw of trnoise and moves further from run to run.
 
 Hand checks
 -----------
 
-Each hand figure below is taken at the same input current as the simulated
-figure beside it.
+The age term of the offset is Mm's gate current over the 9.75 us by which
+the first sample is older at its read, over the storage capacitor and Mm's
+gate, times gm. For 0.69 um / 1.7 um at 1.2 uA and ff_hot the sizing's
+operating point gives 13.68 uS and 2.383 pA, and with Cs of 63.8 fF at
+cap_bcs and 8.8 fF of Cgg that is 0.449 nA/us, 4.38 nA over 9.75 us. The
+frame_time bench of the same run measures the offset's growth with the age
+on the extracted cell, from 0.562 nA in a 2 us frame to 2.878 nA in a 20 us
+frame at ff_hot, 0.129 nA/us, and 0.253 and 0.108 nA/us at tt and ss_cold.
+The hand figure counts Mm's gate current alone, at a drain of 0.2 V. At
+ff_hot the cell's net leak of the storage node is 3.5 times smaller, so
+some other current charges the node back while it holds. The droop study of
+the next issue splits the leak by mechanism. The sizing's own age term for
+the first cut's Mm, 3.15 nA, agrees with the plan's 3.2 nA by hand and the
+3.19 nA extracted then (``tests/test_sizing.py``).
 
 ==================================================  ========  ======================  ======================  ==========================================
 figure                                              current   by hand                 simulated               where
 ==================================================  ========  ======================  ======================  ==========================================
-supply at tt                                        1.2 uA    1.3168 uA               1.3172 uA, schematic    frame test in ``tests/test_bench_decks.py``
-                                                                                      1.3173 uA, R-C          and the run at 97789e4
-gate current share of the offset, A first           1.0 uA    0.96 / 0.45 / 2.22 nA   1.887 / 0.984 /         gate current test in ``tests/test_sizing.py``
-                                                                                      3.037 nA                and the cds bench at 97789e4
-gate current share of the offset, A first           1.2 uA    1.28 / 0.58 / 3.01 nA   2.308 / 1.191 /         the same
-                                                                                      4.715 nA
-kT/C noise of one held sample at tt                 1.2 uA    2.12 nA                 power 0.935 of it       kT/C test in ``tests/test_noise.py``,
-                                                                                                              schematic at tt
-white density of Mm at tt                           1.2 uA    0.393 pA/rtHz           power 1.071 of it       the same
+supply at tt                                        1.2 uA    1.3168 uA               1.3171 uA, R-C          frame test in ``tests/test_bench_decks.py``
+                                                                                                              and the run at 3a81053
+age term of the offset at ff_hot, per us            1.2 uA    0.449 nA/us             0.129 nA/us, R-C        sizing's operating point and the
+                                                                                                              frame_time bench at 3a81053
+kT/C noise of one held sample at tt                 1.2 uA    2.620 nA                power 0.885 of it       kT/C test in ``tests/test_noise.py``,
+                                                                                                              schematic at tt, 3ce6c5a
+white density of Mm at tt                           1.2 uA    0.4056 pA/rtHz          power 1.061 of it       the same
 ==================================================  ========  ======================  ======================  ==========================================
-
-The three figures of a gate current row are at tt, ss_cold and ff_hot.
-The supply by hand is the sensor current, two reads of 1.2 uA for 200 ns in
-each 10 us frame, and 1.1 uA of bias over 16 pixels. The gate current share
-is Mm's gate current from the gm/ID tables times the 9.75 us by which the
-first sample is older at its read, over the storage capacitor and Mm's gate,
-times gm at the same current. It is about half of the simulated offset at tt
-and ss_cold, and 73 % and 64 % of it at ff_hot at 1.0 uA and 1.2 uA. The
-rest has no hand figure yet. The plan set the gate current at 1.2 uA,
-3.2 nA, beside the offset simulated at 1.0 uA, 3.19 nA, and read them as
-equal.
 
 Planted faults
 --------------
 
 Each fault is a patch in ``tests/faults/`` that signoff plants in a copy of
 the project before it builds and runs the one row or command named. The
-fault figures come from the same run at commit 8401283.
+fault figures come from the same run at commit 3a81053.
 
 ====================  ==========================================  ======================  ===========================  =============================================
 fault                 what the patch does                         caught by               without, tt / ss_cold / ff   with, tt / ss_cold / ff
 ====================  ==========================================  ======================  ===========================  =============================================
-dummy_removed         takes cell A's dummy off its storage node   offset, 10 nA           2.31 / 1.19 / 4.71 nA        24.3 / 19.8 / 32.0 nA
-cap_halved            halves cell A's storage capacitor           tau_balance, 0.9..1.1   0.992 / 0.986 / 0.993        0.644 / 0.490 / 0.661
-clocks_exchanged      exchanges in, samp and samp_n of A and B    gain_error, 2 %         0.39 / 1.00 / 1.18 %         199.6 / 199.0 / 198.8 %
+dummy_removed         takes cell A's dummy off its storage node   offset, 10 nA           2.66 / 1.16 / 1.59 nA        49.6 / 41.0 / 61.6 nA
+cap_halved            halves cell A's storage capacitor           tau_balance, 0.9..1.1   1.000 / 0.999 / 1.000        0.644 / no value / 0.670
+clocks_exchanged      exchanges in, samp and samp_n of A and B    gain_error, 2 %         0.30 / 0.87 / 1.95 %         199.7 / 199.1 / 198.0 %
 ring_segment_missing  leaves out the ring's right-hand bar        make check-structure    passes                       ptap ring is not one closed loop
 shield_missing        leaves out the lowest Metal2 vss row        make check-structure    passes                       passes, not caught
-shield_plate_missing  ends the TopMetal2 plate before cell B's    make check-structure    passes                       cell B's MIM is not under the TopMetal2 vss
-                      storage capacitor                                                                                plate, 67.24 um2 uncovered
-model_droop_sign      gives the model's droop the wrong sign      model_agreement, 2 %    0.29 / 0.18 / 0.41 %         7.66 / 2.63 / 16.28 %
+shield_plate_missing  ends the TopMetal2 plate at the vss band    make check-structure    passes                       cell B's MIM is not under the TopMetal2 vss
+                                                                                                                       plate, 46.30 um2 uncovered
+model_droop_sign      gives the model's droop the wrong sign      model_agreement, 2 %    0.11 / 0.13 / 0.34 %         9.09 / 3.74 / 3.32 %
 ====================  ==========================================  ======================  ===========================  =============================================
 
 The dummy patch keeps the transistor with its source and drain on ``vss``,
 because a cell with no device on ``samp_a_n`` loses that port. The exchanged
 clocks give about 200 % and not the plan's 100 %, because the CDS slope turns
-to minus one. The dummy fault takes its worst offset at 1.2 uA at every
-corner, and at ff_hot, 31.9 nA, it lies above the plan's 13 to 24 nA.
+to minus one.
 
-The shield fault is not caught. Outside the keep-out windows no clock of this
-layout lies within 2 um of a storage net on its own layer. The nearest is
-samp_b_n on Metal3 at 2.445 um, and the lowest Metal2 vss row lies 2.065 um
-from the storage via stack. The rule therefore holds by distance, the
-checked zone holds no shield, and removing the nearest one changes nothing
-that the rule asks. It stands in ``signoff/pending`` and in pytest as a
-listed miss. The square cell of the 15 um pitch brings clocks nearer.
+With the storage capacitor halved, cell A settles so fast at ss_cold that its
+error after 15 ns no longer exceeds its error after 30 ns, so the settling
+deck prints no ``tau_ratio`` there and the run gives no value. signoff counts
+the row as failed for that. At tt and ff_hot the fault is caught by the
+figure itself, 0.644 and 0.670 against 0.9. The windows were not changed,
+because they set the clean figure at every corner.
+
+The shield fault is not caught. Outside the keep-out windows no clock of the
+square cell lies within 2 um of a storage net on its own layer:
+``samp_x_n``'s Metal2 row runs 2.04 um from the storage via stack's Metal2
+pad. The rule therefore holds by distance, and removing the vss row below
+that clock changes nothing that the rule asks. It stands in
+``signoff/pending`` and in pytest as a listed miss.
 
 The TopMetal2 plate is a shield that the cell has, so the rule check holds
 every MIM under it, and ``shield_plate_missing`` is caught for that reason.
-With the plate ended at the left edge of cell B's bottom plate, the check
-finds 2 of 3 MIMs under the plate and names cell B's storage capacitor at
-(18.380, 0.000; 26.580, 8.200) um.
+With the plate ended at the top of the vss band, the check finds 2 of 3 MIMs
+under the plate and names cell B's storage capacitor at
+(1.600, 8.990; 13.060, 13.030) um.
 
 Own checks
 ----------
@@ -340,40 +333,42 @@ Own checks
 ``make check-structure`` reads ``build/gds/dual_memory.gds`` with the
 keep-out windows and storage points that the layout step writes beside it
 (``dual_memory.structure.json``). It finds one ptap ring with one hole, 31
-gates and 3 MIMs inside the hole, and no clock segment within 2 um of a
-storage net outside the windows. It also asks that every MIM lie wholly
-under TopMetal2 on ``vss``, and all 3 do. The hold capacitor first reached
-200 nm over the ring's top bar, and the check found it, so it now sits
-200 nm lower.
+gates and 3 MIMs inside the hole, no clock segment within 2 um of a storage
+net outside the windows, and all 3 MIMs wholly under TopMetal2 on ``vss``.
+It checks that the windows of A and B are images about the ring's horizontal
+centre line.
 
 The coupling table of the extracted netlist gives these entries in aF, from
 the same run. Each cell's own edges after its sampling ends sum to
--15.68 aF for A and -15.71 aF for B, so the own-clock difference is 0.03 aF.
+-9.39 aF for A and -9.19 aF for B, so the own-clock difference is 0.20 aF.
+No clock of one cell reaches the other cell's storage node above Magic's
+reporting, since the two cells' rows lie in their own halves under their own
+storage plates.
 
 ==========  =======  =======
 clock       store_a  store_b
 ==========  =======  =======
-samp_a      75.05    11.59
-samp_a_n    58.17    16.72
-samp_b      8.54     77.09
-samp_b_n    9.88     60.25
-in_a        8.15     8.02
-in_b        5.03     9.21
-read_a      9.35     5.85
-read_b      2.48     10.34
-park        5.62     6.23
+samp_a      61.37
+samp_a_n    50.26
+samp_b               61.36
+samp_b_n             50.26
+in_a        13.87
+in_b                 13.87
+read_a      15.59
+read_b               15.78
+park        1.94     2.25
 ==========  =======  =======
 
 klayout-pex 0.6.12 (2.5D engine) extracts the same layout, with the storage
-plates labelled in a copy so that it names them, and every entry above 5 aF
-agrees with Magic's within a ratio of 1.37 against the 1.5 limit. The drawn
-test structure, two Metal2 lines 20 um long and 0.21 um apart, gives
-2315 aF in klayout-pex against 2813 aF by hand (0.82). Magic 8.3.629, which
-signoff runs, gives 4553 aF (1.62), outside the 30 % window, and that test
-is a listed miss. klayout-pex refuses Magic versions before 8.3.679 because
-they count each sidewall twice, so the netlist that signoff simulates may
-overstate close same-layer coupling. The table above still agrees with
-klayout-pex within 1.37.
+plates labelled in a copy so that it names them. Every entry above 5 aF
+agrees with Magic's within a ratio of 1.19, except ``in_x`` to its own
+storage node, 13.87 aF in Magic against 7.94 aF in klayout-pex, a ratio of
+1.748 against the 1.5 limit. klayout-pex refuses Magic versions before
+8.3.679 because they count each sidewall twice, and the drawn test structure
+of two Metal2 lines gave Magic 1.62 times the hand figure, so Magic may
+overstate that coupling. Which shapes carry it was not found: a Metal5
+shield over the left margin, tried at commit 29d302f, moved it only from
+13.87 to 13.52 aF and was left out.
 
 Extraction with wire resistance
 -------------------------------
@@ -387,6 +382,11 @@ a few pA that a reltol of 1e-6 showed to be numerical.
 
 Run time
 --------
+
+The times below were taken on the first cut and were not measured again on
+the square cell, which adds the 2 x 2 array to DRC, LVS and extraction. The
+``make signoff`` run at 3a81053 took 328 s for ``dual_memory`` and 42 s for
+the primitives on a machine of eight cores.
 
 The times below come from ``.ci/run`` on a clean clone at commit 104a697,
 with an empty HOME, pinned to two cores (``taskset -c 6,7``). The column
@@ -548,21 +548,20 @@ cells, the droop bench gives ``droop_track``, the cds slope gives ``gain``
 once the droop terms are taken out, and the first reads of the droop bench
 give the read offsets. The hold times come from the decks' own ``.param``
 lines. The card says which commit and runs it was fitted from. The committed
-card came from the runs at commit 3646040.
+card came from the runs at commit 29d302f, the square cell as signed off.
 
 ===  =======  ==========  ==========  ===========  ===========  ===========
 set  gain     offset_a    offset_b    droop        droop_level  droop_track
 ===  =======  ==========  ==========  ===========  ===========  ===========
-tt   0.99694  -3.289 nA   -2.948 nA   0.181 nA/us  261 /s       129 /s
-ss   0.99062  6.617 nA    7.010 nA    0.072 nA/us  85 /s        114 /s
-ff   0.98930  -8.747 nA   -8.503 nA   0.377 nA/us  805 /s       132 /s
+tt   0.99775  -8.528 nA   -8.343 nA   0.216 nA/us  377 /s       104 /s
+ss   0.99186  5.237 nA    5.338 nA    0.097 nA/us  121 /s       103 /s
+ff   0.98162  -15.01 nA   -14.70 nA   0.029 nA/us  1013 /s      126 /s
 ===  =======  ==========  ==========  ===========  ===========  ===========
 
-The frame_time bench gives a second simulation of the fitted droop. Between
-its 2 us and 20 us frames the offset at 1.2 uA grows by 0.2115, 0.0796 and
-0.4552 nA/us at tt, ss_cold and ff_hot (``make signoff`` at 8401283), and
-the fitted sets give 0.2062, 0.0796 and 0.4522 nA/us at the same held
-current, gain included. They differ by 2.5 %, 0.03 % and 0.7 %.
+With the card, the model bench gave 0.114 %, 0.132 % and 0.340 % at tt,
+ss_cold and ff_hot in ``make signoff`` at 3a81053. The rest of this section
+describes the first cut's card and bench runs at commits 3646040 and 8401283,
+which were not repeated on the square cell.
 
 A model fitted at tt alone misses at the other corners, and the miss comes
 from the process, not from the temperature or the supply. With the tt set

@@ -184,6 +184,10 @@ def test_candidate_circuit_changes_only_the_named_devices():
             assert changed[name].device == candidate.memory and changed[name].nets == item.nets
         elif name in pitch_study.STORAGE_NAMES:
             assert changed[name].device == candidate.storage and changed[name].nets == item.nets
+        elif name in pitch_study.STORE_SWITCH_NAMES:
+            assert changed[name].device == candidate.store_switch and changed[name].nets == item.nets
+        elif name in pitch_study.DUMMY_NAMES:
+            assert changed[name].device == candidate.dummy and changed[name].nets == item.nets
         elif name == "hold_cap":
             assert changed[name].net == {"top": "vss", "bottom": "vhold"}
         else:
@@ -216,6 +220,32 @@ def test_simulate_takes_a_missed_row_but_no_failed_run(monkeypatch, tmp_path, st
         _, values, missed = pitch_study.simulate(pitch_study.CONFIG, "tt", folder)
         assert values["offset_abs_na"] == 2.1622
         assert missed == re.findall(r"row (\w+), missed", printed)
+
+
+@pytest.mark.parametrize("status, printed, says", [
+    (0, "", None),
+    (1, "row input_headroom_mismatch, missed on the schematic: 1.44 V (at most 0.75) at ss_cold sample 6\n", None),
+    (1, "ngspice failed\n", "exited with 1"),
+    (2, "", "exited with 2"),
+])
+def test_simulate_mismatch_takes_a_missed_row_but_no_failed_run(monkeypatch, tmp_path, status, printed, says):
+    folder = tmp_path / "mismatch_ss_cold"
+    for index in range(pitch_study.MISMATCH_SAMPLES):
+        sample = folder / "spec" / "mismatch" / f"ss_cold_sample_{index + 1}"
+        sample.mkdir(parents=True)
+        (sample / "run.log").write_text("iin_max_v = 0.5\n")
+
+    # Stand in for signoff with a fixed exit status and output
+    class Result:
+        returncode, stdout, stderr = status, printed, ""
+    monkeypatch.setattr(pitch_study.subprocess, "run", lambda *arguments, **options: Result())
+    progress(f"pitch study: mismatch exit status {status} with {printed.strip()!r}")
+    if says:
+        with pytest.raises(pitch_study.StudyError, match=says):
+            pitch_study.simulate_mismatch(pitch_study.CONFIG, "ss_cold", folder)
+    else:
+        _, peaks = pitch_study.simulate_mismatch(pitch_study.CONFIG, "ss_cold", folder)
+        assert peaks == [0.5] * pitch_study.MISMATCH_SAMPLES
 
 
 def test_read_samples_good_missing_and_garbled(tmp_path):

@@ -666,7 +666,10 @@ def simulate_mismatch(config, corner_name, folder):
     result = subprocess.run(command, cwd=REPOSITORY, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
     (folder.parent / f"{folder.name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
+
+    # Take exit status 1 only from a run that missed a row, such as the headroom of every sample
+    missed = re.findall(r"(?m)^row (\w+), missed on the schematic", result.stdout)
+    if result.returncode != 0 and not (result.returncode == 1 and missed):
         raise StudyError(f"{' '.join(command)} exited with {result.returncode}, see {folder.parent / folder.name}.log")
     return " ".join(command), read_samples(folder, corner_name, MISMATCH_SAMPLES)
 
