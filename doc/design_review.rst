@@ -256,6 +256,21 @@ plan's circuit. Neither was fixed by easing a limit.
        on the schematic. The price is a narrower cascode window at ff_hot,
        where the CDS gain error rose to about 0.95 % on the schematic against
        2 %.
+   * - On the square cell of the 15 um pitch, Mm is 0.69 um / 1.7 um. The
+       sizing adds four sigma of Vth mismatch to the headroom, as the plan
+       now asks, and bounds gm at ff_hot to 14 uS.
+     - The sizes that reach the 1 nA age offset at ff_hot have a gm of
+       20 uS or more, and 0.72 um / 0.55 um gave a gain error of 4.92 % at
+       ff_hot on an extracted square cell, against 2 %.
+     - The offset at ff_hot is 1.589 nA and the gain error 1.949 %,
+       extracted (``doc/studies/pitch.rst``).
+   * - On the square cell, the storage-side series switch is 0.44 um with a
+       dummy of 0.22 um, against the plan's 0.3 um and 0.15 um.
+     - With the plan's switch and the sizing's Mm, the extracted gain error at
+       ff_hot was 2.031 %, and with 0.5 um it was 2.063 %.
+     - The gain error is 1.949 %. One of the 40 mismatch samples at ss_cold
+       still leaves the input node above 0.75 V, a row that stands in
+       ``signoff/pending``.
 
 The plan also gives Mm's gate voltage as 0.32 to 0.44 V over the corners. The
 kit's models put the first-cut Mm at 0.46 V at ss_cold and 1.1 uA, so that

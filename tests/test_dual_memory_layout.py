@@ -61,6 +61,12 @@ def test_halves_are_mirror_images(drawn, layer):
     half_b = db.Box(cell.boundary.left, cell.axis, right, high)
     a = region(layout, layer, half_a)
     b = region(layout, layer, half_b)
+
+    # Leave out the shared wires that cross the axis off its centre line, such as iin's
+    for box in cell.shared_boxes:
+        for shared in (box.klayout(), db.Box(box.left, 2 * cell.axis - box.top, box.right, 2 * cell.axis - box.bottom)):
+            a -= db.Region(shared.enlarged(200))
+            b -= db.Region(shared.enlarged(200))
     mirrored = b.transformed(db.Trans(0, True, 0, 2 * cell.axis))
     difference = (a ^ mirrored).merged()
     print(f"{layer}: {a.count()} shapes in A, differing area {difference.area() / 1e6:.4f} um2")

@@ -144,7 +144,7 @@ def test_dummy_is_half_the_series_switch():
     for cell in dual_memory.CELLS:
         dummy, series = devices[f"dummy_{cell}"], devices[f"series_store_{cell}"]
         assert dummy.model == series.model
-        assert dummy.finger_width == series.finger_width == 0.15
+        assert dummy.finger_width == series.finger_width == dual_memory.STORE_SERIES.finger_width
         assert dummy.l == series.l == 0.13
         assert 2 * dummy.fingers == series.fingers
         assert math.isclose(2 * dummy.w, series.w)

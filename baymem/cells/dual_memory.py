@@ -33,10 +33,9 @@ def sizes():
 SERIES = Mos("sg13_lv_nmos", w=0.3, l=0.13, fingers=2)
 FINGER = Mos("sg13_lv_nmos", w=0.15, l=0.13, fingers=1)
 
-# The storage-side series switch is wider than the drain-side one. At ss_cold it passes the
-# storage node near the top of its conduction range, where its own Vth mismatch moves the input
-# node's headroom. 0.44 um takes the most of that margin that the gain row leaves at ff_hot
-# (doc/studies/pitch.rst). Its dummy stays half of it.
+# The storage-side series switch is wider than the drain-side one. Of the widths run on the
+# extracted cell, 0.44 um alone kept the gain error at ff_hot under 2 %, and it gave the least
+# offset there (doc/studies/pitch.rst). Its dummy stays half of it.
 STORE_SERIES = Mos("sg13_lv_nmos", w=0.44, l=0.13, fingers=2)
 DUMMY = Mos("sg13_lv_nmos", w=0.22, l=0.13, fingers=1)
 INPUT = Mos("sg13_lv_nmos", w=1.2, l=0.13, fingers=4)

@@ -104,6 +104,7 @@ class Layout:
         self.risers = []
         self.plates = []
         self.lines = {}
+        self.shared_boxes = []
 
     def device(self, name):
         return self.devices[name].device
@@ -351,7 +352,8 @@ class Layout:
 
         # Join iin from both input switches to the park switch, above the vhold row
         far = park_wires["far"]
-        draw.rect("Metal1", self.iin_x - 150, far.bottom, far.left + 150, far.top, "iin")
+        route = draw.rect("Metal1", self.iin_x - 150, far.bottom, far.left + 150, far.top, "iin")
+        self.shared_boxes.append(route)
         draw.label("iin", "Metal1", Box(self.iin_x - 150, far.bottom, self.iin_x + 150, far.top))
 
         # Take the diode's hold side down onto the vhold row

@@ -227,89 +227,113 @@ Candidates
 ----------
 
 Each candidate is the product's netlist with only Mm (in both copiers and the
-replica), the storage capacitors and the hold capacitor changed. The first cut
-is the product's netlist as it stands. The square candidates carry Cs of
-8.05 um x 5.85 um and the turned-over hold capacitor of 1.9 um x 3.3 um. All
-figures in these tables come from schematic runs of the cds and droop benches at
-commit 106a889 (``make study-pitch``). The area of the first cut is the
-layout's, from the sign-off run at 8401283, and that of the square candidates
-is the outline, since no square layout exists yet.
+replica), the storage capacitors, the hold capacitor, the storage-side series
+switch and its dummy changed. The switch and dummy are the plan's 0.3 um and
+0.15 um unless the name ends in s044 or s050, for 0.44 um and 0.22 um or
+0.5 um and 0.25 um. The first cut carries its own capacitors. The square
+candidates carry the budget's Cs of 8.05 um x 5.85 um and the turned-over hold
+capacitor of 1.9 um x 3.3 um, and the layout candidates the capacitors as
+laid out, 11.46 um x 4.04 um and 5.2 um x 1.2 um. All figures in these tables
+come from schematic runs of the cds and droop benches at commit 1effc55
+(``make study-pitch``). The area of the first cut is the layout's, from the
+sign-off run at 8401283, and that of the others the 15 um square's.
 
-==============  =========  ===========  ==========
-candidate       Mm W/L     Cs (um)      area (um2)
-==============  =========  ===========  ==========
-first_cut       0.59/1.7   8.2 x 8.2    376.07
-square_059_170  0.59/1.7   8.05 x 5.85  225
-square_050_145  0.50/1.45  8.05 x 5.85  225
-square_042_120  0.42/1.2   8.05 x 5.85  225
-square_045_110  0.45/1.1   8.05 x 5.85  225
-square_040_100  0.40/1.0   8.05 x 5.85  225
-square_038_110  0.38/1.1   8.05 x 5.85  225
-square_035_100  0.35/1.0   8.05 x 5.85  225
-==============  =========  ===========  ==========
+===================  ==========  ============  ==========
+candidate            Mm W/L      Cs (um)       area (um2)
+===================  ==========  ============  ==========
+first_cut            0.59/1.7    8.2 x 8.2     376.07
+square_059_170       0.59/1.7    8.05 x 5.85   225
+square_050_145       0.5/1.45    8.05 x 5.85   225
+square_042_120       0.42/1.2    8.05 x 5.85   225
+square_045_110       0.45/1.1    8.05 x 5.85   225
+square_040_100       0.4/1       8.05 x 5.85   225
+square_038_110       0.38/1.1    8.05 x 5.85   225
+square_035_100       0.35/1      8.05 x 5.85   225
+layout_072_055       0.72/0.55   11.46 x 4.04  225
+layout_069_170       0.69/1.7    11.46 x 4.04  225
+layout_069_170_s044  0.69/1.7    11.46 x 4.04  225
+layout_069_170_s050  0.69/1.7    11.46 x 4.04  225
+===================  ==========  ============  ==========
 
 The offset ``cds.offset_abs_na`` is in nA and its row allows 10 nA.
 
-==============  ==========  ==========  ==========
-candidate       tt          ss_cold     ff_hot
-==============  ==========  ==========  ==========
-first_cut       2.162       0.814       4.377
-square_059_170  2.880       1.108       5.718
-square_050_145  2.454       0.961       4.339
-square_042_120  2.101       0.805       2.911
-square_045_110  2.014       0.754       1.988
-square_040_100  1.594       0.683       1.564
-square_038_110  1.879       0.736       2.361
-square_035_100  1.635       0.668       1.806
-==============  ==========  ==========  ==========
+===================  ==========  ==========  ==========
+candidate            tt          ss_cold     ff_hot
+===================  ==========  ==========  ==========
+first_cut            2.162       0.813       4.372
+square_059_170       2.880       1.108       5.718
+square_050_145       2.454       0.961       4.339
+square_042_120       2.101       0.805       2.911
+square_045_110       2.014       0.754       1.988
+square_040_100       1.594       0.683       1.564
+square_038_110       1.879       0.736       2.361
+square_035_100       1.635       0.668       1.806
+layout_072_055       0.538       0.442       3.445
+layout_069_170       2.852       1.126       5.304
+layout_069_170_s044  2.658       1.123       1.210
+layout_069_170_s050  2.489       1.120       3.580
+===================  ==========  ==========  ==========
 
 The gain error ``cds.gain_error_pct`` is in % and its row allows 2 %.
 
-==============  ==========  ==========  ==========
-candidate       tt          ss_cold     ff_hot
-==============  ==========  ==========  ==========
-first_cut       0.146       0.600       0.949
-square_059_170  0.234       0.559       1.121
-square_050_145  0.218       0.629       1.176
-square_042_120  0.163       0.684       1.328
-square_045_110  0.063       0.476       1.707
-square_040_100  0.048       0.559       1.705
-square_038_110  0.021       0.753       1.322
-square_035_100  0.009       0.788       1.352
-==============  ==========  ==========  ==========
+===================  ==========  ==========  ==========
+candidate            tt          ss_cold     ff_hot
+===================  ==========  ==========  ==========
+first_cut            0.138       0.601       0.950
+square_059_170       0.234       0.559       1.121
+square_050_145       0.218       0.629       1.176
+square_042_120       0.163       0.684       1.328
+square_045_110       0.063       0.476       1.707
+square_040_100       0.048       0.559       1.705
+square_038_110       0.021       0.753       1.322
+square_035_100       0.009       0.788       1.352
+layout_072_055       0.349       0.010       4.675
+layout_069_170       0.243       0.338       1.513
+layout_069_170_s044  0.460       0.209       1.340
+layout_069_170_s050  0.532       0.152       1.342
+===================  ==========  ==========  ==========
 
 The input node's peak ``cds.iin_max_v`` is in V and its design row allows 0.75 V.
 
-==============  ==========  ==========  ==========
-candidate       tt          ss_cold     ff_hot
-==============  ==========  ==========  ==========
-first_cut       0.3945      0.5605      0.3404
-square_059_170  0.3953      0.5605      0.3463
-square_050_145  0.4006      0.5946      0.3501
-square_042_120  0.4057      0.6929      0.3528
-square_045_110  0.3982      0.5993      0.3458
-square_040_100  0.4029      0.7011      0.3490
-square_038_110  0.4099      0.8621      0.3548
-square_035_100  0.4124      1.0365      0.3556
-==============  ==========  ==========  ==========
+===================  ==========  ==========  ==========
+candidate            tt          ss_cold     ff_hot
+===================  ==========  ==========  ==========
+first_cut            0.3945      0.5605      0.3404
+square_059_170       0.3953      0.5605      0.3463
+square_050_145       0.4006      0.5946      0.3501
+square_042_120       0.4057      0.6929      0.3528
+square_045_110       0.3982      0.5993      0.3458
+square_040_100       0.4029      0.7011      0.3490
+square_038_110       0.4099      0.8621      0.3548
+square_035_100       0.4124      1.0365      0.3556
+layout_072_055       0.3707      0.4959      0.3140
+layout_069_170       0.3841      0.5206      0.3358
+layout_069_170_s044  0.3813      0.5208      0.3342
+layout_069_170_s050  0.3813      0.5206      0.3353
+===================  ==========  ==========  ==========
 
 The droop ``droop.droop_abs_na`` is in nA and its stretch row allows 10 nA.
 
-==============  ==========  ==========  ==========
-candidate       tt          ss_cold     ff_hot
-==============  ==========  ==========  ==========
-first_cut       4.404       1.660       8.900
-square_059_170  5.929       2.263       11.587
-square_050_145  5.051       1.960       8.793
-square_042_120  4.119       1.640       5.887
-square_045_110  3.639       1.530       4.048
-square_040_100  3.285       1.390       3.079
-square_038_110  3.755       1.502       4.828
-square_035_100  3.369       1.368       3.663
-==============  ==========  ==========  ==========
+===================  ==========  ==========  ==========
+candidate            tt          ss_cold     ff_hot
+===================  ==========  ==========  ==========
+first_cut            4.404       1.661       8.901
+square_059_170       5.929       2.263       11.587
+square_050_145       5.051       1.960       8.793
+square_042_120       4.119       1.640       5.887
+square_045_110       3.639       1.530       4.048
+square_040_100       3.285       1.390       3.079
+square_038_110       3.755       1.502       4.828
+square_035_100       3.369       1.368       3.663
+layout_072_055       1.200       0.892       7.145
+layout_069_170       5.825       2.304       10.769
+layout_069_170_s044  5.332       2.293       2.552
+layout_069_170_s050  5.051       2.287       7.461
+===================  ==========  ==========  ==========
 
-square_038_110 and square_035_100 miss the headroom row at ss_cold, and
-square_059_170 misses the stretch droop row at ff_hot. On the same schematic the first
+square_038_110 and square_035_100 miss the headroom row at ss_cold,
+layout_072_055 misses the gain row at ff_hot, and square_059_170 and
+layout_069_170 miss the stretch droop row at ff_hot. On the same schematic the first
 cut's figures lie below its extracted ones from 8401283 (offset 2.308, 1.191
 and 4.715 nA, gain error 0.387, 1.003 and 1.177 %, droop 4.73, 2.05 and
 9.52 nA), so the extracted square cell should be expected above these runs.
@@ -319,7 +343,7 @@ Mm's operating point at ss_cold and 1.2 uA, and the input node's peak in the
 figure from the direct operating point, without the four sigma of Vth
 mismatch that the sizing rule adds. The samples come from
 ``signoff sim CONFIG mismatch --corner ss_cold --schematic --samples 40`` at
-commit 106a889. The other corners were not run with mismatch.
+commit 1effc55. The other corners were not run with mismatch in this study.
 
 ==============  ====================  =================  ===========  ===========
 candidate       Vgs at ss_cold (V)    age offset at      samples      greatest
@@ -334,6 +358,20 @@ square_040_100  0.4652                2.35               35 of 40     3.171
 square_038_110  0.4718                2.67               40 of 40     3.489
 square_035_100  0.4765                2.33               40 of 40     3.645
 ==============  ====================  =================  ===========  ===========
+
+The layout candidates gave these at the same commit. Their Vgs and age term
+come from the sizing's operating points (``python -m baymem.sizing``), whose
+age term takes Cs at tt, 70.7 fF.
+
+===================  ====================  =================  ===========  ===========
+candidate            Vgs at ss_cold (V)    age offset at      samples      greatest
+                                           ff_hot, hand (nA)  over 0.75 V  (V)
+===================  ====================  =================  ===========  ===========
+layout_072_055       0.4247                1.08               0 of 40      0.679
+layout_069_170       0.4354                4.61               2 of 40      0.839
+layout_069_170_s044  0.4354                4.61               2 of 40      0.842
+layout_069_170_s050  0.4354                4.61               2 of 40      0.843
+===================  ====================  =================  ===========  ===========
 
 A peak above the 1.08 V supply means that the sensor stand-in, an ideal
 current source, charged the input node while no switch conducted.
@@ -359,71 +397,126 @@ extraction added 0.23 % to its schematic figure there. The gain error does
 not fall with the larger Cs as 1/Cs would have it. From the first cut to
 square_059_170 it rises by 18 % at ff_hot and falls at ss_cold.
 
-Under mismatch none of the candidates holds every sample of the input node
-under 0.75 V at ss_cold, not even the first cut. The count follows the gate
-area more than the nominal Vgs. square_059_170 keeps the first cut's 6 to 7
-failing samples while its Cs shrinks, and 0.45/1.1, whose nominal Vgs lies
-within 1 mV of that of 0.50/1.45, fails as often (21 against 19) with two
-thirds of its gate area. So Mm's Vth mismatch looks like the cause, but the runs
-vary every device at once, and no run here isolates it. With this bench the
-design row of issue 10, item 3, fails on every size of Mm that this study
-tried, and the headroom rule of Vgs at ss_cold plus four sigma at most 0.45 V
-cannot hold either, since the first cut's Vgs alone is 0.448 V in this
-operating point. No candidate
-reaches 1 nA at ff_hot. The nearest inside the nominal headroom is 0.40/1.0
-at 1.56 nA.
+Under mismatch none of the square candidates holds every sample of the input
+node under 0.75 V at ss_cold, nor does the first cut. The count follows the
+gate area more than the nominal Vgs. square_059_170 keeps the first cut's 6
+to 7 failing samples while its Cs shrinks, and 0.45/1.1, whose nominal Vgs
+lies within 1 mV of that of 0.50/1.45, fails as often (21 against 19) with
+two thirds of its gate area. So Mm's Vth mismatch looks like the main cause,
+but the runs vary every device at once, and no run here isolates it. None of
+these sizes meets the sizing's headroom rule, Vgs at ss_cold plus four sigma
+at most 0.45 V, since the first cut's Vgs alone is 0.448 V. The sizing meets
+it with a wider Mm at each length, and the layout candidates, whose Mm of
+0.69 um / 1.7 um sums to 0.4498 V, bring the count down to 2 of 40 on the
+schematic, whatever the storage-side switch. Only 0.72/0.55, whose sum is
+0.4495 V at a four-sigma share of 24.8 mV, holds every sample, and it misses
+the gain row. No square candidate reaches 1 nA at ff_hot on the schematic
+inside the nominal headroom and the gain row. layout_069_170_s044 comes
+nearest at 1.21 nA.
 
 Choice
 ------
 
-The capacitors are those of the budget, 8.05 um x 5.85 um each, since the
-TopMetal1 rules bound them and nothing larger fits. For Mm, this study
-chooses 0.59 um / 1.7 um, the first cut's size, while the headroom under
-mismatch stands as it does. Every smaller gate multiplies the samples that
-leave the input node without headroom at ss_cold, which is a failure of the
-cell's function. The first cut's size has the fewest such samples (6 of 40),
-meets the offset row with 4.3 nA to spare on the schematic and misses the
-stretch droop row at ff_hot. Once the input node's headroom under mismatch is
-mended by some other means, which this study did not look into,
-0.45 um / 1.1 um is the candidate to take. It brings the ff_hot offset down to
-1.99 nA with its Vgs at ss_cold 8 mV below that of 0.42/1.2, and its droop of
-4.05 nA meets the stretch row. Its gain error at ff_hot must then be checked
-on the extracted cell against 2 %.
+The capacitors are those of the layout, 11.46 um x 4.04 um each on both sides
+of the vss band, with the hold capacitor of 5.2 um x 1.2 um inside the band,
+as the section "The capacitors as laid out" gives them.
+
+Mm is the size that ``baymem.sizing`` takes, 0.69 um / 1.7 um, and no size
+reaches the 1 nA target at ff_hot. The gain row limits it. The sizing weighs
+fifteen lengths from 0.25 um to 2 um, each at the narrowest width whose Vgs
+at ss_cold and 1.2 uA, from a direct operating point, plus four sigma of its
+Vth mismatch stays at 0.45 V or less, and the three sizes of the plan's
+table. At the laid-out Cs the sizes that reach 1 nA have a length of 0.5 um
+or less and a gm at ff_hot of 20 uS or more. Taken as the age offset alone
+would take it, 0.72 um / 0.55 um gave a gain error at ff_hot of 4.92 % on the
+extracted cell of the first square layout, whose MIMs were 8.35 um x 6.15 um
+one above the other (``signoff run signoff/dual_memory.toml --only spec`` on
+a copy of the working tree of that time, which was not committed), and
+layout_072_055 gives 4.675 % on the schematic. The sizing therefore holds Mm's gm at ff_hot to 14 uS or less, and
+0.69 um / 1.7 um is the only size inside every limit. ``python -m
+baymem.sizing`` prints the whole table. Its age term by hand is 4.6 nA at
+ff_hot, and the extracted cell's offset there is 1.589 nA, as the next
+section shows.
+
+The storage-side series switch is 0.44 um with a dummy of 0.22 um, in place
+of the plan's 0.3 um and 0.15 um. Three widths were run on the extracted
+cell, on copies of the tree of commit 29d302f with only
+``STORE_SERIES`` and ``DUMMY`` set to each width, with ``signoff sim
+signoff/dual_memory.toml cds --corner ff_hot`` and ``signoff sim
+signoff/dual_memory.toml mismatch --corner ss_cold --samples 40``.
+
+=========================  ====================  =======================
+storage-side switch        gain error, ff_hot    samples over 0.75 V,
+and dummy                  (extracted)           ss_cold (extracted)
+=========================  ====================  =======================
+0.3 um and 0.15 um         2.031 %, misses       0 of 40, greatest 0.651 V
+0.44 um and 0.22 um        1.949 %               1 of 40, greatest 1.083 V
+0.5 um and 0.25 um         2.063 %, misses       1 of 40, greatest 1.084 V
+=========================  ====================  =======================
+
+Only 0.44 um meets the gain row, and it also gives the least offset at
+ff_hot, 1.589 nA extracted against 5.572 nA with the plan's switch and
+3.221 nA with 0.5 um, since its charge injection offsets the age term. The
+design row ``input_headroom_mismatch``
+then misses by one sample in 40 at ss_cold, and stands in
+``signoff/pending`` with that figure. On the schematic with the first square
+layout's capacitors, in uncommitted copies of the tree, the same Mm with the
+plan's switch left 2 of 40 samples over 0.75 V, and a switch of 0.6 um in
+four fingers none, but at a gain error of 2.17 % at ff_hot before extraction.
+One sample in 40 is a tail that these three attempts moved but did not
+remove inside the gain row, and a draw of 40 does not tell 0 from 1 in 40
+apart reliably. What would take it out without costing gain error, such as
+a make-before-break change-over with more overlap at ss_cold, is outside this
+study.
 
 Extracted figures of the square cell
 ------------------------------------
 
-This section is for the lead engineer, once the square layout of issue 10
-stands and ``signoff run signoff/dual_memory.toml`` has been run on it. It
-holds no figure yet.
+The cell as signed off, with Mm of 0.69 um / 1.7 um, a storage-side switch of
+0.44 um with a dummy of 0.22 um, and the capacitors as laid out, gave these
+figures in ``make signoff`` at commit 3a81053 on a clean tree. The first
+cut's figures beside them come from ``make signoff`` at 8401283.
 
-=================================  ========  ========  ========  ===================
-row                                tt        ss_cold   ff_hot    run and commit
-=================================  ========  ========  ========  ===================
-offset (nA)
-gain_error (%)
-input_headroom (V)
-droop, stretch (nA)
-noise, stretch (nA)
-area_pitch15 (um2)
-Metal5 coverage of the quad
-TopMetal2 coverage of the quad
-=================================  ========  ========  ========  ===================
+=================================  ========  ========  ========  ======================
+row                                tt        ss_cold   ff_hot    first cut, same order
+=================================  ========  ========  ========  ======================
+offset (nA)                        2.662     1.163     1.589     2.308, 1.191, 4.715
+gain_error (%)                     0.298     0.874     1.949     0.387, 1.003, 1.177
+input_headroom (V)                 0.383     0.519     0.323     0.447, 0.511, 0.392
+input_headroom_mismatch (V)        0.396     1.083     0.332     no row
+droop, stretch (nA)                5.50      2.58      3.02      4.73, 2.05, 9.52
+noise, stretch (nA)                3.90      3.38      3.94      3.52, 2.95, 3.67
+area_pitch15 (um2)                 225                           376.07
+=================================  ========  ========  ========  ======================
 
-The hand calculation of the age offset at ff_hot, gm x IG x 10 us / Cs with
-Cs = 64.69 fF (cap_bcs) and Mm as drawn, goes beside the extracted offset
-here. For the first cut's Mm the hand figure is 4.98 nA and for 0.45/1.1 it is
-2.69 nA (operating points at commit 106a889).
+The 2 x 2 array's coverage at commit 29d302f, with the capacitors as signed
+off, is 71.4 % of Metal5 and 66.2 % of TopMetal2
+(``tests/test_dual_memory_quad.py``).
+
+The age term by hand, gm x IG x 9.75 us / (Cs + Cgg) at ff_hot and 1.2 uA
+with 13.68 uS, 2.383 pA, 63.8 fF at cap_bcs and 8.8 fF, is 4.38 nA, or
+0.449 nA/us. The frame_time bench of the same run measures how the extracted
+cell's offset grows with the age of the first sample, 0.129 nA/us at
+ff_hot from its 2 us and 20 us frames, and 0.253 and 0.108 nA/us at tt and
+ss_cold. At ff_hot the net leak of the storage node is 3.5 times smaller than
+Mm's gate current alone, so another current charges the node back while it
+holds. By that slope, 1.26 nA of the extracted offset of 1.589 nA at ff_hot
+is the age term over 9.75 us and 0.33 nA comes from the rest. The hand figure
+of this study therefore
+bounds the age term from above at ff_hot and does not predict the cell's
+offset. The droop study that follows the square cell splits the leak by
+mechanism.
 
 Runs
 ----
 
 Every figure above that is not a hand figure or a citation of
-``doc/dual_memory.rst`` comes from ``make study-pitch`` at commit 106a889, on
+``doc/dual_memory.rst`` comes from ``make study-pitch`` at commit 1effc55, on
 a clean tree, after ``make netlists models``. It runs
 ``tools/pitch_study.py all``, which changes no product file. For each
 candidate it writes the product's devices, ``dual_memory.devices()``, with
-the candidate's Mm, Cs and hold capacitor through baymem's netlist writer
+the candidate's Mm, capacitors, storage-side switch and dummy through
+baymem's netlist writer
 into ``build/studies/pitch/candidates/NAME/netlist``, copies the other
 built netlists beside it, and writes a copy of
 ``signoff/dual_memory.toml`` whose only change is the ``schematic`` line,
@@ -435,8 +528,8 @@ figures                     time         command, from the repository's root
 capacitor budget, coverage  under 1 s    ``.venv/bin/python tools/pitch_study.py budget``
 capacitance by ngspice      under 1 s    the same with ``capacitance``
 operating points, rebudget  1 s          the same with ``rebudget``
-candidate tables            61 s         the same with ``candidates``
-mismatch samples            93 s         the same with ``mismatch``
+candidate tables            104 s        the same with ``candidates``
+mismatch samples            136 s        the same with ``mismatch``
 ==========================  ===========  ===============================================
 
 For each candidate NAME and corner C, ``candidates`` runs
@@ -445,9 +538,11 @@ For each candidate NAME and corner C, ``candidates`` runs
 ``mismatch`` runs the same configuration with ``mismatch --corner ss_cold
 --schematic --samples 40``.
 
-The whole target took 2 min 37 s with four signoff runs at a time, one core
-each. Earlier runs at commits 1563aa7 and 2f18ae9, whose study code differed
-only in lines printed beside the figures, gave the same figures. Each study prints its lines as it goes and writes them to
+Both took four signoff runs at a time, one core each, while a ``make test``
+ran beside them. The figures of the first eight candidates equal those of
+earlier runs of the study at commits 106a889, 1563aa7 and 2f18ae9, but for
+the first cut's gain error at tt and ss_cold (0.138 % and 0.601 % against
+0.146 % and 0.600 %). Each study prints its lines as it goes and writes them to
 ``build/studies/pitch/STUDY.txt``, and each signoff run leaves its output in
 the candidate's folder. ``tests/test_pitch_study.py`` checks the budget's
 arithmetic and the capacitance formula against the hand figures above, and

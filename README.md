@@ -17,7 +17,7 @@ make test
 
 Two lists tell you what is not met yet. pytest marks each listed miss of the tests as an expected failure, and `make test` prints the reason of every one of them in pytest's short summary. The figures and parts of the plan that are not met or not built stand in `signoff/pending`, which `.ci/run` prints before the tests. In each run, signoff prints every failed item that the list holds open with the reason written there.
 
-While you work, `make netlists`, `make layouts`, `make lef`, `make models`, `make pictures`, `make kpex`, `make signoff` and `make clean` run one step each. `make check-structure` runs the project's own layout rule check on the drawn `dual_memory`, `make study-npn` runs the study of the npn array's delta Vbe (`doc/studies/npn_dvbe.rst`) into `build/studies`, and `make model-fit` fits the model card `models/dual_memory_model.sp` to the transistor benches at every corner. `make datasheet` writes `doc/dual_memory_datasheet.rst` and its pictures in `doc/pictures` from the last `make signoff` run of `dual_memory`. It refuses a run that `make signoff` did not record, or one that started from a tree with changes or untracked files, because the sheet names the commit that made its figures. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
+While you work, `make netlists`, `make layouts`, `make lef`, `make models`, `make pictures`, `make kpex`, `make signoff` and `make clean` run one step each. `make check-structure` runs the project's own layout rule check on the drawn `dual_memory`, `make study-npn` runs the study of the npn array's delta Vbe (`doc/studies/npn_dvbe.rst`) into `build/studies`, `make study-pitch` runs the study of the 15 um pitch (`doc/studies/pitch.rst`) there, and `make model-fit` fits the model card `models/dual_memory_model.sp` to the transistor benches at every corner. `make datasheet` writes `doc/dual_memory_datasheet.rst` and its pictures in `doc/pictures` from the last `make signoff` run of `dual_memory`. It refuses a run that `make signoff` did not record, or one that started from a tree with changes or untracked files, because the sheet names the commit that made its figures. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
 
 ## Verdicts
 
@@ -53,7 +53,7 @@ These folders hold the project as it stands.
 | `baymem/layout/` | laygo2-to-KLayout export, drawing helpers, net extraction of drawn layouts and the LEF writer |
 | `baymem/sizing/` | gm/ID tables and sizing |
 | `baymem/primitives/` | the eight layout primitives: `pair_interdigitated`, `pair_centroid`, `mirror_cascode`, `mim_pair`, `switch_dummy`, `ring_ptap`, `ring_nwell`, `npn_centroid` |
-| `baymem/cells/` | schematics and layouts of `dual_memory` and `cascode_bias`, and in `primitives/` the signed-off instance of each primitive with its size variants |
+| `baymem/cells/` | schematics and layouts of `dual_memory`, its 2 x 2 array `dual_memory_quad` and `cascode_bias`, and in `primitives/` the signed-off instance of each primitive with its size variants |
 | `baymem/netlist.py` | SPICE writer, and the reader of the ports on a `.subckt` line for the LEF writer and the datasheet |
 | `baymem/decks.py` | reads the parameters of a bench deck and the project files it includes, for the model fit and the datasheet |
 | `baymem/build.py` | writes every netlist (`python -m baymem.build netlists`), draws every layout (`... layouts`) and writes the LEF views (`... lef`) |
