@@ -20,6 +20,7 @@ from baymem.netlist import Circuit  # noqa: E402
 from baymem.primitives.ring_ptap import WIDTH as RING_WIDTH_NM  # noqa: E402
 from baymem.sizing import corners as sizing_corners  # noqa: E402
 from baymem.sizing import ngspice  # noqa: E402
+from baymem.sizing.kit import cmim_value  # noqa: E402
 from baymem.tech import RULES  # noqa: E402
 
 RUN_FOLDER = REPOSITORY / "build" / "studies" / "pitch"
@@ -311,10 +312,8 @@ def parse_number(text, what):
 
 
 def capacitance(mim, areal, perimeter):
-    """cmim_core's value in F: areal term per m2 and perimeter term per m, sides taken in um as the card does."""
-
-    # The card passes w/sf and l/sf, so a side of 8.2 um reaches the model as 8.2 and each term reads per um
-    return areal * mim.w * mim.l + perimeter * 2 * (mim.w + mim.l)
+    """cmim_core's value in F at one corner's areal term, as the sizing takes it."""
+    return cmim_value(mim, areal, perimeter)
 
 
 def git_state():

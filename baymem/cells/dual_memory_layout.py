@@ -101,7 +101,6 @@ class Layout:
         self.axis = AXIS
         self.windows = {}
         self.store_via = {}
-        self.risers = []
         self.plates = []
         self.lines = {}
         self.shared_boxes = []
@@ -116,23 +115,9 @@ class Layout:
         """Height of a Metal2 row of cell A, the lowest one for vss."""
         return TRACK_FIRST + TRACK_PITCH * TRACKS.index(name)
 
-    def riser(self, x, low, high, net, bottom="Metal1", top_via=None):
-        """A Metal3 riser between two Metal1 points, or onto a Metal2 row at high."""
-        draw = self.drawing
-        draw.stack(x, low, bottom, "Metal3", net, last="v")
-        draw.rect("Metal3", x - 100, low - 100, x + 100, high + 100, net)
-        if top_via == "row":
-            draw.via("Via2", x, high, net, ("mh", "v"))
-        else:
-            draw.stack(x, high, "Metal1", "Metal3", net, last="v")
-        self.risers.append((x, low, high, net))
-
     def gate_to_row(self, pad, row, net):
-        """Take a gate pad up on Metal1 to a row and drop a Via1 onto it."""
-        draw = self.drawing
-        y = self.track_y(row)
-        draw.rect("Metal1", pad.left, min(pad.bottom, y - 150), pad.right, max(pad.top, y + 150), net)
-        draw.via("Via1", pad.center_x, y, net, ("s", "mh"))
+        """Take a gate pad on Metal1 to one of cell A's rows and drop a Via1 onto it."""
+        self.gate_to_y(pad, self.track_y(row), net)
 
     def row_net(self, row, cell):
         """The port that a Metal2 row of one cell carries, from the netlist's gates."""
@@ -213,12 +198,15 @@ class Layout:
         return int(Box.of(pins["TOP"].xy).bottom - Box.of(pins["BOT"].xy).bottom) - RULES["MIM.bottom_enclosure"]
 
     def riser_to_row(self, pad, row, net):
-        """A Metal3 riser from a gate pad onto a Metal2 row."""
-        self.drawing.stack(pad.center_x, pad.center_y, "Metal1", "Metal3", net, last="v")
-        y = self.track_y(row)
-        self.drawing.rect("Metal3", pad.center_x - 100, pad.center_y - 100, pad.center_x + 100, y + 100, net)
-        self.drawing.via("Via2", pad.center_x, y, net, ("mh", "v"))
-        self.risers.append((pad.center_x, pad.center_y, y, net))
+        """A Metal3 riser from a gate pad onto one of cell A's rows."""
+        self.riser(pad.center_x, pad.center_y, self.track_y(row), net)
+
+    def riser(self, x, y, top, net):
+        """A Metal3 riser from a Metal1 point up to a Metal2 row at height top."""
+        draw = self.drawing
+        draw.stack(x, y, "Metal1", "Metal3", net, last="v")
+        draw.rect("Metal3", x - 100, y - 100, x + 100, top + 100, net)
+        draw.via("Via2", x, top, net, ("mh", "v"))
 
     def switch_row(self, cell, lower):
         """One cell's read, drain and input switches under its rows, gates down."""
@@ -271,12 +259,7 @@ class Layout:
 
         # Carry the T-switch midpoint up to the vhold row
         mid = lower["mid"]
-        x = mid.center_x
-        self.drawing.stack(x, mid.center_y, "Metal1", "Metal3", "vhold", last="v")
-        self.drawing.rect("Metal3", x - 100, mid.center_y - 100, x + 100, AXIS + 100, "vhold")
-        self.drawing.via("Via2", x, AXIS, "vhold", ("mh", "v"))
-        self.risers.append((x, mid.center_y, AXIS, f"vhold_{cell}"))
-        self.hold_x.append(x)
+        self.riser_to_axis(mid.center_x, mid.center_y)
         self.switch_right = left
 
     def rows(self, cell):
@@ -403,7 +386,6 @@ class Layout:
         draw.stack(x, high, "Metal1", "Metal3", inner, last="v")
         draw.rect("Metal1", x - 150, high - 150, upper.right, high + 150, inner)
         draw.rect("Metal1", upper.left, upper.bottom, upper.right, high + 150, inner)
-        self.risers.append((x, low, high, inner))
 
         # Take the replica cascode gate up past that landing and over to the vcas line on Metal4
         pad = cascode_wires["gate"]
@@ -477,11 +459,8 @@ class Layout:
         self.boundary = Box(low, low, high, high)
 
     def riser_to_axis(self, x, y):
-        """A vhold riser from a gate pad to the vhold row on the axis."""
-        draw = self.drawing
-        draw.stack(x, y, "Metal1", "Metal3", "vhold", last="v")
-        draw.rect("Metal3", x - 100, y - 100, x + 100, AXIS + 100, "vhold")
-        draw.via("Via2", x, AXIS, "vhold", ("mh", "v"))
+        """A vhold riser from a Metal1 point to the vhold row on the axis."""
+        self.riser(x, y, AXIS, "vhold")
         self.hold_x.append(x)
 
     def draw(self):

@@ -158,7 +158,6 @@ class Drawing:
                              for layer, box in found[start:]]
 
 
-
 class Side:
     """Coordinates of one half of a mirror-symmetric cell.
 

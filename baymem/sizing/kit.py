@@ -97,7 +97,14 @@ def mim_terms(folder=None, kit=KIT):
 
 def mim_capacitance(mim, folder=None, kit=KIT):
     """Capacitance of a cap_cmim at typical, area and edge terms, in F."""
-    area, edge = mim_terms(folder, kit)
+    return cmim_value(mim, *mim_terms(folder, kit))
+
+
+def cmim_value(mim, area, edge):
+    """cmim_core's value in F from its area term per um2 and edge term per um.
+
+    The card passes w/sf and l/sf, so the sides in um reach the model as they are.
+    """
     return area * mim.w * mim.l + edge * 2 * (mim.w + mim.l)
 
 
