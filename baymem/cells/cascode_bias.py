@@ -1,7 +1,7 @@
 """Cascode bias"""
 
 from baymem.netlist import Circuit, element
-from baymem.sizing import size_cascode_bias
+from baymem.sizing import CASCODE_BIAS_DIODE
 
 NAME = "cascode_bias"
 PORTS = ("vcas", "vss")
@@ -12,8 +12,8 @@ PIN_ROLES = {"vcas": ("INOUT", "ANALOG"), "vss": ("INOUT", "GROUND")}
 
 
 def sizes():
-    """Bias diode as baymem.sizing sizes it."""
-    return {"diode": size_cascode_bias().device}
+    """Bias diode as baymem.sizing gives it."""
+    return {"diode": CASCODE_BIAS_DIODE}
 
 
 def devices():

@@ -6,7 +6,7 @@ from .kit import KitModelError, mim_capacitance, vth_mismatch_coefficient
 from .lookup import TABLE_FOLDER, Point, Table, TableError, load_table, load_tables
 from .memory import (
     CASCODE,
-    CASCODE_BIAS,
+    CASCODE_BIAS_DIODE,
     DESIGN_CURRENT,
     FRAME_TIME,
     LARGEST_CURRENT,
@@ -15,7 +15,6 @@ from .memory import (
     SIGNAL_CURRENT,
     STORAGE,
     size_cascode,
-    size_cascode_bias,
     size_memory,
 )
 from .ngspice import KIT, SimulationError
@@ -23,7 +22,7 @@ from .ngspice import KIT, SimulationError
 __all__ = [
     "Candidate",
     "CASCODE",
-    "CASCODE_BIAS",
+    "CASCODE_BIAS_DIODE",
     "CORNERS",
     "CORNER_NAMES",
     "Corner",
@@ -56,7 +55,6 @@ __all__ = [
     "mim_capacitance",
     "size",
     "size_cascode",
-    "size_cascode_bias",
     "size_memory",
     "vth_mismatch_coefficient",
     "weigh",

@@ -1,6 +1,6 @@
 """Memory cell device sizing"""
 
-from baymem.devices import Mim
+from baymem.devices import Mim, Mos
 
 from .design import Requirement, size
 from .ngspice import KIT
@@ -68,14 +68,11 @@ CASCODE = Requirement(
 )
 
 # The cascode_bias diode makes vcas from the design current
-CASCODE_BIAS = Requirement(
-    device="cascode_bias",
-    current=DESIGN_CURRENT,
-    # Inversion level of the plan's first-cut diode in the tables, which hold it at 0.2 V drain and not as a diode
-    gm_over_id=4.5,
-    # Gain and gate current do not bear on a diode, so the plan's length is the only candidate
-    lengths=(8,),
-)
+# The CDS gain error of the extracted cell crosses zero near vcas 0.43 V at ff_hot and wants
+# 0.58 V or more at ss_cold, a span that a long diode in strong inversion does not give. Fingers
+# at the kit's narrowest width keep the diode near moderate inversion, so that vcas follows
+# Vth and temperature more steeply, and the length sets it at ff_hot (doc/studies/cascode_bias.rst).
+CASCODE_BIAS_DIODE = Mos("sg13_lv_nmos", w=0.3, l=4.6, fingers=2)
 
 
 def size_memory(kit=KIT, tables=None, folder=None):
@@ -88,6 +85,3 @@ def size_cascode(kit=KIT, tables=None):
     return size(CASCODE, kit, tables)
 
 
-def size_cascode_bias(kit=KIT, tables=None):
-    """Size the diode that sets vcas."""
-    return size(CASCODE_BIAS, kit, tables)
