@@ -27,7 +27,7 @@ HOLD = 20e-6
 # that cell's held current drift at a known rate while it holds, and a resistor from the hold capacitor
 # to the buffered input makes it drift toward the present input, as the storage-side switch of the
 # T-switch does once the input has moved. The bias diode is a resistor, so all of the bias current
-# flows in it. These stand-ins serve this test only.
+# flows in it. The array bench test builds its pixels from the same stand-in.
 
 STAND_INS = """
 .subckt dual_memory vss iin col vcas samp_a samp_a_n samp_b samp_b_n in_a in_b read_a read_b park
@@ -51,6 +51,10 @@ Rbias vcas vss 100k
 .ends cascode_bias
 """
 
+# Ideal values of the stand-ins
+STAND_IN_VALUES = {"vdd": 1.2, "gain_a": 1, "gain_b": 1, "offset_a": 0, "offset_b": 0,
+                   "drift_a": 0, "drift_b": 0, "leak_a": 1e18, "leak_b": 1e18, "tau": 1e-9}
+
 def progress(message):
     print(message, flush=True)
 
@@ -64,8 +68,7 @@ def run_deck(folder, bench, head, start_file=None):
 
 def run_on_stand_ins(folder, bench, **values):
     """Run a bench deck on the stand-ins with the given cell values."""
-    settings = {"vdd": 1.2, "gain_a": 1, "gain_b": 1, "offset_a": 0, "offset_b": 0,
-                "drift_a": 0, "drift_b": 0, "leak_a": 1e18, "leak_b": 1e18, "tau": 1e-9, **values}
+    settings = {**STAND_IN_VALUES, **values}
     line = " ".join(f"{name}={value:.6g}" for name, value in settings.items())
     progress(f"{bench}: ngspice on ideal stand-ins with {line}")
     return run_deck(folder, bench, f".param {line}\n{STAND_INS}")
