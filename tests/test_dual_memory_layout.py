@@ -36,13 +36,14 @@ def test_devices_of_b_mirror_those_of_a(drawn):
     cell, _ = drawn
     instances = cell.drawing.design.instances
     pairs = [name[:-2] for name in instances if name.endswith("_a")]
-    print(f"{len(pairs)} device pairs about y = {cell.axis} nm")
+    print(f"{len(pairs)} device pairs about y = {cell.axis} nm, the storage capacitors about y = {cell.capacitor_axis} nm")
     expected = [element.name[:-2] for element in dual_memory_layout.dual_memory.devices() if element.name.endswith("_a")]
     assert sorted(pairs) == sorted(expected)
     for base in pairs:
         a, b = instances[f"{base}_a"], instances[f"{base}_b"]
-        bottom = 2 * cell.axis - b.bbox[1][1]
-        top = 2 * cell.axis - b.bbox[0][1]
+        axis = cell.capacitor_axis if base == "storage" else cell.axis
+        bottom = 2 * axis - b.bbox[1][1]
+        top = 2 * axis - b.bbox[0][1]
         assert abs(bottom - a.bbox[0][1]) < GRID and abs(top - a.bbox[1][1]) < GRID, base
         assert a.bbox[0][0] == b.bbox[0][0] and a.bbox[1][0] == b.bbox[1][0], base
         assert MIRRORED[a.transform] == b.transform, base
@@ -50,7 +51,7 @@ def test_devices_of_b_mirror_those_of_a(drawn):
 
 
 @pytest.mark.parametrize("layer", ["Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3",
-                                   "Metal4", "Metal5", "MIM", "TopVia1", "TopMetal1", "TopMetal2"])
+                                   "Metal4"])
 def test_halves_are_mirror_images(drawn, layer):
     cell, layout = drawn
     low, high = cell.boundary.bottom, cell.boundary.top
@@ -71,6 +72,53 @@ def test_halves_are_mirror_images(drawn, layer):
     difference = (a ^ mirrored).merged()
     print(f"{layer}: {a.count()} shapes in A, differing area {difference.area() / 1e6:.4f} um2")
     assert difference.is_empty()
+
+
+@pytest.mark.parametrize("layer", ["MIM", "TopVia1", "TopMetal1"])
+def test_capacitors_are_mirror_images_about_their_axis(drawn, layer):
+    cell, layout = drawn
+    axis = cell.capacitor_axis
+    print(f"capacitor axis at y = {axis} nm, devices' axis at y = {cell.axis} nm")
+
+    # Compare below the top shield and its ties, a window symmetric about the capacitors' axis
+    low = cell.boundary.bottom
+    window = db.Box(cell.boundary.left, low, cell.boundary.right, 2 * axis - low)
+    assert window.top == dual_memory_layout.SHIELD_BOTTOM
+    a = region(layout, layer, window)
+    mirrored = a.transformed(db.Trans(0, True, 0, 2 * axis))
+    difference = (a ^ mirrored).merged()
+    print(f"{layer}: {a.count()} shapes, differing area {difference.area() / 1e6:.4f} um2")
+    assert difference.is_empty()
+
+
+def test_storage_strips_are_mirror_images(drawn):
+    cell, layout = drawn
+
+    # Take the Metal5 left of the bottom plates, where only the storage strips lie
+    margin = db.Box(cell.boundary.left, cell.boundary.bottom, cell.plates[0].left - 210, cell.boundary.top)
+    strips = region(layout, "Metal5", margin)
+    mirrored = strips.transformed(db.Trans(0, True, 0, 2 * cell.axis))
+    print(f"Metal5 in the left margin: {[str(polygon.bbox()) for polygon in strips.each()]}")
+    assert strips.count() == 2
+    assert (strips ^ mirrored).merged().is_empty()
+
+
+def test_top_shield_parts_the_plates_of_neighbours(drawn):
+    cell, layout = drawn
+    nets = Nets(layout)
+    box = cell.boundary
+    space = 1640
+
+    # Find the shield along the top edge, on vss
+    shield = [polygon.bbox() for polygon in region(layout, "TopMetal1").each() if polygon.bbox().top == box.top]
+    print(f"TopMetal1 along the top edge: {[str(piece) for piece in shield]}")
+    assert len(shield) == 1 and shield[0].height() >= 1640
+    assert nets.at("TopMetal1", shield[0].center().x / 1000, (box.top - 50) / 1000) == "vss"
+
+    # Check that the storage plates keep TM1.b from it, and from the shield of the pixel below
+    for plate in cell.top_plates:
+        print(f"plate {plate}: {shield[0].bottom - plate.top} nm below the shield, {plate.bottom - box.bottom} nm above the outline")
+        assert shield[0].bottom - plate.top >= space and plate.bottom - box.bottom >= space
 
 
 def test_cell_is_one_pitch_square_with_nothing_outside(drawn):
@@ -105,6 +153,10 @@ def test_only_shared_nets_reach_the_edges_and_meet_their_images(drawn, sides, al
     first, second = (edge_shapes(layout, box, side) for side in sides)
     print(f"{sides[0]} edge: {first}")
     print(f"{sides[1]} edge: {second}")
+
+    # Leave out the top shield, which meets the space below the next pixel's plate, not a shape
+    if sides == ("bottom", "top"):
+        second = [piece for piece in second if piece[0] != "TopMetal1"]
     assert first and first == second
     for layer, (low, high) in first:
         middle = (low + high) / 2000

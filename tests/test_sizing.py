@@ -13,6 +13,7 @@ import pytest
 from baymem.devices import Mim, Mos
 from baymem.sizing import (
     CASCODE,
+    CASCODE_BIAS_DIODE,
     CORNER_NAMES,
     FAST,
     FRAME_TIME,
@@ -41,7 +42,6 @@ from baymem.sizing import (
     mim_capacitance,
     size,
     size_cascode,
-    size_cascode_bias,
     size_memory,
     vth_mismatch_coefficient,
     weigh,
@@ -190,13 +190,12 @@ def test_memory_is_the_simulated_size(memory):
 
 def test_cascode_and_bias_sizes(tables):
     cascode = size_cascode(tables=tables)
-    bias = size_cascode_bias(tables=tables)
-    for sized in (cascode, bias):
-        for line in sized.report():
-            progress(line)
+    for line in cascode.report():
+        progress(line)
+    progress(f"cascode_bias diode {CASCODE_BIAS_DIODE}")
 
     assert cascode.device.l == 1 and 0.85 <= cascode.device.w <= 1.1
-    assert bias.device.l == 8 and 0.45 <= bias.device.w <= 0.55
+    assert CASCODE_BIAS_DIODE == Mos("sg13_lv_nmos", w=0.3, l=4.6, fingers=2)
 
 
 def test_memory_meets_its_requirements(memory):
@@ -209,7 +208,7 @@ def test_memory_meets_its_requirements(memory):
 
     assert requirement.current == LARGEST_CURRENT == pytest.approx(1.2e-6)
     assert requirement.mismatch_sigmas == 4 and requirement.max_vgs_slow == 0.45
-    assert requirement.storage == STORAGE == Mim(w=11.46, l=4.04) and requirement.frame_time == 10e-6
+    assert requirement.storage == STORAGE == Mim(w=11.1, l=3.5) and requirement.frame_time == 10e-6
     assert chosen.device == memory.device and chosen in memory.candidates
     assert chosen.headroom <= requirement.max_vgs_slow
     assert chosen.gate_current_fast <= requirement.max_gate_current_fast
@@ -541,9 +540,11 @@ def test_pick_among_candidates_in_both_orders(reverse):
 
 
 def test_longest_length_in_both_orders(variants):
-    progress("Mm with candidate lengths 0.45, 0.5, 0.55 um given rising and falling")
-    rising = replace(MEMORY, lengths=(0.45, 0.5, 0.55), also_weigh=(), max_gm_fast=None)
-    falling = replace(MEMORY, lengths=(0.55, 0.5, 0.45), also_weigh=(), max_gm_fast=None)
+    # Hold the storage at a size where 0.45 and 0.5 um reach the age offset target and 0.55 um does not
+    progress("Mm with candidate lengths 0.45, 0.5, 0.55 um given rising and falling, Cs of an 11.46 um x 4.04 um MIM")
+    storage = Mim(w=11.46, l=4.04)
+    rising = replace(MEMORY, lengths=(0.45, 0.5, 0.55), also_weigh=(), max_gm_fast=None, storage=storage)
+    falling = replace(MEMORY, lengths=(0.55, 0.5, 0.45), also_weigh=(), max_gm_fast=None, storage=storage)
     first, second = size(rising, folder=variants), size(falling, folder=variants)
     progress(f"  rising: W {first.device.w:g} / L {first.device.l:g} um, falling: W {second.device.w:g} / L {second.device.l:g} um")
     assert first.device == second.device

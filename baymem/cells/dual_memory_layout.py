@@ -37,15 +37,26 @@ SWITCH_START = 1290
 PARK_LINK_X = 1100
 
 # Capacitor plan in nm: the storage MIMs span the cell's width above and below a TopMetal1 vss
-# band on the axis, which holds the hold capacitor and shields one storage plate from the other.
-# A MIM starts 30 nm above the ring's inner edge, where the TopMetal2 plate may begin.
-CAP_LEFT = 1600
-CAP_BOTTOM = 30
-BAND_HALF = 950
+# band, which holds the hold capacitor and shields one storage plate from the other. A TopMetal1
+# vss shield along the top edge parts cell B's plate from cell A's plate of the pixel above.
+# Each plate keeps TM1.b to the band and to a shield, its own or the one of the pixel below, so
+# the capacitors lie about CAP_AXIS, half a shield below the devices' axis.
+# The band is 1.76 um, and only its left end widens to the 1.9 um that a TopVia2 needs, beside
+# the plates' ends. Each PCell draws its TopMetal1 2.52 um tall for MIMs of 2.45 to 3.6 um,
+# so the MIM reaches beyond its plate by half the difference.
+CAP_LEFT = 1750
+CAP_AXIS = AXIS - RULES["TopMetal1.width"] // 2
+PLATE_BOTTOM = -MARGIN + RULES["TopMetal1.space"]
+SHIELD_BOTTOM = INNER + MARGIN - RULES["TopMetal1.width"]
+BAND_HALF = 880
 BAND_LEFT = -150
 BAND_RIGHT = 13210
-BAND_TIE_X = 480
-BAND_VIA_X = (3000, 12000)
+BAND_TIE_X = (2500, 4000)
+PATCH_RIGHT = 1770
+
+# Storage via stack of cell A, low in the margin, where the dummy's samp_n riser is far
+STACK_Y = 790
+PATCH_VIA_X = 820
 HOLD_LEFT = 6000
 HOLD_DROP_X = 6600
 
@@ -99,9 +110,12 @@ class Layout:
             raise ValueError(f"the dual memory layout needs the devices {', '.join(missing)}")
         self.drawing = Drawing(dual_memory.NAME)
         self.axis = AXIS
+        self.capacitor_axis = CAP_AXIS
         self.windows = {}
         self.store_via = {}
         self.plates = []
+        self.top_plates = []
+        self.strips = {}
         self.lines = {}
         self.shared_boxes = []
 
@@ -157,7 +171,7 @@ class Layout:
         draw.rect("Metal1", source.left, -RING_WIDTH + 90, source.right, source.top, "vss")
 
         # Draw the storage via stack level with the plate's TopMetal1 and join it to the strap
-        via_y = CAP_BOTTOM + self.plate_bottom(cell) + RULES["TopVia1.size"] // 2 + RULES["TopVia1.top_enclosure"]
+        via_y = STACK_Y
         draw.stack(STORE_VIA_X, via_y, "Metal1", "Metal5", store)
         draw.rect("Metal1", STORE_VIA_X - 150, strap.bottom, strap.left, strap.top, store)
         draw.rect("Metal1", STORE_VIA_X - 150, strap.bottom, STORE_VIA_X + 150, via_y + 150, store)
@@ -289,26 +303,64 @@ class Layout:
         draw = self.drawing
         margin = RULES["MIM.bottom_enclosure"]
         storage = self.device(f"storage_{cell}")
-        placed = draw.place("cap_cmim", storage, f"storage_{cell}", CAP_LEFT - margin, CAP_BOTTOM - margin)
+
+        # Place cell A's MIM with its TopMetal1 at PLATE_BOTTOM and cell B's as its image about CAP_AXIS
+        inset = self.plate_bottom(cell)
+        height = int(round(storage.l * 1000))
+        bottom = PLATE_BOTTOM - inset if cell == "a" else 2 * CAP_AXIS - (PLATE_BOTTOM - inset) - height
+        transform = "R0" if cell == "a" else "MX"
+        placed = draw.place("cap_cmim", storage, f"storage_{cell}", CAP_LEFT - margin, bottom - margin, transform)
         top_plate = Box.of(placed.pins["TOP"].xy)
         plate = Box.of(placed.pins["BOT"].xy)
         self.plates.append(plate)
+        self.top_plates.append(top_plate)
 
-        # Reach the top plate from the storage via stack through a TopVia1 and a TopMetal1 tab
-        via_x, via_y = self.store_via[cell]
+        # Reach the top plate from the storage via stack through a Metal5 strip, a TopVia1 and a TopMetal1 tab
+        stack_x, stack_y = self.store_via[cell]
         store = self.net(f"memory_{cell}", "g")
         cut = RULES["TopVia1.size"] // 2
         island = cut + RULES["TopVia1.bottom_enclosure"]
         reach = cut + RULES["TopVia1.top_enclosure"]
-        half = RULES["TopMetal1.width"] // 2
-        draw.rect("TopVia1", via_x - cut, via_y - cut, via_x + cut, via_y + cut, store)
-        draw.rect("Metal5", via_x - island, via_y - island, via_x + island, via_y + island, store)
-        tab_bottom = via_y - reach
-        draw.rect("TopMetal1", via_x - reach, tab_bottom, top_plate.left, tab_bottom + 2 * half, store)
+        tall = RULES["TopMetal1.width"]
+        tab_bottom = top_plate.bottom if cell == "a" else top_plate.top - tall
+        via_y = tab_bottom + reach if cell == "a" else top_plate.top - reach
+        draw.rect("TopVia1", stack_x - cut, via_y - cut, stack_x + cut, via_y + cut, store)
+        draw.rect("TopMetal1", stack_x - reach, tab_bottom, top_plate.left, tab_bottom + tall, store)
+        self.strips[cell] = Box(stack_x - island, min(via_y, stack_y) - island, stack_x + island, max(via_y, stack_y) + island)
 
-        # Tie the bottom plate to the ring below it
-        for x in (plate.left + 1500, plate.right - 1500):
-            draw.stack(x, -RING_WIDTH // 2, "Metal1", "Metal5", "vss")
+    def strips_alike(self):
+        """Draw both storage strips as images of each other about the axis.
+
+        Cell B's strip runs from its stack down past its samp_n row to the TopVia1, and cell A's
+        is drawn as long, so that both storage nodes see their rows alike."""
+        draw = self.drawing
+        lower, upper = self.strips["a"], self.strips["b"]
+        bottom = min(lower.bottom, 2 * AXIS - upper.top)
+        top = max(lower.top, 2 * AXIS - upper.bottom)
+        draw.rect("Metal5", lower.left, bottom, lower.right, top, self.net("memory_a", "g"))
+        draw.rect("Metal5", upper.left, 2 * AXIS - top, upper.right, 2 * AXIS - bottom, self.net("memory_b", "g"))
+
+    def plate_ties(self):
+        """Tie both bottom plates to the ring, and the top shield to cell B's plate."""
+        draw = self.drawing
+        lower, upper = self.plates
+        low, high = -RING_WIDTH // 2, INNER + RING_WIDTH // 2
+        island = RULES["TopVia1.size"] // 2 + RULES["TopVia1.bottom_enclosure"]
+
+        # Widen cell A's plate down over the ring
+        draw.rect("Metal5", lower.left, low - 310, lower.right, lower.bottom + 100, "vss")
+
+        # Run two Metal5 fingers up from cell B's plate over the ring, which also carry the shield's ties
+        cut = RULES["TopVia1.size"] // 2
+        shield_via_y = SHIELD_BOTTOM + cut + RULES["TopVia1.top_enclosure"]
+        for x in (lower.left + 1500, lower.right - 1500):
+            draw.stack(x, low, "Metal1", "Metal5", "vss")
+            draw.stack(x, high, "Metal1", "Metal5", "vss")
+            draw.rect("Metal5", x - island, upper.top - 100, x + island, high + 310, "vss")
+            draw.rect("TopVia1", x - cut, shield_via_y - cut, x + cut, shield_via_y + cut, "vss")
+
+        # Draw the TopMetal1 shield along the top edge
+        draw.rect("TopMetal1", BAND_LEFT, SHIELD_BOTTOM, BAND_RIGHT, INNER + MARGIN, "vss")
 
     def shared(self):
         """Park switch, replica and their wiring, drawn once for both cells."""
@@ -408,7 +460,7 @@ class Layout:
         # Place the hold capacitor on the axis, its bottom plate on vhold
         hold = self.device("hold_cap")
         height = int(round(hold.l * 1000))
-        placed = draw.place("cap_cmim", hold, "hold_cap", HOLD_LEFT - margin, AXIS - height // 2 - margin)
+        placed = draw.place("cap_cmim", hold, "hold_cap", HOLD_LEFT - margin, CAP_AXIS - height // 2 - margin)
         self.hold_plate = Box.of(placed.pins["BOT"].xy)
 
         # Run the vhold row between its furthest joins and rise onto the hold plate
@@ -423,22 +475,20 @@ class Layout:
         draw.rect("Metal5", lower.left, lower.top - 100, lower.right, self.hold_plate.bottom - space, "vss")
         draw.rect("Metal5", upper.left, self.hold_plate.top + space, upper.right, upper.bottom + 100, "vss")
 
-        # Draw the TopMetal1 vss band between the storage plates
-        draw.rect("TopMetal1", BAND_LEFT, AXIS - BAND_HALF, BAND_RIGHT, AXIS + BAND_HALF, "vss")
+        # Fill the Metal5 left of the hold plate with vss from one storage plate to the other
+        draw.rect("Metal5", lower.left, lower.top - 100, self.hold_plate.left - space, upper.bottom + 100, "vss")
 
-        # Tie the band to the ring through a TopVia1 and a stack at the left
+        # Draw the TopMetal1 vss band between the storage plates and tie it down onto that fill
+        draw.rect("TopMetal1", BAND_LEFT, CAP_AXIS - BAND_HALF, BAND_RIGHT, CAP_AXIS + BAND_HALF, "vss")
         cut = RULES["TopVia1.size"] // 2
-        island = cut + RULES["TopVia1.bottom_enclosure"]
-        x = BAND_TIE_X
-        draw.rect("TopVia1", x - cut, AXIS - cut, x + cut, AXIS + cut, "vss")
-        draw.rect("Metal5", x - island, AXIS - island, x + island, AXIS + island, "vss")
-        draw.stack(x, AXIS, "Metal1", "Metal5", "vss")
-        draw.rect("Metal1", -RING_WIDTH + 90, AXIS - 150, x + 150, AXIS + 150, "vss")
+        for x in BAND_TIE_X:
+            draw.rect("TopVia1", x - cut, CAP_AXIS - cut, x + cut, CAP_AXIS + cut, "vss")
 
-        # Put the TopVia2 cuts for the TopMetal2 plate on the band
+        # Widen the band's left end for the TopVia2 of the TopMetal2 plate
         cut = RULES["TopVia2.size"] // 2
-        for x in BAND_VIA_X:
-            draw.rect("TopVia2", x - cut, AXIS - cut, x + cut, AXIS + cut, "vss")
+        half = cut + RULES["TopVia2.enclosure"]
+        draw.rect("TopMetal1", BAND_LEFT, CAP_AXIS - half, PATCH_RIGHT, CAP_AXIS + half, "vss")
+        draw.rect("TopVia2", PATCH_VIA_X - cut, CAP_AXIS - cut, PATCH_VIA_X + cut, CAP_AXIS + cut, "vss")
 
     def lines_and_plate(self):
         """Column lines, the ring and the TopMetal2 vss plate."""
@@ -456,6 +506,11 @@ class Layout:
         edge = RULES["TopMetal2.space"] // 2
         right = max(plate.right for plate in self.plates) - margin
         self.shield_box = draw.rect("TopMetal2", CAP_LEFT, low + edge, right, high - edge, "vss")
+
+        # Reach the band's TopVia2 with a TopMetal2 tab
+        reach = RULES["TopVia2.size"] // 2 + RULES["TopVia2.enclosure"]
+        half = RULES["TopMetal2.width"] // 2
+        draw.rect("TopMetal2", PATCH_VIA_X - reach, CAP_AXIS - half, CAP_LEFT, CAP_AXIS + half, "vss")
         self.boundary = Box(low, low, high, high)
 
     def riser_to_axis(self, x, y):
@@ -472,11 +527,13 @@ class Layout:
             lower = self.storage_row(cell)
             self.switch_row(cell, lower)
             self.rows(cell)
-            self.capacitor(cell)
         draw.mirror_since(mark, AXIS)
         self.windows["b"] = mirrored(self.windows["b"])
         self.store_via["b"] = (self.store_via["b"][0], 2 * AXIS - self.store_via["b"][1])
-        self.plates[1] = mirrored(self.plates[1])
+        for cell in ("a", "b"):
+            self.capacitor(cell)
+        self.strips_alike()
+        self.plate_ties()
         self.shared()
         self.link_park()
         self.hold()

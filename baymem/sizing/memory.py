@@ -18,7 +18,7 @@ FRAME_TIME = 10e-6
 
 # Storage capacitor of each copier at the 15 um pitch, the largest pair that the pitch leaves
 # (doc/studies/pitch.rst); the cell's netlist takes it from here
-STORAGE = Mim(w=11.46, l=4.04)
+STORAGE = Mim(w=11.1, l=3.5)
 
 # Mm stores the sample on its gate
 # At each candidate length its width is the narrowest that meets the headroom. Every disturbance
