@@ -2,7 +2,7 @@ Design review
 =============
 
 This table holds the findings of the design review of the plan, R1 to R9,
-and of the review of the benches as they landed, B1 to B4, each with the case
+and of the review of the benches as they landed, B1 to B5, each with the case
 that failed, its severity, the fix that went into the design and the tests
 and signoff items that cover it. Use it to find the check that guards a
 finding before you change the part it concerns. The rows were written from
@@ -216,6 +216,13 @@ Findings
        ``fault:shield_missing`` and
        ``tests/test_structure.py::test_shield_fault_is_caught`` stay open as
        a listed miss.
+   * - B5
+     - Plates of vertically adjacent pixels faced across the abutment. Inner
+       pixels read 3.0 % gain error at ff_hot.
+     - critical
+     - A TopMetal1 ``vss`` shield along the top edge, and a ``vcas`` that
+       tracks the gain zero.
+     - ``spec:array_gain_error`` (``bench:array``)
 
 The review also found that the clock-exchange fault must exchange ``in``,
 ``samp`` and ``samp_n`` of the two cells together. Exchanging ``samp``

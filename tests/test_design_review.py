@@ -8,7 +8,7 @@ from baymem.checks.review import covers, main, missing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-FINDINGS = [f"R{number}" for number in range(1, 10)] + [f"B{number}" for number in range(1, 5)]
+FINDINGS = [f"R{number}" for number in range(1, 10)] + [f"B{number}" for number in range(1, 6)]
 
 
 def test_every_finding_names_covers_that_exist():
