@@ -109,6 +109,15 @@ study-pitch: netlists models
 	@echo "study: 15 um pitch into build/studies/pitch"
 	$(PYTHON) tools/pitch_study.py all
 
+# Run the cascode bias study: diode grid, cell against an ideal vcas, and the diode's length
+#
+# The cell runs take the cds bench on the extracted cell through signoff on a configuration and
+# decks that the study writes, two runs at a time on one core each.
+.PHONY: study-cascode-bias
+study-cascode-bias: netlists layouts models
+	@echo "study: cascode bias into build/studies/cascode_bias"
+	$(PYTHON) tools/cascode_bias_study.py all
+
 # Sign off every configuration
 signoff: netlists layouts lef models kpex
 	$(if $(CONFIGS),,@echo "signoff: no configuration found in signoff/" >&2; exit 1)
