@@ -76,11 +76,15 @@ def test_read_grid_refuses_a_missing_diode(tmp_path, monkeypatch):
     diodes = study.grid_diodes()[:2]
     log = study.grid_log("ss_cold")
     log.parent.mkdir(parents=True)
-    log.write_text("vcas_product = 5.9e-01\nvcas_old = 5.656e-01\nvcas_f1_l1000 = 5.402e-01\n")
+    figures = {"vcas_product": 0.59, "vcas_old": 0.5656, "gmid_old": 5.5, "vth_old": 0.31,
+               "vcas_f1_l1000": 0.5402, "gmid_f1_l1000": 6.1, "vth_f1_l1000": 0.27}
+    log.write_text("".join(f"{name} = {value:e}\n" for name, value in figures.items()))
     progress("cascode bias study: a grid log with every figure is read")
-    assert study.read_grid(("ss_cold",), diodes)["ss_cold"]["vcas_f1_l1000"] == pytest.approx(0.5402)
-    log.write_text("vcas_product = 5.9e-01\nvcas_old = 5.656e-01\n")
-    with pytest.raises(study.StudyError, match="lacks vcas_f1_l1000"):
+    assert study.read_grid(("ss_cold",), diodes)["ss_cold"] == pytest.approx(figures)
+
+    # Refuse a diode without its threshold
+    log.write_text("".join(f"{name} = {value:e}\n" for name, value in figures.items() if name != "vth_f1_l1000"))
+    with pytest.raises(study.StudyError, match="lacks vth_f1_l1000"):
         study.read_grid(("ss_cold",), diodes)
 
 
@@ -192,6 +196,7 @@ def test_grid_deck_feeds_each_diode_and_names_its_figure():
     assert "Xd0 d0 d0 0 0 sg13_lv_nmos w=0.5u l=8u ng=1" in deck
     assert "Xd19 d19 d19 0 0 sg13_lv_nmos w=0.3u l=4.6u ng=2" in deck
     assert deck.count("supply d") == len(diodes) and "print vcas_f2_l4600" in deck
+    assert "let gmid_f2_l4600 = @n.xd19.nsg13_lv_nmos[gm] / @n.xd19.nsg13_lv_nmos[ids]" in deck
     assert len({study.diode_name(diode) for diode in diodes}) == len(diodes)
 
 

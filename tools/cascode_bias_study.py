@@ -84,6 +84,16 @@ def diode_name(diode):
     return f"vcas_f{diode.fingers}_l{round(diode.l * 1000)}"
 
 
+def inversion_name(name):
+    """The figure name of a grid diode's gm/ID, from that of its vcas."""
+    return name.replace("vcas_", "gmid_", 1)
+
+
+def threshold_name(name):
+    """The figure name of a grid diode's threshold, from that of its vcas."""
+    return name.replace("vcas_", "vth_", 1)
+
+
 def grid_diodes():
     """The old diode, then every finger count at every length."""
     diodes = [OLD_DIODE]
@@ -101,8 +111,13 @@ def grid_deck(diodes, current=DESIGN_CURRENT):
         lines += [f"Xd{index} {node} {node} 0 0 {diode.model} w={diode.w:g}u l={diode.l:g}u ng={diode.fingers}",
                   f"Id{index} supply {node} {current * 1e6:g}u"]
     lines += [".control", "set num_threads=1", "op", "let vcas_product = v(product)", "print vcas_product"]
+
+    # Print each diode's vcas, gm/ID and the model's threshold
     for index, diode in enumerate(diodes):
-        lines += [f"let {diode_name(diode)} = v(d{index})", f"print {diode_name(diode)}"]
+        name, device = diode_name(diode), ngspice.instance(f"d{index}")
+        lines += [f"let {name} = v(d{index})", f"let {inversion_name(name)} = {device}[gm] / {device}[ids]",
+                  f"let {threshold_name(name)} = {device}[vth]"]
+        lines += [f"print {figure}" for figure in (name, inversion_name(name), threshold_name(name))]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -201,9 +216,11 @@ def cell_log(corner_name, vcas):
 
 
 def read_grid(corner_names=CORNER_NAMES, diodes=None):
-    """vcas of the product and of every grid diode at each corner, from the grid runs."""
+    """vcas of the product, and vcas, gm/ID and threshold of every grid diode at each corner, from the grid runs."""
     diodes = grid_diodes() if diodes is None else diodes
-    names = ["vcas_product", *(diode_name(diode) for diode in diodes)]
+    names = ["vcas_product"]
+    for diode in diodes:
+        names += [diode_name(diode), inversion_name(diode_name(diode)), threshold_name(diode_name(diode))]
     return {corner_name: read_figures(grid_log(corner_name), names) for corner_name in corner_names}
 
 
@@ -305,6 +322,16 @@ def grid(study):
         figures = [values[corner_name][name] for corner_name in CORNER_NAMES]
         span = values[SLOW][name] - values[FAST][name]
         study.report(f"{label:42s} " + " ".join(f"{value:8.4f}" for value in figures) + f" {span:8.4f}")
+
+    # Give each grid diode's inversion level and threshold
+    study.report("gm/ID in 1/V and the model's vth in V of each grid diode at the same operating point")
+    study.report(f"{'diode':42s} " + " ".join(f"{name + ' gm/ID':>14s} {'vth':>7s}" for name in CORNER_NAMES))
+    for label, name in rows:
+        if name == "vcas_product":
+            continue
+        figures = [f"{values[corner_name][inversion_name(name)]:14.3f} {values[corner_name][threshold_name(name)]:7.4f}"
+                   for corner_name in CORNER_NAMES]
+        study.report(f"{label:42s} " + " ".join(figures))
 
 
 def cell_run(config, corner_name):
