@@ -39,7 +39,7 @@ read_x                      0.3 um / 0.13 um, 1    the plan
 replica_diode               0.15 um / 0.13 um, 1   as the dummy
 storage_x                   cap_cmim 11.46 x 4.04  the 15 um pitch, doc/studies/pitch.rst
 hold_cap                    cap_cmim 5.2 x 1.2 um  turned over, TopMetal1 on vss, inside the vss band
-cascode_bias diode          0.5 um / 8 um, 1       ``size_cascode_bias()``
+cascode_bias diode          0.3 um / 4.6 um, 2     doc/studies/cascode_bias.rst
 ==========================  =====================  ==========================================================
 
 Ports
