@@ -69,9 +69,9 @@ CASCODE = Requirement(
 
 # The cascode_bias diode makes vcas from the design current
 # The CDS gain error of the extracted cell crosses zero near vcas 0.43 V at ff_hot and wants
-# 0.58 V or more at ss_cold, a span that a long diode in strong inversion does not give. Fingers
-# at the kit's narrowest width keep the diode near moderate inversion, so that vcas follows
-# Vth and temperature more steeply, and the length sets it at ff_hot (doc/studies/cascode_bias.rst).
+# 0.58 V or more at ss_cold, a span that the old 0.5 um diode did not give. At the same gm/ID the
+# kit's Vth of fingers at the narrowest width moves more between the corners, so vcas follows the
+# cell, and the length sets it at ff_hot (doc/studies/cascode_bias.rst).
 CASCODE_BIAS_DIODE = Mos("sg13_lv_nmos", w=0.3, l=4.6, fingers=2)
 
 
