@@ -8,8 +8,9 @@ transistor Mm, under a cascode Mc whose gate is the line ``vcas``. One
 the extracted cell's CDS gain error against an ideal ``vcas`` at each corner,
 measures the diode's ``vcas`` over a grid of sizes, and takes the length
 whose ``vcas`` follows the cell's needs over the corners. Every figure below
-comes from one run, ``make study-cascode-bias`` at commit a1a12a9 on a clean
-tree. The section "Runs" gives its commands.
+comes from one run, ``make study-cascode-bias`` at commit dbca1d3 on a clean
+tree, except the array figure under "Choice", which names its own run. The
+section "Runs" gives the study's commands.
 
 What vcas does
 --------------
@@ -25,7 +26,7 @@ be gds/gm of Mm, which the plan puts at 1.6 % to 4 % for this kit's LV NMOS.
 saturation voltage at its drain, and Mc needs its own between its source and
 D. At ff_hot, D is lowest while the cell samples, at Mm's Vgs of about
 0.32 V (the input node, which follows D while the cell samples, peaks at
-0.320 V to 0.332 V there in the runs below). Both transistors then share
+0.320 V to 0.330 V there in the runs below). Both transistors then share
 about 0.32 V, so ``vcas`` has a narrow window. At ss_cold, Mm's Vgs is larger
 and the window lies higher.
 
@@ -40,35 +41,35 @@ The row ``gain_error`` takes its magnitude, at most 2 %.
 =========  =========  =========  =========
 vcas (V)   tt         ss_cold    ff_hot
 =========  =========  =========  =========
-0.40                             +1.682
-0.41                             +1.234
-0.42                             +0.730
-0.43                             +0.178
-0.44                             -0.334
-0.45                             -0.794
-0.46       +0.069                -1.194
-0.47                             -1.520
-0.48       +0.005                -1.813
-0.49                             -2.083
-0.50       -0.211                -2.328
-0.52       -0.281
-0.54       -0.386     -1.474
-0.56       -0.432     -0.964
-0.58       -0.510     -0.740
-0.60       -0.675     -0.655
-0.62                  -0.624
-0.64                  -0.612
-0.66                  -0.610
+0.40                             +1.706
+0.41                             +1.258
+0.42                             +0.732
+0.43                             +0.187
+0.44                             -0.352
+0.45                             -0.832
+0.46       +0.127                -1.256
+0.47                             -1.589
+0.48       +0.029                -1.912
+0.49                             -2.187
+0.50       -0.163                -2.430
+0.52       -0.276
+0.54       -0.347     -1.497
+0.56       -0.371     -0.952
+0.58       -0.499     -0.717
+0.60       -0.610     -0.630
+0.62                  -0.600
+0.64                  -0.588
+0.66                  -0.585
 =========  =========  =========  =========
 
 At ff_hot the error crosses zero at 0.4335 V, by linear interpolation between
-0.43 V and 0.44 V, and falls by 0.51 % for each 10 mV there. By the same
-interpolation it reaches -2 % at 0.487 V. At ss_cold it flattens near -0.61 % above 0.62 V and grows fast
-below 0.58 V, to -1.47 % at 0.54 V. The study therefore asks for ``vcas`` at
-0.58 V or more at ss_cold, and as near the zero as it can get at ff_hot. The
-offset at equal input stays between 1.1 nA and 2.8 nA and the input node
-under 0.39 V at tt and ff_hot and under 0.53 V at ss_cold at every point, far
-inside their rows of 10 nA and 0.75 V.
+0.43 V and 0.44 V, and falls by 0.54 % for each 10 mV there. By the same
+interpolation it reaches -2 % at 0.483 V. At ss_cold it flattens near
+-0.59 % above 0.62 V and grows fast below 0.58 V, to -1.50 % at 0.54 V. The
+study therefore asks for ``vcas`` at 0.58 V or more at ss_cold, and as near
+the zero as it can get at ff_hot. The offset at equal input stays between
+1.4 nA and 3.1 nA and the input node under 0.39 V at tt and ff_hot and under
+0.53 V at ss_cold at every point, far inside their rows of 10 nA and 0.75 V.
 
 The diode grid
 --------------
@@ -96,12 +97,12 @@ old, 1 x 0.5 um / 8 um           0.5268    0.5656    0.4863    0.0794
 ===============================  ========  ========  ========  ========
 
 The old diode spans only 0.079 V where the cell asks for 0.147 V or more. At
-0.486 V it put the ff_hot error at -1.98 % on the curve above. Fingers of the
-kit's narrowest width span 0.10 V to 0.20 V over the grid, more the shorter
-they are, and two fingers span more than one of the same length. Against the
-old diode, the wider span of 2 x 0.15 um / 4.6 um is not a change of
-inversion level, since the two have nearly the same gm/ID (6.0 and 6.1 per V
-at tt, 5.6 and 5.6 at ff_hot). It comes from the model's threshold, which for
+0.486 V it puts the ff_hot error at -2.09 % on the curve above, past the
+row's 2 %. Fingers of the kit's narrowest width span 0.10 V to 0.20 V over
+the grid, more the shorter they are, and two fingers span more than one of
+the same length. Against the old diode, the wider span of 2 x 0.15 um /
+4.6 um is not a change of inversion level, since the two have nearly the
+same gm/ID (6.0 and 6.1 per V at tt, 5.6 and 5.6 at ff_hot). It comes from the model's threshold, which for
 0.15 um fingers falls to 0.074 V at ff_hot against 0.130 V for the 0.5 um
 device, while the two sit at 0.280 V and 0.272 V at ss_cold. The file
 ``build/studies/cascode_bias/grid.txt`` holds every length from 1 um to 8 um
@@ -121,32 +122,38 @@ than once. The rule takes 4.6 um, the size in ``baymem/sizing/memory.py``
 corner     vcas (V)     gain error on the     gain error, cds bench
                         ideal curve           with the diode
 =========  ===========  ====================  ======================
-tt         0.5124       0.255 %               0.263 %
-ss_cold    0.5900       0.697 %               0.687 %
-ff_hot     0.4361       0.132 %               0.105 %
+tt         0.5124       0.233 %               0.210 %
+ss_cold    0.5900       0.673 %               0.661 %
+ff_hot     0.4361       0.139 %               0.126 %
 =========  ===========  ====================  ======================
 
 The last column is the product's own ``cds`` bench, with ``cascode_bias`` at
-1.1 uA, on the extracted cell. Its offsets are 2.630, 1.176 and 1.926 nA
-and its input node peaks at 0.384, 0.517 and 0.326 V. The old diode gave
-0.317 %, 0.900 % and 1.983 % on the ideal curves.
+1.1 uA, on the extracted cell. Its offsets are 2.937, 1.500 and 1.879 nA
+and its input node peaks at 0.384, 0.517 and 0.326 V. Its gain errors agree
+with the row ``gain_error`` of ``make signoff`` at commit 9ba2fd5 to the five
+digits that ``doc/dual_memory_datasheet.rst`` gives. The old diode gives
+0.300 %, 0.885 % and 2.085 % on the ideal curves.
 
 ``vcas`` at ff_hot lies 2.6 mV above the zero. A step of 0.2 um in length
 moves it by about 7 mV, so 4.4 um lies 4.5 mV below the zero and 4.8 um
 9.5 mV above it. ``vcas`` at ss_cold lies 10 mV over the 0.58 V limit, and
-the ff_hot error would reach 2 % only some 51 mV higher. The smallest margin
-to the gain row is at ss_cold, 1.3 %. The study does not cover the diode's
-own mismatch, which moves ``vcas`` of a whole column at once, nor the
-diode's layout.
+the ff_hot error would reach 2 % only some 47 mV higher. The smallest margin
+to the gain row is at ss_cold, 1.3 %. The study runs the single cell only.
+In the extracted 2 x 2 array with the same diode, where each pixel holds
+beside neighbours that resample, ``make signoff`` at commit 9ba2fd5 gave
+0.726 % for the worst pixel at ss_cold in the row ``array_gain_error``,
+1.27 % under its limit. The study does not cover the diode's own mismatch,
+which moves ``vcas`` of a whole column at once, nor the diode's layout.
 
 Runs
 ----
 
-``make study-cascode-bias`` at commit a1a12a9, on a clean tree, runs
+``make study-cascode-bias`` at commit dbca1d3, on a clean tree, runs
 ``tools/cascode_bias_study.py all``, which changes no product file. It
-writes ``build/studies/cascode_bias/cascode_bias.toml``, whose library and
-models are those of ``signoff/dual_memory.toml`` and whose two benches are
-the study's, a grid deck and edited copies of ``benches/cds.sp`` and
+writes ``build/studies/cascode_bias/cascode_bias.toml``, whose library,
+models and simulator option ``gmin=1e-15`` are those of
+``signoff/dual_memory.toml`` and whose two benches are the study's, a grid
+deck and edited copies of ``benches/cds.sp`` and
 ``benches/nominal_frame.inc`` that drive ``vcas`` from a source set with
 signoff's ``--at``.
 
@@ -155,9 +162,9 @@ part    time   command, from the repository's root
 ======  =====  ====================================================================
 grid    1 s    ``signoff sim build/studies/cascode_bias/cascode_bias.toml grid
                --corner tt,ss_cold,ff_hot --schematic -j 1``
-cell    463 s  ``signoff sim build/studies/cascode_bias/cascode_bias.toml cds_vcas
+cell    438 s  ``signoff sim build/studies/cascode_bias/cascode_bias.toml cds_vcas
                --corner C --at vcasv=V1,V2,... -j 1``, one run for each corner
-choice  64 s   reads the runs above, then ``signoff sim signoff/dual_memory.toml
+choice  58 s   reads the runs above, then ``signoff sim signoff/dual_memory.toml
                cds --corner C -j 1`` for each corner
 ======  =====  ====================================================================
 
