@@ -5,14 +5,13 @@ import re
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 REPOSITORY = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPOSITORY))
 sys.path.insert(0, str(REPOSITORY / "tools"))
 
-from pitch_study import StudyError, git_state, parse_number, read_printed, shown  # noqa: E402
+from pitch_study import StudyError, git_state, parse_number, read_printed, run_parts, shown  # noqa: E402
 
 from baymem.devices import Mos  # noqa: E402
 from baymem.sizing import ngspice  # noqa: E402
@@ -420,19 +419,7 @@ RUNS = {"grid": grid, "cell": cell, "choice": choice}
 
 
 def main(arguments):
-    chosen = arguments or ["all"]
-    names = list(RUNS) if chosen == ["all"] else chosen
-    unknown = [name for name in names if name not in RUNS]
-    if unknown:
-        raise SystemExit(f"unknown study {', '.join(unknown)}; give all or any of {', '.join(RUNS)}")
-    RUN_FOLDER.mkdir(parents=True, exist_ok=True)
-    for name in names:
-        print(f"cascode bias study: {name}, results in {shown(RUN_FOLDER / name)}.txt", flush=True)
-        study = Study(name)
-        start = time.monotonic()
-        RUNS[name](study)
-        study.report(f"{name} took {time.monotonic() - start:.0f} s")
-        study.save()
+    run_parts("cascode bias study", RUNS, RUN_FOLDER, Study, arguments)
 
 
 if __name__ == "__main__":

@@ -696,20 +696,25 @@ RUNS = {"budget": budget, "capacitance": simulated_capacitance, "rebudget": rebu
         "mismatch": mismatch}
 
 
-def main(arguments):
+def run_parts(title, runs, folder, study_class, arguments):
+    """Run the named parts of a study, or all of them, each into its own report file."""
     chosen = arguments or ["all"]
-    names = list(RUNS) if chosen == ["all"] else chosen
-    unknown = [name for name in names if name not in RUNS]
+    names = list(runs) if chosen == ["all"] else chosen
+    unknown = [name for name in names if name not in runs]
     if unknown:
-        raise SystemExit(f"unknown study {', '.join(unknown)}; give all or any of {', '.join(RUNS)}")
-    RUN_FOLDER.mkdir(parents=True, exist_ok=True)
+        raise SystemExit(f"unknown study {', '.join(unknown)}; give all or any of {', '.join(runs)}")
+    folder.mkdir(parents=True, exist_ok=True)
     for name in names:
-        print(f"pitch study: {name}, results in {(RUN_FOLDER / name).relative_to(REPOSITORY)}.txt", flush=True)
-        study = Study(name)
+        print(f"{title}: {name}, results in {shown(folder / name)}.txt", flush=True)
+        study = study_class(name)
         start = time.monotonic()
-        RUNS[name](study)
+        runs[name](study)
         study.report(f"{name} took {time.monotonic() - start:.0f} s")
         study.save()
+
+
+def main(arguments):
+    run_parts("pitch study", RUNS, RUN_FOLDER, Study, arguments)
 
 
 if __name__ == "__main__":
