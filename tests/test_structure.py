@@ -548,3 +548,114 @@ def test_uncovered_one_of_two_mims_is_reported(covered, order):
     expected = structure.box_text(db.Box(*boxes[bare]))
     assert len(problems) == 1
     assert problems[0].startswith(f"MIM at {expected} is not under the TopMetal2 vss plate, 12.000000 um2 uncovered")
+
+
+# Drawn cases of the neighbour rule, on a pixel 15 um tall whose outline is drawn on NWell
+
+LOW = (0, 1000, 10080, 3000)
+HIGH = (0, 9000, 10080, 11000)
+TOP_SHIELD = (-100, 12500, 10180, 14000)
+
+
+def neighbour_problems(plates, shields=((TOP_SHIELD, "vss"),)):
+    """Run the neighbour rule on labelled TopMetal1 plates and shields, each given as (box, net)."""
+    boxes = [("NWell", -1000, 0, 12000, 15000)]
+    texts = []
+    for box, net in list(plates) + list(shields):
+        boxes.append(("TopMetal1", *box))
+        if net:
+            texts.append(("TopMetal1", net, box[0] + 100, box[1] + 100))
+    layout = drawn(boxes, texts)
+    nets = Nets(layout)
+    stores = {name: next(net for net in nets.circuit.each_net() if net.name == name) for name in ("store_a", "store_b")}
+    problems = structure.check_neighbours(layout, nets, stores)
+    print(problems)
+    return problems
+
+
+ORDERS = [("store_a", "store_b"), ("store_b", "store_a")]
+
+
+@pytest.mark.parametrize("lower, upper", ORDERS)
+def test_top_shield_over_the_whole_overlap_passes(lower, upper):
+    assert neighbour_problems([(LOW, lower), (HIGH, upper)]) == []
+
+
+@pytest.mark.parametrize("lower, upper", ORDERS)
+@pytest.mark.parametrize("left, right, bare", [(0, 10080, None), (10, 10080, "0.000 to 0.010"),
+                                               (0, 10070, "10.070 to 10.080")])
+def test_top_shield_short_at_one_end_fails(lower, upper, left, right, bare):
+    problems = neighbour_problems([(LOW, lower), (HIGH, upper)], [((left, 12500, right, 14000), "vss")])
+    if bare is None:
+        assert problems == []
+        return
+    assert problems == [
+        f"{upper} faces {lower} of the pixel above across the top edge over 0.010 um with no vss TopMetal1 "
+        f"between, at x = {bare} um, between y = 11.000 and 16.000 um",
+        f"{lower} faces {upper} of the pixel below across the bottom edge over 0.010 um with no vss TopMetal1 "
+        f"between, at x = {bare} um, between y = -4.000 and 1.000 um",
+    ]
+
+
+@pytest.mark.parametrize("lower, upper", ORDERS)
+def test_missing_top_shield_fails(lower, upper):
+    problems = neighbour_problems([(LOW, lower), (HIGH, upper)], [])
+    assert len(problems) == 2
+    assert problems[0].startswith(f"{upper} faces {lower} of the pixel above across the top edge over 10.080 um "
+                                  "with no vss TopMetal1 between")
+
+
+@pytest.mark.parametrize("start, passes", [(5000, True), (4990, False)])
+def test_neighbour_plate_without_x_overlap_passes(start, passes):
+    # Part each plate from its own copy with a vss bar between the two plates
+    plates = [((0, 1000, 5000, 3000), "store_a"), ((start, 9000, 10000, 11000), "store_b")]
+    problems = neighbour_problems(plates, [((-100, 5000, 10100, 6000), "vss")])
+    assert (problems == []) == passes
+    if not passes:
+        assert problems[0].startswith("store_b faces store_a of the pixel above across the top edge over 0.010 um")
+
+
+@pytest.mark.parametrize("net", ["col", None])
+def test_shield_on_another_net_fails(net):
+    problems = neighbour_problems([(LOW, "store_a"), (HIGH, "store_b")], [(TOP_SHIELD, net)])
+    assert len(problems) == 2
+    assert problems[0].startswith("store_b faces store_a of the pixel above across the top edge over 10.080 um")
+
+
+def test_plates_touching_across_the_edge_fail():
+    problems = neighbour_problems([((0, 0, 10080, 2000), "store_a"), ((0, 13000, 10080, 15000), "store_b")],
+                                  [((-100, 5000, 10180, 6000), "vss")])
+    assert len(problems) == 2
+    assert problems[0].startswith("store_b faces store_a of the pixel above across the top edge over 10.080 um")
+    assert "between y = 15.000 and 15.000 um" in problems[0]
+
+
+def test_storage_net_without_topmetal1_fails():
+    layout = drawn([("NWell", -1000, 0, 12000, 15000), ("TopMetal1", *LOW), ("Metal5", *HIGH)],
+                   [("TopMetal1", "store_a", 100, 1100), ("Metal5", "store_b", 100, 9100)])
+    nets = Nets(layout)
+    stores = {name: next(net for net in nets.circuit.each_net() if net.name == name) for name in ("store_a", "store_b")}
+    with pytest.raises(structure.Failure, match="store_b has no TopMetal1"):
+        structure.check_neighbours(layout, nets, stores)
+
+
+def test_empty_top_cell_fails():
+    layout = drawn([])
+    with pytest.raises(structure.Failure, match="pitch can't be told"):
+        structure.check_neighbours(layout, None, {})
+
+
+def test_clean_layout_shields_its_neighbours(clean):
+    layout = read(clean)
+    nets = Nets(layout)
+    _, _, storage = structure.read_sidecar(structure.sidecar_path(clean))
+    stores = structure.storage_nets(layout, nets, storage)
+    assert structure.check_neighbours(layout, nets, stores) == []
+
+
+def test_top_shield_fault_is_caught(tmp_path):
+    gds = faulted(FAULTS / "top_shield_missing.patch", tmp_path)
+    status, output = run_check("build/gds/dual_memory.gds", cwd=tmp_path)
+    assert status == 1
+    assert "store_b faces store_a of the pixel above across the top edge" in output
+    assert "store_a faces store_b of the pixel below across the bottom edge" in output

@@ -347,6 +347,140 @@ def check_plate(layout, nets):
     return problems
 
 
+def uncovered(lower, upper, blockers, shield, left, right):
+    """Where a lower and an upper plate face each other over an x span with no vss crossing the gap.
+
+    Returns the x spans where the two face each other and the x spans among them that no vss
+    piece crosses. The span is cut into slices at every corner of the plates and of the
+    storage shapes that might lie between, so that in each slice the gap is one box.
+    """
+    floor, ceiling = lower.bbox().bottom, upper.bbox().top
+    cuts = {left, right}
+    near = blockers & db.Region(db.Box(left, floor, right, ceiling))
+    for polygon in [lower, upper] + list(near.each()):
+        corners = list(polygon.each_point_hull()) + [point for hole in range(polygon.holes())
+                                                     for point in polygon.each_point_hole(hole)]
+        cuts |= {point.x for point in corners if left < point.x < right}
+    cuts = sorted(cuts)
+
+    # Find the gap in each slice and the vss pieces across it
+    facing, bare = [], []
+    for start, end in zip(cuts, cuts[1:]):
+        column = db.Region(db.Box(start, floor, end, ceiling))
+        below = db.Region(lower) & column
+        above = db.Region(upper) & column
+        if below.is_empty() or above.is_empty():
+            continue
+        bottom, top = below.bbox().top, above.bbox().bottom
+
+        # Plates that touch have no gap for vss, so the slice is bare
+        if top <= bottom:
+            facing.append((start, end))
+            bare.append((start, end))
+            continue
+
+        # Skip a slice where another storage plate lies between, which faces each of the two in turn
+        gap = db.Region(db.Box(start, bottom, end, top))
+        if not (blockers & gap).is_empty():
+            continue
+        facing.append((start, end))
+
+        # Stretch each vss piece in the gap to the gap's height, as a piece that crosses it
+        crossing = db.Region()
+        for piece in (shield & gap).each():
+            box = piece.bbox()
+            crossing.insert(db.Box(box.left, bottom, box.right, top))
+        for piece in (gap - crossing).merged().each():
+            bare.append((piece.bbox().left, piece.bbox().right))
+    return joined(facing), joined(bare)
+
+
+def joined(spans):
+    """Sorted x spans with those that meet made one."""
+    result = []
+    for start, end in sorted(spans):
+        if result and start <= result[-1][1]:
+            result[-1] = (result[-1][0], max(result[-1][1], end))
+        else:
+            result.append((start, end))
+    return result
+
+
+def length(spans):
+    return sum(end - start for start, end in spans)
+
+
+def spans_text(spans):
+    return ", ".join(f"{um(start)} to {um(end)}" for start, end in spans) + " um"
+
+
+def check_neighbours(layout, nets, stores):
+    """No storage plate faces a storage plate of the pixel above or below without vss TopMetal1 between.
+
+    The array tiles the cell by abutment, so the top cell's extent is the outline and its height
+    the vertical pitch. The pixels to the left and right are left out on purpose: there cell A
+    faces cell A of the same row, which samples at the same time.
+    """
+    problems = []
+    extent = layout.top_cell().bbox()
+    if extent.empty() or extent.height() <= 0:
+        raise Failure("the top cell is empty, so the array's pitch can't be told")
+    pitch = extent.height()
+
+    # Take the storage plates and the vss TopMetal1 of this pixel
+    plates = {}
+    for name in sorted(stores):
+        plates[name] = nets.extractor.shapes_of_net(stores[name], nets.layers["TopMetal1"], True).merged()
+        if plates[name].is_empty():
+            raise Failure(f"{name} has no TopMetal1, so the neighbour rule has no plate to hold")
+    ground = db.Region()
+    for net in nets.circuit.each_net():
+        if net.name == GROUND:
+            ground += nets.extractor.shapes_of_net(net, nets.layers["TopMetal1"], True)
+    ground.merge()
+    print(f"neighbours: pitch {um(pitch)} um from the outline {box_text(extent)}, "
+          f"{GROUND} TopMetal1 {square_um(ground)} um2")
+
+    # Add the plates and the vss TopMetal1 of the pixels above and below
+    shield = (ground + ground.moved(0, pitch) + ground.moved(0, -pitch)).merged()
+    every = db.Region()
+    for shapes in plates.values():
+        every += shapes + shapes.moved(0, pitch) + shapes.moved(0, -pitch)
+    every.merge()
+
+    # Check each own plate against each plate of the neighbour above, then below
+    checked = 0
+    for shift, where, edge in ((pitch, "above", "top"), (-pitch, "below", "bottom")):
+        for own_name, own_shapes in plates.items():
+            for own in own_shapes.each():
+                for other_name, other_shapes in plates.items():
+                    for other in other_shapes.moved(0, shift).each():
+                        checked += 1
+                        pair = f"{own_name} {box_text(own.bbox())} and {other_name} of the pixel {where} " \
+                               f"{box_text(other.bbox())}"
+                        left = max(own.bbox().left, other.bbox().left)
+                        right = min(own.bbox().right, other.bbox().right)
+                        if right <= left:
+                            print(f"neighbours: {pair}: no x overlap")
+                            continue
+                        lower, upper = (own, other) if shift > 0 else (other, own)
+                        blockers = every - db.Region(lower) - db.Region(upper)
+                        facing, bare = uncovered(lower, upper, blockers, shield, left, right)
+                        if not facing:
+                            print(f"neighbours: {pair}: overlap {um(left)} to {um(right)} um, another storage "
+                                  "plate lies between all along")
+                            continue
+                        print(f"neighbours: {pair}: overlap {um(left)} to {um(right)} um, facing over "
+                              f"{um(length(facing))} um, no vss between over {um(length(bare))} um")
+                        if bare:
+                            problems.append(f"{own_name} faces {other_name} of the pixel {where} across the {edge} "
+                                            f"edge over {um(length(bare))} um with no vss TopMetal1 between, at x = "
+                                            f"{spans_text(bare)}, between y = {um(lower.bbox().top)} and "
+                                            f"{um(upper.bbox().bottom)} um")
+    print(f"neighbours: {checked} plate pair(s) checked")
+    return problems
+
+
 def check(gds, sidecar=None):
     """Run every rule on one layout and return the problems found."""
     gds = Path(gds)
@@ -368,13 +502,15 @@ def check(gds, sidecar=None):
     stores = storage_nets(layout, nets, storage)
     problems += check_shields(nets, stores, windows)
     problems += check_plate(layout, nets)
+    problems += check_neighbours(layout, nets, stores)
     return problems
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m baymem.checks.structure",
-                                     description="Check the guard ring, the clock shields and the TopMetal2 plate "
-                                                 "of drawn layouts.")
+                                     description="Check the guard ring, the clock shields, the TopMetal2 plate and "
+                                                 "the TopMetal1 shield between vertically adjacent pixels of drawn "
+                                                 "layouts.")
     parser.add_argument("layouts", nargs="+", help="GDS files, each with its sidecar beside it")
     parser.add_argument("--sidecar", help="sidecar file, when only one layout is given")
     arguments = parser.parse_args(argv)
