@@ -53,12 +53,12 @@ BAND_LEFT = -150
 BAND_RIGHT = 13210
 BAND_TIE_X = (2500, 4000)
 PATCH_RIGHT = 1770
-
-# Storage via stack of cell A, low in the margin, where the dummy's samp_n riser is far
-STACK_Y = 790
 PATCH_VIA_X = 820
 HOLD_LEFT = 6000
 HOLD_DROP_X = 6600
+
+# Storage via stack of cell A, low in the margin, where the dummy's samp_n riser is far
+STACK_Y = 790
 
 # Shared devices on the right: the replica memory under cell A's rows, the replica cascode under
 # cell B's, their risers and the gate risers' landings in the storage rows' free ends
@@ -170,7 +170,7 @@ class Layout:
         source = memory_wires["near"]
         draw.rect("Metal1", source.left, -RING_WIDTH + 90, source.right, source.top, "vss")
 
-        # Draw the storage via stack level with the plate's TopMetal1 and join it to the strap
+        # Draw the storage via stack low in the margin and join it to the strap
         via_y = STACK_Y
         draw.stack(STORE_VIA_X, via_y, "Metal1", "Metal5", store)
         draw.rect("Metal1", STORE_VIA_X - 150, strap.bottom, strap.left, strap.top, store)
@@ -457,7 +457,7 @@ class Layout:
         draw = self.drawing
         margin = RULES["MIM.bottom_enclosure"]
 
-        # Place the hold capacitor on the axis, its bottom plate on vhold
+        # Place the hold capacitor on the capacitors' axis, its bottom plate on vhold
         hold = self.device("hold_cap")
         height = int(round(hold.l * 1000))
         placed = draw.place("cap_cmim", hold, "hold_cap", HOLD_LEFT - margin, CAP_AXIS - height // 2 - margin)

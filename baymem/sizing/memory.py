@@ -17,7 +17,9 @@ DESIGN_CURRENT = 1.1e-6
 FRAME_TIME = 10e-6
 
 # Storage capacitor of each copier at the 15 um pitch, the largest pair that the pitch leaves
-# (doc/studies/pitch.rst); the cell's netlist takes it from here
+# beside the TopMetal1 band and the shield along the top edge (doc/studies/pitch.rst). The
+# cap_cmim PCell keeps its TopMetal1 at 2.52 um x 10.08 um for MIMs up to 3.6 um x 11.2 um.
+# The cell's netlist takes it from here.
 STORAGE = Mim(w=11.1, l=3.5)
 
 # Mm stores the sample on its gate
