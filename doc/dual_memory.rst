@@ -4,8 +4,9 @@ Dual current memory
 ``dual_memory`` holds two samples of the pixel current, taken one 10 us frame
 apart, in two second-generation switched-current copiers A and B. Each copier
 keeps its sample as the gate voltage of a memory transistor on a MIM storage
-capacitor, and the column end reads both and subtracts them. ``cascode_bias``
-is the diode that sets the cascode gate line ``vcas``, one per column.
+capacitor, and the column end reads both and subtracts them. ``cascode_bias``,
+one per column, sets the cascode gate line ``vcas`` with a diode-connected
+NMOS of two 0.15 um fingers, 4.6 um long.
 
 You build both cells with ``make``, which writes the netlists to
 ``build/netlist`` and the layouts to ``build/gds``, and signs them off with
@@ -37,7 +38,7 @@ dummy_x                     0.22 um / 0.13 um, 1   half the storage-side series 
 input_x, park               1.2 um / 0.13 um, 4    the plan, after R6
 read_x                      0.3 um / 0.13 um, 1    the plan
 replica_diode               0.15 um / 0.13 um, 1   as the dummy
-storage_x                   cap_cmim 11.46 x 4.04  the 15 um pitch, doc/studies/pitch.rst
+storage_x                   cap_cmim 11.1 x 3.5    the 15 um pitch, doc/studies/pitch.rst
 hold_cap                    cap_cmim 5.2 x 1.2 um  turned over, TopMetal1 on vss, inside the vss band
 cascode_bias diode          0.3 um / 4.6 um, 2     doc/studies/cascode_bias.rst
 ==========================  =====================  ==========================================================
@@ -68,23 +69,46 @@ every device and every MIM. Its active keeps
 0.19 um from the outline, because the ptap PCells draw pSD 30 nm beyond it
 and pSD needs 0.31 um of space to the ring of the next pixel.
 
-Each cell has a storage row along the ring and a switch row under its
-Metal2 rows. The storage row holds the switch with its dummy (the
-``switch_dummy`` primitive), the memory transistor and the cascode. The
-storage node runs on Metal1 inside it to a via stack at the left edge, which
-climbs to a TopVia1 and a TopMetal1 tab of the storage capacitor's plate.
-The switch row holds the read, drain and input switches with their gates
-facing the rows, each gate under its own row and joined to it by one Via1.
+Each cell has a storage row along the ring and a switch row under its Metal2
+rows. The storage row holds the switch with its dummy (the ``switch_dummy``
+primitive), the memory transistor and the cascode. The storage node runs on
+Metal1 inside it to a via stack at the left edge, which climbs to Metal5. A
+Metal5 strip in the left margin takes it on to a TopVia1 under a TopMetal1 tab
+of the storage capacitor's plate. Cell B's strip runs from its stack past its
+``samp_b_n`` row, and cell A's is drawn as its image, so that both storage
+nodes see their rows alike. The switch row holds the read, drain and input
+switches with their gates facing the rows, each gate under its own row and
+joined to it by one Via1.
 
-The storage capacitors lie over the devices of their own cell, each across
-the width of the cell, with their Metal5 plates on ``vss`` below the storage
-plates. Between them a TopMetal1 band on ``vss`` runs along the axis and
-shields one storage plate from the other. The hold capacitor lies inside that
-band, turned over, with its Metal5 plate on ``vhold`` and its TopMetal1 plate
-part of the band. One TopMetal2 plate on ``vss`` covers all three
-capacitors, so that no wire of the chip team can run over them, and reaches
-the band through two TopVia2 cuts. The band and the plate stay inside the
-outline.
+The storage capacitors lie over the devices of their own cell across the width
+of the cell, with their Metal5 plates on ``vss`` under the storage plates. A
+TopMetal1 band on ``vss`` between them shields one storage plate from the
+other. A TopMetal1 shield on ``vss``, 1.64 um tall, runs along the top edge
+inside the outline and shields cell B's plate from cell A's plate of the pixel
+above. Every storage plate keeps the 1.64 um of TM1.b to the band and to a
+shield, its own or that of the pixel below. The capacitors therefore lie about
+an axis of their own, 0.82 um below the axis of the devices, and the devices
+keep their mirror image about the cell's centre.
+
+The cap_cmim PCell draws the TopMetal1 plate of each storage MIM 10.08 um x
+2.52 um, so the MIM reaches 0.51 um beyond it at each end and 0.49 um at each
+side. The MIM's height of 3.5 um leaves the Metal5 plate that the PCell draws
+under it 0.23 um from that of the hold capacitor, where Metal5 needs 0.21 um,
+and its width of 11.1 um leaves the TopMetal2 plate 2.02 um from the next
+pixel's, where TM2.b asks 2 um.
+
+The band is 1.76 um tall, what the pitch leaves between the two storage
+plates, and widens to 1.9 um only at its left end, left of the plates, where
+it holds the single TopVia2 of the TopMetal2 plate. The hold capacitor lies
+inside the band, turned over, with its Metal5 plate on ``vhold`` and its
+TopMetal1 plate part of the band. One TopMetal2 plate on ``vss`` covers all
+three capacitors, so that no wire of the chip team can run over them, and
+reaches the TopVia2 with a tab. It keeps 1 um, half of TM2.b, to the top and
+bottom edges. The band ties down through two TopVia1 cuts onto a ``vss``
+Metal5 fill left of the hold capacitor's plate. The shield ties down through
+two TopVia1 cuts onto two Metal5 fingers of cell B's bottom plate, which run
+up over the ring and join it through via stacks. The band, the shield and the
+TopMetal2 plate stay inside the outline.
 
 The rows of each cell run on Metal2 from the left edge to the right edge at
 0.42 um pitch, so that the rows of a pixel array share them. Cell B's rows
@@ -115,7 +139,7 @@ around the two gates. The windows of A and B are exact images.
 Benches
 -------
 
-Every bench is an ngspice deck in ``benches/`` that instantiates the two
+Every bench is an ngspice deck in ``benches/`` that instantiates the
 extracted cells by name. signoff runs each one at tt, ss_cold and ff_hot on
 the R-C netlist, and the Monte Carlo row runs the mismatch deck with 40 fixed
 seeds at each of the three corners.
@@ -139,6 +163,12 @@ droop        a sample in each cell, read 250 ns and 20 us later,  droop_abs_na  
 noise        seven noise runs of the nominal frame at 1.2 uA      cds_noise_na                     noise (stretch)
 coupling     the coupling table of the extracted netlist          own_difference_af                own_clock_coupling
 crosscheck   klayout-pex against Magic, entry by entry            worst_ratio                      extraction_agreement
+array        the cds sequence on the extracted 2 x 2 array        gain_error_pct, the worst pixel  array_gain_error
+             ``dual_memory_quad`` under a flat field, with one
+             ``cascode_bias`` a column: every pixel at 1.0 uA,
+             then at 1.0 uA plus 0 or 200 nA one frame later,
+             in both sampling orders, both rows sampling in the
+             same frame and read one after the other
 ===========  ===================================================  ===============================  ===========================
 
 The cds and frame_time decks take the nominal frame's timing, cells,
@@ -149,12 +179,14 @@ that point to the offset row's 10 nA, because signoff runs only the benches
 that a row uses. The cds deck also prints its CDS output at each signal
 (``transfer_0_na`` to ``transfer_200_na``) and the frame_time deck the
 offset at each frame (``offset_2us_na`` to ``offset_20us_na``), which the
-datasheet plots.
+datasheet plots. The array deck prints the gain error of each pixel in each
+order and the row, column and order of the worst.
 
 The whole run must stay within 30 minutes on two cores, so each deck runs
 with the loosest settings that leave its figures where the tight ones put
 them. Each deck's comment gives its own comparison. ``cds``, ``frame_time``,
-``mismatch``, ``frame`` and ``droop`` run with reltol 1e-4 and a 20 ns step cap. The
+``mismatch``, ``frame`` and ``droop`` run with reltol 1e-4 and a 20 ns step cap,
+and ``array`` takes the settings of ``cds``. The
 ``settling`` deck keeps a 2 ns cap, because its figures come from
 exponential settling, and spaces its two samples 2.5 us apart instead of a
 frame. The ``noise`` deck keeps reltol 1e-5 and places its white noise points
@@ -205,14 +237,13 @@ at 1.2 uA, nA    1.569     1.475     2.343
 Results
 -------
 
-The figures below come from ``make signoff`` at commit 3a81053 on a clean
-tree, the run that ``doc/dual_memory_datasheet.rst`` was made from. It drew
-the square cell of the 15 um pitch. Every binding row holds at every corner.
-Two design rows miss and stand in ``signoff/pending``:
-``input_headroom_mismatch``, where 1 of the 40 samples at ss_cold leaves the
-input node at 1.083 V, and ``extraction_agreement``, where the two extractors
-differ by 1.748 on the coupling of ``in_x`` to its storage node.
-``pattern`` has no bench yet. Every stretch row is met, ``area_pitch15``
+The figures below come from ``make signoff`` at commit 9ba2fd5 on a clean
+tree, the run that ``doc/dual_memory_datasheet.rst`` was made from. Every
+binding row holds at every corner. Two design rows miss and stand in
+``signoff/pending``: ``input_headroom_mismatch``, where 1 of the 40 samples at
+ss_cold leaves the input node at 1.060 V, and ``extraction_agreement``, where
+the two extractors differ by 1.746 on the coupling of ``in_a`` to its storage
+node. ``pattern`` has no bench yet. Every stretch row is met, ``area_pitch15``
 among them. The column "first cut" gives the worst corner of the same rows
 in ``make signoff`` at commit 8401283, on the 31 um x 12 um layout with
 Mm of 0.59 um / 1.7 um.
@@ -220,32 +251,37 @@ Mm of 0.59 um / 1.7 um.
 =======================  ============  ========  ========  ========  ==========================
 row                      limit         tt        ss_cold   ff_hot    first cut, worst corner
 =======================  ============  ========  ========  ========  ==========================
-offset                   10 nA         2.662     1.163     1.589     4.715 (ff_hot)
-offset_sigma             15 nA         2.821     1.759     4.347     2.343 (ff_hot)
-settling                 0.5 %         0.0054    0.0008    0.0097    0.0127 (ff_hot)
+offset                   10 nA         2.937     1.500     1.879     4.715 (ff_hot)
+offset_sigma             15 nA         3.476     2.184     4.948     2.343 (ff_hot)
+settling                 0.5 %         0.0133    0.0021    0.0164    0.0127 (ff_hot)
 supply                   3 uA          1.317     1.317     1.316     1.317 (tt)
-gain_error               2 %           0.298     0.874     1.949     1.177 (ff_hot)
+gain_error               2 %           0.210     0.661     0.126     1.177 (ff_hot)
 area                     400 um2       225                           376.07
-model_agreement          2 %           0.114     0.132     0.340     0.412 (ff_hot)
-input_headroom           0.75 V        0.383     0.519     0.323     0.511 (ss_cold)
-input_headroom_mismatch  0.75 V        0.396     1.083     0.332     no row
-tau_balance              0.9 to 1.1    1.000     0.999     1.000     0.986 (ss_cold)
-own_clock_coupling       20 aF         0.20                          0.03
-extraction_agreement     1.5           1.748                         1.367
-frame_time_offset        -10 to 10 nA  2.662     1.163     1.589     4.715 (ff_hot)
-droop (stretch)          10 nA         5.50      2.58      3.02      9.52 (ff_hot)
-noise (stretch)          10 nA         3.90      3.38      3.94      3.67 (ff_hot)
+model_agreement          2 %           0.182     0.074     0.434     0.412 (ff_hot)
+input_headroom           0.75 V        0.384     0.517     0.326     0.511 (ss_cold)
+input_headroom_mismatch  0.75 V        0.396     1.060     0.336     no row
+array_gain_error         2 %           0.283     0.726     0.254     no row
+tau_balance              0.9 to 1.1    0.994     0.991     0.994     0.986 (ss_cold)
+own_clock_coupling       20 aF         4.18                          0.03
+extraction_agreement     1.5           1.746                         1.367
+frame_time_offset        -10 to 10 nA  2.714     0.948     1.879     4.715 (ff_hot)
+droop (stretch)          10 nA         6.24      3.00      3.97      9.52 (ff_hot)
+noise (stretch)          10 nA         4.49      3.43      3.72      3.67 (ff_hot)
 area_pitch15             225 um2       225                           376.07
 =======================  ============  ========  ========  ========  ==========================
 
 The row of every mismatch sample gives the greatest of the 40 samples at each
-corner. At ss_cold 39 samples stay at or under 0.62 V and one reaches
-1.083 V. The offset at ff_hot fell from 4.715 nA to 1.589 nA with Mm's gate
-current, and the droop at ff_hot from 9.52 nA to 3.02 nA. The gain error at
-ff_hot rose to 1.949 %, 0.05 % under its row, which sets the gm bound of the
-sizing, and the offset's mismatch sigma at ff_hot rose with the larger gm.
-The sizing, the candidates that were weighed and the extracted cells that
-set the storage-side switch are in ``doc/studies/pitch.rst``.
+corner. Of the 120 samples of the three corners only one, at ss_cold, lies
+above 0.75 V. The array row gives the worst pixel of the 2 x 2 array in
+either sampling order, 0.06 % to 0.13 % above the single cell's gain error
+at the same corner. Against the first cut, the offset at ff_hot fell from
+4.715 nA to 1.879 nA with Mm's gate current, and the droop at ff_hot from
+9.52 nA to 3.97 nA, while the offset's mismatch sigma at ff_hot rose from
+2.343 nA to 4.948 nA. The gain error follows ``vcas``, which the diode of
+``cascode_bias`` sets near the cell's zero of gain error at ff_hot. The
+sizing, the candidates that were weighed and the extracted cells that set
+the storage-side switch are in ``doc/studies/pitch.rst``, and the choice of
+the diode in ``doc/studies/cascode_bias.rst``.
 
 Two whole runs of one layout differ a little. Magic's naming and ordering of
 net pieces changes from run to run, and with reltol 1e-4 that moved the
@@ -258,14 +294,17 @@ Hand checks
 The age term of the offset is Mm's gate current over the 9.75 us by which
 the first sample is older at its read, over the storage capacitor and Mm's
 gate, times gm. For 0.69 um / 1.7 um at 1.2 uA and ff_hot the sizing's
-operating point gives 13.68 uS and 2.383 pA, and with Cs of 63.8 fF at
-cap_bcs and 8.8 fF of Cgg that is 0.449 nA/us, 4.38 nA over 9.75 us. The
-frame_time bench of the same run measures the offset's growth with the age
-on the extracted cell, from 0.562 nA in a 2 us frame to 2.878 nA in a 20 us
-frame at ff_hot, 0.129 nA/us, and 0.253 and 0.108 nA/us at tt and ss_cold.
-The hand figure counts Mm's gate current alone, at a drain of 0.2 V. At
-ff_hot the cell's net leak of the storage node is 3.5 times smaller, so
-some other current charges the node back while it holds. The droop study of
+operating point gives 13.68 uS and 2.383 pA, and with Cs of 53.6 fF at
+cap_bcs and 8.8 fF of Cgg that is 0.522 nA/us, 5.09 nA over 9.75 us. The
+frame_time bench measures the offset's growth with the age on the extracted
+cell, from 0.506 nA in a 2 us frame to 3.594 nA in a 20 us frame at ff_hot,
+0.172 nA/us, and 0.291 and 0.126 nA/us at tt and ss_cold. These figures come
+from the clean spec run inside the faults run at dbca1d3 that the section
+"Planted faults" names, whose 10 us frames equal those of ``make signoff``
+at 9ba2fd5. The
+hand figure counts Mm's gate current alone, at a drain of 0.2 V. At ff_hot
+the cell's net leak of the storage node is 3.0 times smaller, so some other
+current charges the node back while it holds. The droop study of
 the next issue splits the leak by mechanism. The sizing's own age term for
 the first cut's Mm, 3.15 nA, agrees with the plan's 3.2 nA by hand and the
 3.19 nA extracted then (``tests/test_sizing.py``).
@@ -274,9 +313,9 @@ the first cut's Mm, 3.15 nA, agrees with the plan's 3.2 nA by hand and the
 figure                                              current   by hand                 simulated               where
 ==================================================  ========  ======================  ======================  ==========================================
 supply at tt                                        1.2 uA    1.3168 uA               1.3171 uA, R-C          frame test in ``tests/test_bench_decks.py``
-                                                                                                              and the run at 3a81053
-age term of the offset at ff_hot, per us            1.2 uA    0.449 nA/us             0.129 nA/us, R-C        sizing's operating point and the
-                                                                                                              frame_time bench at 3a81053
+                                                                                                              and the run at 9ba2fd5
+age term of the offset at ff_hot, per us            1.2 uA    0.522 nA/us             0.172 nA/us, R-C        sizing's operating point and the
+                                                                                                              frame_time bench at dbca1d3
 kT/C noise of one held sample at tt                 1.2 uA    2.620 nA                power 0.885 of it       kT/C test in ``tests/test_noise.py``,
                                                                                                               schematic at tt, 3ce6c5a
 white density of Mm at tt                           1.2 uA    0.4056 pA/rtHz          power 1.061 of it       the same
@@ -287,19 +326,24 @@ Planted faults
 
 Each fault is a patch in ``tests/faults/`` that signoff plants in a copy of
 the project before it builds and runs the one row or command named. The
-fault figures come from the same run at commit 3a81053.
+column "without" comes from ``make signoff`` at 9ba2fd5. The column "with"
+comes from ``signoff run signoff/dual_memory.toml --only faults -j 2`` at
+commit dbca1d3, whose cells are those of 9ba2fd5. That run caught the same
+6 of 7 faults as ``make signoff`` at 9ba2fd5, and its clean spec run gave
+every row there again, but for the noise draw and the array row, which
+moved by up to 0.015 %.
 
 ====================  ==========================================  ======================  ===========================  =============================================
 fault                 what the patch does                         caught by               without, tt / ss_cold / ff   with, tt / ss_cold / ff
 ====================  ==========================================  ======================  ===========================  =============================================
-dummy_removed         takes cell A's dummy off its storage node   offset, 10 nA           2.66 / 1.16 / 1.59 nA        49.6 / 41.0 / 61.6 nA
-cap_halved            halves cell A's storage capacitor           tau_balance, 0.9..1.1   1.000 / 0.999 / 1.000        0.644 / no value / 0.670
-clocks_exchanged      exchanges in, samp and samp_n of A and B    gain_error, 2 %         0.30 / 0.87 / 1.95 %         199.7 / 199.1 / 198.0 %
+dummy_removed         takes cell A's dummy off its storage node   offset, 10 nA           2.94 / 1.50 / 1.88 nA        56.3 / 48.2 / 67.0 nA
+cap_halved            halves cell A's storage capacitor           tau_balance, 0.9..1.1   0.994 / 0.991 / 0.994        0.665 / no value / 0.678
+clocks_exchanged      exchanges in, samp and samp_n of A and B    gain_error, 2 %         0.21 / 0.66 / 0.13 %         199.8 / 199.3 / 199.9 %
 ring_segment_missing  leaves out the ring's right-hand bar        make check-structure    passes                       ptap ring is not one closed loop
 shield_missing        leaves out the lowest Metal2 vss row        make check-structure    passes                       passes, not caught
 shield_plate_missing  ends the TopMetal2 plate at the vss band    make check-structure    passes                       cell B's MIM is not under the TopMetal2 vss
-                                                                                                                       plate, 46.30 um2 uncovered
-model_droop_sign      gives the model's droop the wrong sign      model_agreement, 2 %    0.11 / 0.13 / 0.34 %         9.09 / 3.74 / 3.32 %
+                                                                                                                       plate, 38.85 um2 uncovered
+model_droop_sign      gives the model's droop the wrong sign      model_agreement, 2 %    0.18 / 0.07 / 0.43 %         10.11 / 4.40 / 4.62 %
 ====================  ==========================================  ======================  ===========================  =============================================
 
 The dummy patch keeps the transistor with its source and drain on ``vss``,
@@ -311,7 +355,7 @@ With the storage capacitor halved, cell A settles so fast at ss_cold that its
 error after 15 ns no longer exceeds its error after 30 ns, so the settling
 deck prints no ``tau_ratio`` there and the run gives no value. signoff counts
 the row as failed for that. At tt and ff_hot the fault is caught by the
-figure itself, 0.644 and 0.670 against 0.9. The windows were not changed,
+figure itself, 0.665 and 0.678 against 0.9. The windows were not changed,
 because they set the clean figure at every corner.
 
 The shield fault is not caught. Outside the keep-out windows no clock of the
@@ -325,22 +369,24 @@ The TopMetal2 plate is a shield that the cell has, so the rule check holds
 every MIM under it, and ``shield_plate_missing`` is caught for that reason.
 With the plate ended at the top of the vss band, the check finds 2 of 3 MIMs
 under the plate and names cell B's storage capacitor at
-(1.600, 8.990; 13.060, 13.030) um.
+(1.750, 7.740; 12.850, 11.240) um.
 
 Own checks
 ----------
 
 ``make check-structure`` reads ``build/gds/dual_memory.gds`` with the
 keep-out windows and storage points that the layout step writes beside it
-(``dual_memory.structure.json``). It finds one ptap ring with one hole, 31
-gates and 3 MIMs inside the hole, no clock segment within 2 um of a storage
-net outside the windows, and all 3 MIMs wholly under TopMetal2 on ``vss``.
-It checks that the windows of A and B are images about the ring's horizontal
-centre line.
+(``dual_memory.structure.json``). It checks that the windows of A and B are
+images about the ring's horizontal centre line. At commit dbca1d3 it found
+one ptap ring with one hole, 31 gates and 3 MIMs inside the hole, no clock
+segment within 2 um of a storage net outside the windows, and all 3 MIMs
+wholly under TopMetal2 on ``vss``.
 
 The coupling table of the extracted netlist gives these entries in aF, from
-the same run. Each cell's own edges after its sampling ends sum to
--9.39 aF for A and -9.19 aF for B, so the own-clock difference is 0.20 aF.
+``signoff sim signoff/dual_memory.toml coupling crosscheck`` at commit
+dbca1d3, whose cells are those of 9ba2fd5 and whose row figures equal those
+of ``make signoff`` there. Each cell's own edges after its sampling ends sum
+to 0.59 aF for A and -3.59 aF for B, so the own-clock difference is 4.18 aF.
 No clock of one cell reaches the other cell's storage node above Magic's
 reporting, since the two cells' rows lie in their own halves under their own
 storage plates.
@@ -348,22 +394,22 @@ storage plates.
 ==========  =======  =======
 clock       store_a  store_b
 ==========  =======  =======
-samp_a      61.37
-samp_a_n    50.26
-samp_b               61.36
-samp_b_n             50.26
-in_a        13.87
-in_b                 13.87
-read_a      15.59
-read_b               15.78
-park        1.94     2.25
+samp_a      59.71
+samp_a_n    69.70
+samp_b               62.18
+samp_b_n             68.61
+in_a        14.22
+in_b                 16.09
+read_a      4.82
+read_b               6.07
+park        1.35     3.93
 ==========  =======  =======
 
 klayout-pex 0.6.12 (2.5D engine) extracts the same layout, with the storage
 plates labelled in a copy so that it names them. Every entry above 5 aF
-agrees with Magic's within a ratio of 1.19, except ``in_x`` to its own
-storage node, 13.87 aF in Magic against 7.94 aF in klayout-pex, a ratio of
-1.748 against the 1.5 limit. klayout-pex refuses Magic versions before
+agrees with Magic's within a ratio of 1.40, except ``in_a`` to its own
+storage node, 14.22 aF in Magic against 8.15 aF in klayout-pex, a ratio of
+1.746 against the 1.5 limit. klayout-pex refuses Magic versions before
 8.3.679 because they count each sidewall twice, and the drawn test structure
 of two Metal2 lines gave Magic 1.62 times the hand figure, so Magic may
 overstate that coupling. Which shapes carry it was not found: a Metal5
@@ -384,9 +430,9 @@ Run time
 --------
 
 The times below were taken on the first cut and were not measured again on
-the square cell, which adds the 2 x 2 array to DRC, LVS and extraction. The
-``make signoff`` run at 3a81053 took 328 s for ``dual_memory`` and 42 s for
-the primitives on a machine of eight cores.
+the square cell, which adds the 2 x 2 array to DRC, LVS and extraction and
+the array bench to the spec. The ``make signoff`` run at 9ba2fd5 took 570 s
+for ``dual_memory`` and 31 s for the primitives on a machine of eight cores.
 
 The times below come from ``.ci/run`` on a clean clone at commit 104a697,
 with an empty HOME, pinned to two cores (``taskset -c 6,7``). The column
@@ -419,29 +465,29 @@ Both cells are handed over as LEF 5.8 macros of ``CLASS BLOCK`` in
 ``lef/dual_memory.lef`` and ``lef/cascode_bias.lef``. ``baymem/layout/lef.py``
 writes them from the drawn GDS and the port list of the schematic netlist, and
 the files are generated, so you never edit them by hand. The size is the
-bounding box of everything drawn, 30.75 um by 12.23 um for ``dual_memory`` and
-12.04 um by 4.83 um for ``cascode_bias``. Its lower left corner lies at
-(-0.81, -0.81) um in the layout's own coordinates, so ``ORIGIN 0.810 0.810``
-puts that corner on the placement point, and the pin and obstruction shapes
-keep the layout's coordinates.
+bounding box of everything drawn, 15 um by 15 um for ``dual_memory`` and
+13.74 um by 4.54 um for ``cascode_bias``. Its lower left corner lies at
+(-0.97, -0.97) um and (-0.81, -0.81) um in the layouts' own coordinates, so
+``ORIGIN 0.970 0.970`` and ``ORIGIN 0.810 0.810`` put that corner on the
+placement point, and the pin and obstruction shapes keep the layout's
+coordinates.
 
 Each pin is the piece of metal under its port's label, on the label's layer,
 written as rectangles. A piece is the metal of one layer that touches itself,
-so a pin never reaches through a via. Each paired clock changes row at the
-crossover on the axis, and only its part from the left edge to the axis is the
-pin. You therefore join the clocks, ``iin``, ``col`` and ``vcas`` at the left
-edge of ``dual_memory`` and ``vss`` anywhere on the ring.
+so a pin never reaches through a via. The clock rows reach the left and right
+edges and ``col`` and ``vcas`` the bottom and top edges, so abutting pixels
+join them. You join ``iin`` inside the cell and ``vss`` anywhere on the ring.
 
 ===================================  =========  ======  ======  ===================================
 port                                 direction  use     layer   pin
 ===================================  =========  ======  ======  ===================================
-vss                                  INOUT      GROUND  Metal1  the ptap ring
-iin                                  INPUT      ANALOG  Metal2  its row and three switch stubs
-col                                  OUTPUT     ANALOG  Metal2  its row
-vcas                                 INPUT      ANALOG  Metal4  its line over the lowest vss row
-samp_a, samp_a_n, samp_b, samp_b_n   INPUT      SIGNAL  Metal2  its row up to the axis crossover
-in_a, in_b, read_a, read_b           INPUT      SIGNAL  Metal2  its row up to the axis crossover
-park                                 INPUT      SIGNAL  Metal2  its row, the whole width
+vss                                  INOUT      GROUND  Metal1  the ring and Metal1 joined to it
+iin                                  INPUT      ANALOG  Metal1  its Metal1 around the axis
+col                                  OUTPUT     ANALOG  Metal4  its line, the whole height
+vcas                                 INPUT      ANALOG  Metal4  its line, the whole height
+samp_a, samp_a_n, samp_b, samp_b_n   INPUT      SIGNAL  Metal2  its row, the whole width
+in_a, in_b, read_a, read_b           INPUT      SIGNAL  Metal2  its row, the whole width
+park                                 INPUT      SIGNAL  Metal2  cell A's and cell B's park rows
 ===================================  =========  ======  ======  ===================================
 
 The sampling and read phases come from drivers at the column end and not from
@@ -459,13 +505,13 @@ the piece under the ``vss`` label. ``cascode_bias`` has no other metal and no
 ==========  ========================
 layer       obstruction rectangles
 ==========  ========================
-Metal1      111
-Metal2      53
-Metal3      59
-Metal4      15
-Metal5      12
-TopMetal1   8
-TopMetal2   1
+Metal1      91
+Metal2      27
+Metal3      20
+Metal4      7
+Metal5      8
+TopMetal1   7
+TopMetal2   2
 ==========  ========================
 
 The writer refuses, with the cell and the port named, a port with no label, a
@@ -485,16 +531,16 @@ signoff holds the views with two checks of ``signoff/dual_memory.toml``. The
 ``lef`` check reads the committed view of each cell (``lef = "lef/{cell}.lef"``)
 against its layout, and the ``[[rebuilt]]`` entry holds each committed file
 equal to the one in ``build/lef``. The run
-``signoff run signoff/dual_memory.toml --only lef,rebuilt -v`` at dd19387,
+``signoff run signoff/dual_memory.toml --only lef,rebuilt -v`` at dbca1d3,
 after ``make lef``, passed every item.
 
 ==================  ================================================
 item                result
 ==================  ================================================
-dual_memory/size    pass, 30.75 by 12.23 um
+dual_memory/size    pass, 15 by 15 um
 dual_memory/pins    pass, 13 pins
 dual_memory/cover   pass, 0 pieces of metal under no PIN or OBS
-cascode_bias/size   pass, 12.04 by 4.83 um
+cascode_bias/size   pass, 13.74 by 4.54 um
 cascode_bias/pins   pass, 2 pins
 cascode_bias/cover  pass, 0 pieces of metal under no PIN or OBS
 lef/dual_memory     pass, equals build/lef/dual_memory.lef
@@ -548,18 +594,19 @@ cells, the droop bench gives ``droop_track``, the cds slope gives ``gain``
 once the droop terms are taken out, and the first reads of the droop bench
 give the read offsets. The hold times come from the decks' own ``.param``
 lines. The card says which commit and runs it was fitted from. The committed
-card came from the runs at commit 29d302f, the square cell as signed off.
+card came from the runs at commit 3e65aee, whose cells are those signed off
+at 9ba2fd5.
 
 ===  =======  ==========  ==========  ===========  ===========  ===========
 set  gain     offset_a    offset_b    droop        droop_level  droop_track
 ===  =======  ==========  ==========  ===========  ===========  ===========
-tt   0.99775  -8.528 nA   -8.343 nA   0.216 nA/us  377 /s       104 /s
-ss   0.99186  5.237 nA    5.338 nA    0.097 nA/us  121 /s       103 /s
-ff   0.98162  -15.01 nA   -14.70 nA   0.029 nA/us  1013 /s      126 /s
+tt   0.99875  -8.934 nA   -9.065 nA   0.247 nA/us  429 /s       121 /s
+ss   0.99412  4.778 nA    4.510 nA    0.112 nA/us  145 /s       124 /s
+ff   1.00000  -35.98 nA   -35.80 nA   0.054 nA/us  1195 /s      133 /s
 ===  =======  ==========  ==========  ===========  ===========  ===========
 
-With the card, the model bench gave 0.114 %, 0.132 % and 0.340 % at tt,
-ss_cold and ff_hot in ``make signoff`` at 3a81053. The rest of this section
+With the card, the model bench gave 0.182 %, 0.074 % and 0.434 % at tt,
+ss_cold and ff_hot in ``make signoff`` at 9ba2fd5. The rest of this section
 describes the first cut's card and bench runs at commits 3646040 and 8401283,
 which were not repeated on the square cell.
 

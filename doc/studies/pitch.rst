@@ -45,7 +45,9 @@ The storage via reaches its plate through a TopVia1 on a Metal5 island that
 lies outside the plate's own Metal5 bottom plate. The tab therefore places the
 MIM's left edge 2.57 um from the outline. Vertically, A and B each keep
 0.82 um to the outline and 1.64 um between their plates, so each MIM is at
-most (15 - 2 x 0.82 - 1.64) / 2 = 5.86 um high. The width left is
+most (15 - 2 x 0.82 - 1.64) / 2 = 5.86 um high. In the drawn cell a
+TopMetal1 shield takes the place of the vertical margins, as the section
+"The capacitors as laid out" gives it. The width left is
 15 - 0.82 - 1.75 - 1.64 - 1.90 - 0.82 = 8.07 um. The decided sizes are 10 nm
 and 20 nm below these bounds. The ptap ring is 0.78 um wide (ptap1), drawn
 whole inside the outline, which leaves 13.44 um x 13.44 um for the devices
@@ -130,7 +132,7 @@ hold capacitor at ff_hot).
 The capacitors as laid out
 --------------------------
 
-The drawing found three things that the budget above did not count, and the
+The drawing found four things that the budget above did not count, and the
 cell as signed off differs from it in its capacitors.
 
 - The ptap1 PCells draw pSD 30 nm beyond their active, and pSD needs 0.31 um
@@ -138,38 +140,63 @@ cell as signed off differs from it in its capacitors.
   outline, so that the rings of neighbouring pixels stay apart, and 13.06 um x
   13.06 um are left inside it. Every MIM lies inside the ring's hole, as the
   project's own rule check asks.
-- The cap_cmim PCell draws its TopMetal1 plate inside the MIM, by 0.06 um to
-  0.34 um at the sides and 0.13 um to 0.56 um at the ends, depending on the
-  size. The 1.64 um of TM1.b count between the TopMetal1 plates, not between
-  the MIMs.
+- The cap_cmim PCell draws its TopMetal1 plate inside the MIM in steps of
+  1.26 um. It draws the plate 2.52 um tall for MIMs from 2.4 um to 3.65 um
+  tall and 10.08 um wide for MIMs from 10.0 um to 11.2 um wide, as the PCell
+  drew it at steps of 0.05 um. The 1.64 um of TM1.b count between the
+  TopMetal1 plates, not between the MIMs.
 - With A's plate below B's and 1.64 um of dielectric between their thick
   TopMetal1 edges, Magic extracted 0.555 fF from one storage net to the other.
   When cell B samples, cell A's stored voltage follows B's by that share of
   Cs. On the first layout, with Mm of 0.64 um / 1.2 um and each MIM
   8.35 um x 6.15 um, the extracted gain error at ff_hot was 3.145 %, and
   2.562 % with only that capacitor taken out of the extracted netlist.
+- Across the abutment, cell B's plate of one pixel faces cell A's plate of
+  the pixel above. With only TM1.b between them, the two storage nets shared
+  859.5 aF in Magic's extraction of the 2 x 2 array at commit d58d5f7
+  (``signoff extract signoff/dual_memory.toml dual_memory_quad``, summed over
+  the net pieces).
 
-The signed-off cell therefore lays both storage MIMs across the width,
-11.46 um x 4.04 um each, one above and one below a TopMetal1 band on vss on
-the axis. The band is 1.9 um high, the least that holds the TopVia2 cuts of
-the TopMetal2 plate, and keeps 1.64 um to each storage plate, so it shields
-one storage plate from the other. The hold capacitor, 5.2 um x 1.2 um turned
-over with its TopMetal1 plate on vss, lies inside the band, and the Metal5
-plates of the storage capacitors reach on vss to 0.21 um of its Metal5 plate
-on ``vhold``. Magic's extraction of this cell at commit 29d302f holds no
-capacitor between the two storage nets. The storage MIMs
-hold 46.3 um2 each, 70.7 fF at tt by the formula above, against 47.1 um2 in
-the budget. One TopMetal2 plate covers all three MIMs and keeps 1 um, half
-of TM2.b, to the top and bottom edges.
+The signed-off cell therefore lays both storage MIMs across the width, 11.1 um
+x 3.5 um each, one above and one below a TopMetal1 band on vss, and draws a
+TopMetal1 shield on vss, 1.64 um tall (TM1.a), whole inside the outline along
+its top edge. The band parts the two storage plates of a pixel and the shield
+parts cell B's plate from cell A's plate of the pixel above. Each storage
+plate keeps TM1.b to the band and to a shield, its own or that of the pixel
+below. From the bottom edge to the top, the cell holds 1.64 um of space, cell
+A's plate of 2.52 um, 1.64 um, the band of 1.76 um, 1.64 um, cell B's plate of
+2.52 um, 1.64 um and the shield of 1.64 um, 15 um in all. The capacitors thus
+lie about their own axis, 0.82 um below the axis of the devices, which keep
+their mirror image about the cell's centre. The band's 1.76 um is what the
+pitch leaves. Only at its left end, left of the plates, does the band widen to
+the 1.9 um that a TopVia2 needs, and there it holds the single TopVia2 of the
+TopMetal2 plate, which a TopMetal2 tab reaches.
+
+The MIM's height of 3.5 um leaves the Metal5 plate that the PCell draws
+under it 0.23 um from the hold capacitor's, above Metal5's 0.21 um. Its width of 11.1 um
+leaves the TopMetal2 plate 2.02 um from the next pixel's TopMetal2 tab,
+above TM2.b's 2 um. The hold capacitor, 5.2 um x 1.2 um turned over with its
+TopMetal1 plate on vss, lies inside the band, and vss Metal5 drawn on from
+the storage capacitors' plates reaches to 0.21 um of its Metal5 plate on
+``vhold``. One TopMetal2 plate covers all three MIMs and keeps 1 um, half of
+TM2.b, to the top and bottom edges. The storage MIMs hold 38.85 um2 each,
+59.4 fF at tt by the formula above, against 47.1 um2 in the budget.
+
+Magic's extraction of the 2 x 2 array at commit dbca1d3, made the same way,
+holds 36.7 aF between cell B's storage net of a pixel and cell A's of the
+pixel above. Between the same cells of side-by-side pixels it holds 123.0 aF
+for A and 120.6 aF for B, against 208.4 aF at d58d5f7, and between the two
+storage nets of one pixel 5.3 aF. The array bench samples both pixels of a
+row in the same frame, so it runs side-by-side cells only with equal signals.
 
 ``tests/test_dual_memory_quad.py`` measures the coverage of the 2 x 2 array
-as the kit's density deck counts it. At commit 29d302f it gave Metal5
-71.4 % (MFil.k allows 75 %, Mn.k 60 % over the whole chip), TopMetal1 52.0 %
-(TM1.c and TM1.d, 25 % to 70 %) and TopMetal2 66.2 % (TM2.c and TM2.d,
+as the kit's density deck counts it. At commit dbca1d3 it gave Metal5
+67.6 % (MFil.k allows 75 %, Mn.k 60 % over the whole chip), TopMetal1 46.4 %
+(TM1.c and TM1.d, 25 % to 70 %) and TopMetal2 65.8 % (TM2.c and TM2.d,
 25 % to 70 %). With the rest of the chip at Mn.j's 35 %, an array of these
-pixels may take at most (60 - 35) / (71.4 - 35) = 69 % of a chip's area
-under Mn.k. A cell holds 2 x 46.3 + 6.24 = 98.8 um2 of MIM, so MIM.gR's
-174,800 um2 allows 1,769 pixels, an array of 42 x 42.
+pixels may take at most (60 - 35) / (67.6 - 35) = 77 % of a chip's area
+under Mn.k. A cell holds 2 x 38.85 + 6.24 = 83.9 um2 of MIM, so MIM.gR's
+174,800 um2 allows 2,082 pixels, an array of 45 x 45.
 
 Budgets at the square cell's Cs
 -------------------------------
@@ -232,11 +259,11 @@ switch and its dummy changed. The switch and dummy are the plan's 0.3 um and
 0.15 um unless the name ends in s044 or s050, for 0.44 um and 0.22 um or
 0.5 um and 0.25 um. The first cut carries its own capacitors. The square
 candidates carry the budget's Cs of 8.05 um x 5.85 um and the turned-over hold
-capacitor of 1.9 um x 3.3 um, and the layout candidates the capacitors as
-laid out, 11.46 um x 4.04 um and 5.2 um x 1.2 um. All figures in these tables
-come from schematic runs of the cds and droop benches at commit 1effc55
-(``make study-pitch``). The area of the first cut is the layout's, from the
-sign-off run at 8401283, and that of the others the 15 um square's.
+capacitor of 1.9 um x 3.3 um, and the layout candidates the capacitors as laid
+out at commit 1effc55, 11.46 um x 4.04 um and 5.2 um x 1.2 um. All figures in
+these tables come from schematic runs of the cds and droop benches at commit
+1effc55 (``make study-pitch``). The area of the first cut is the layout's,
+from the sign-off run at 8401283, and that of the others the 15 um square's.
 
 ===================  ==========  ============  ==========
 candidate            Mm W/L      Cs (um)       area (um2)
@@ -361,7 +388,7 @@ square_035_100  0.4765                2.33               40 of 40     3.645
 
 The layout candidates gave these at the same commit. Their Vgs and age term
 come from the sizing's operating points (``python -m baymem.sizing``), whose
-age term takes Cs at tt, 70.7 fF.
+age term took Cs at tt of that commit's MIMs, 70.7 fF.
 
 ===================  ====================  =================  ===========  ===========
 candidate            Vgs at ss_cold (V)    age offset at      samples      greatest
@@ -417,26 +444,28 @@ nearest at 1.21 nA.
 Choice
 ------
 
-The capacitors are those of the layout, 11.46 um x 4.04 um each on both sides
-of the vss band, with the hold capacitor of 5.2 um x 1.2 um inside the band,
-as the section "The capacitors as laid out" gives them.
+The capacitors are those of the layout, 11.1 um x 3.5 um each on both sides
+of the vss band and under the top edge's shield, with the hold capacitor of
+5.2 um x 1.2 um inside the band, as the section "The capacitors as laid out"
+gives them.
 
 Mm is the size that ``baymem.sizing`` takes, 0.69 um / 1.7 um, and no size
 reaches the 1 nA target at ff_hot. The gain row limits it. The sizing weighs
 fifteen lengths from 0.25 um to 2 um, each at the narrowest width whose Vgs
 at ss_cold and 1.2 uA, from a direct operating point, plus four sigma of its
 Vth mismatch stays at 0.45 V or less, and the three sizes of the plan's
-table. At the laid-out Cs the sizes that reach 1 nA have a length of 0.5 um
-or less and a gm at ff_hot of 20 uS or more. Taken as the age offset alone
-would take it, 0.72 um / 0.55 um gave a gain error at ff_hot of 4.92 % on the
+table. At the laid-out Cs the sizes that reach 1 nA have a length of 0.4 um
+or less and a gm at ff_hot of 22 uS or more (``python -m baymem.sizing`` at
+commit dbca1d3). Taken as the age offset alone would take it,
+0.72 um / 0.55 um gave a gain error at ff_hot of 4.92 % on the
 extracted cell of the first square layout, whose MIMs were 8.35 um x 6.15 um
 one above the other (``signoff run signoff/dual_memory.toml --only spec`` on
 a copy of the working tree of that time, which was not committed), and
-layout_072_055 gives 4.675 % on the schematic. The sizing therefore holds Mm's gm at ff_hot to 14 uS or less, and
-0.69 um / 1.7 um is the only size inside every limit. ``python -m
-baymem.sizing`` prints the whole table. Its age term by hand is 4.6 nA at
-ff_hot, and the extracted cell's offset there is 1.589 nA, as the next
-section shows.
+layout_072_055 gives 4.675 % on the schematic. The sizing therefore holds
+Mm's gm at ff_hot to 14 uS or less, and 0.69 um / 1.7 um is the only size
+inside every limit. ``python -m baymem.sizing`` prints the whole table. Its
+age term by hand is 5.5 nA at ff_hot, and the extracted cell's offset there
+is 1.879 nA, as the next section shows.
 
 The storage-side series switch is 0.44 um with a dummy of 0.22 um, in place
 of the plan's 0.3 um and 0.15 um. Three widths were run on the extracted
@@ -473,46 +502,46 @@ Extracted figures of the square cell
 ------------------------------------
 
 The cell as signed off, with Mm of 0.69 um / 1.7 um, a storage-side switch of
-0.44 um with a dummy of 0.22 um, and the capacitors as laid out, gave these
-figures in ``make signoff`` at commit 3a81053 on a clean tree. The first
+0.44 um with a dummy of 0.22 um, the capacitors as laid out and the
+``cascode_bias`` diode of ``doc/studies/cascode_bias.rst``, gave these
+figures in ``make signoff`` at commit 9ba2fd5 on a clean tree. The first
 cut's figures beside them come from ``make signoff`` at 8401283.
 
 =================================  ========  ========  ========  ======================
 row                                tt        ss_cold   ff_hot    first cut, same order
 =================================  ========  ========  ========  ======================
-offset (nA)                        2.662     1.163     1.589     2.308, 1.191, 4.715
-gain_error (%)                     0.298     0.874     1.949     0.387, 1.003, 1.177
-input_headroom (V)                 0.383     0.519     0.323     0.447, 0.511, 0.392
-input_headroom_mismatch (V)        0.396     1.083     0.332     no row
-droop, stretch (nA)                5.50      2.58      3.02      4.73, 2.05, 9.52
-noise, stretch (nA)                3.90      3.38      3.94      3.52, 2.95, 3.67
+offset (nA)                        2.937     1.500     1.879     2.308, 1.191, 4.715
+gain_error (%)                     0.210     0.661     0.126     0.387, 1.003, 1.177
+array_gain_error (%)               0.283     0.726     0.254     no row
+input_headroom (V)                 0.384     0.517     0.326     0.447, 0.511, 0.392
+input_headroom_mismatch (V)        0.396     1.060     0.336     no row
+droop, stretch (nA)                6.24      3.00      3.97      4.73, 2.05, 9.52
+noise, stretch (nA)                4.49      3.43      3.72      3.52, 2.95, 3.67
 area_pitch15 (um2)                 225                           376.07
 =================================  ========  ========  ========  ======================
 
-The 2 x 2 array's coverage at commit 29d302f, with the capacitors as signed
-off, is 71.4 % of Metal5 and 66.2 % of TopMetal2
-(``tests/test_dual_memory_quad.py``).
-
-The age term by hand, gm x IG x 9.75 us / (Cs + Cgg) at ff_hot and 1.2 uA
-with 13.68 uS, 2.383 pA, 63.8 fF at cap_bcs and 8.8 fF, is 4.38 nA, or
-0.449 nA/us. The frame_time bench of the same run measures how the extracted
-cell's offset grows with the age of the first sample, 0.129 nA/us at
-ff_hot from its 2 us and 20 us frames, and 0.253 and 0.108 nA/us at tt and
-ss_cold. At ff_hot the net leak of the storage node is 3.5 times smaller than
-Mm's gate current alone, so another current charges the node back while it
-holds. By that slope, 1.26 nA of the extracted offset of 1.589 nA at ff_hot
-is the age term over 9.75 us and 0.33 nA comes from the rest. The hand figure
-of this study therefore
-bounds the age term from above at ff_hot and does not predict the cell's
-offset. The droop study that follows the square cell splits the leak by
-mechanism.
+The age term by hand, gm x IG x 9.75 us / (Cs + Cgg) at ff_hot and 1.2 uA with
+13.68 uS, 2.383 pA, 53.6 fF at cap_bcs and 8.8 fF, is 5.09 nA, or 0.522 nA/us.
+The frame_time bench measures how the extracted cell's offset grows with the
+age of the first sample, 0.172 nA/us at ff_hot from its 2 us and 20 us frames,
+and 0.291 and 0.126 nA/us at tt and ss_cold, in the clean spec run of
+``signoff run signoff/dual_memory.toml --only faults -j 2`` at commit dbca1d3,
+whose cells are those of 9ba2fd5 and whose 10 us frames gave the
+frame_time_offset row of ``make signoff`` at 9ba2fd5 again. At ff_hot the net
+leak of the storage node is 3.0 times smaller than Mm's gate current alone, so
+another current charges the node back while it holds. By that slope, 1.67 nA
+of the extracted offset of 1.879 nA at ff_hot is the age term over 9.75 us and
+0.21 nA comes from the rest. The hand figure of this study therefore bounds
+the age term from above at ff_hot and does not predict the cell's offset. The
+droop study that follows the square cell splits the leak by mechanism.
 
 Runs
 ----
 
-Every figure above that is not a hand figure or a citation of
-``doc/dual_memory.rst`` comes from ``make study-pitch`` at commit 1effc55, on
-a clean tree, after ``make netlists models``. It runs
+Every figure above that is not a hand figure, a citation of
+``doc/dual_memory.rst`` or named with another run comes from
+``make study-pitch`` at commit 1effc55, on a clean tree, after
+``make netlists models``. It runs
 ``tools/pitch_study.py all``, which changes no product file. For each
 candidate it writes the product's devices, ``dual_memory.devices()``, with
 the candidate's Mm, capacitors, storage-side switch and dummy through
