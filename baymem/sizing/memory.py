@@ -16,10 +16,10 @@ DESIGN_CURRENT = 1.1e-6
 # One frame, the age difference of the two samples that the column end subtracts
 FRAME_TIME = 10e-6
 
-# Storage capacitor of each copier at the 15 um pitch, the largest pair that the pitch leaves
-# beside the TopMetal1 band and the shield along the top edge (doc/studies/pitch.rst). The
-# cap_cmim PCell keeps its TopMetal1 at 2.52 um x 10.08 um for MIMs up to 3.6 um x 11.2 um.
-# The cell's netlist takes it from here.
+# Storage capacitor of each copier at the 15 um pitch, within 0.05 um of the largest pair that
+# the pitch leaves beside the TopMetal1 band and the shield along the top edge
+# (doc/studies/pitch.rst). The cap_cmim PCell keeps its TopMetal1 at 2.52 um x 10.08 um for
+# MIMs up to 3.65 um x 11.2 um. The cell's netlist takes it from here.
 STORAGE = Mim(w=11.1, l=3.5)
 
 # Mm stores the sample on its gate
