@@ -168,14 +168,6 @@ def prepare():
     return STUDY_CONFIG
 
 
-def read_figures(log_path, names):
-    """Figures that a run printed, each once and finite."""
-    log_path = Path(log_path)
-    if not log_path.is_file():
-        raise StudyError(f"{log_path} is missing")
-    return read_printed(log_path, names)
-
-
 def simulate(config, benches, corner_names, folder, schematic=False, at=None, takes_missed=False):
     """One signoff sim run on one core, its output kept beside its folder; returns the command and missed rows."""
     command = ["signoff", "sim", shown(config), *benches, "--corner", ",".join(corner_names)]
@@ -220,7 +212,7 @@ def read_grid(corner_names=CORNER_NAMES, diodes=None):
     names = ["vcas_product"]
     for diode in diodes:
         names += [diode_name(diode), inversion_name(diode_name(diode)), threshold_name(diode_name(diode))]
-    return {corner_name: read_figures(grid_log(corner_name), names) for corner_name in corner_names}
+    return {corner_name: read_printed(grid_log(corner_name), names) for corner_name in corner_names}
 
 
 def check_vcas(deck, vcas):
@@ -238,7 +230,7 @@ def read_curve(corner_name, points):
     for vcas in points:
         log = cell_log(corner_name, vcas)
         check_vcas(log.with_name("run.sp"), vcas)
-        figures = read_figures(log, CELL_FIGURES)
+        figures = read_printed(log, CELL_FIGURES)
         figures["signed_error_pct"] = (figures["cds_slope"] - 1) * 100
         curve[vcas] = figures
     return curve
@@ -361,7 +353,7 @@ def product_run(corner_name):
     folder = RUN_FOLDER / "product" / corner_name
     command, missed = simulate(CONFIG, ["cds"], [corner_name], folder, takes_missed=True)
     log = folder / "spec" / "cds" / corner_name / "run.log"
-    return command, missed, read_figures(log, CELL_FIGURES)
+    return command, missed, read_printed(log, CELL_FIGURES)
 
 
 def choice(study):

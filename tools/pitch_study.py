@@ -394,6 +394,8 @@ def capacitor_deck(mims, section):
 
 def read_printed(log_path, names):
     """Values that ngspice printed as 'name = value', each once and finite."""
+    if not Path(log_path).is_file():
+        raise StudyError(f"{log_path} is missing")
     text = Path(log_path).read_text(errors="replace")
     found = {}
     for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", text):
@@ -652,8 +654,6 @@ def read_samples(folder, corner_name, count):
     values = []
     for index in range(1, count + 1):
         log = Path(folder) / "spec" / "mismatch" / f"{corner_name}_sample_{index}" / "run.log"
-        if not log.is_file():
-            raise StudyError(f"{log} is missing")
         values.append(read_printed(log, ["iin_max_v"])["iin_max_v"])
     return values
 

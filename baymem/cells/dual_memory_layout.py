@@ -42,7 +42,7 @@ PARK_LINK_X = 1100
 # Each plate keeps TM1.b to the band and to a shield, its own or the one of the pixel below, so
 # the capacitors lie about CAP_AXIS, half a shield below the devices' axis.
 # The band is 1.76 um, and only its left end widens to the 1.9 um that a TopVia2 needs, beside
-# the plates' ends. Each PCell draws its TopMetal1 2.52 um tall for MIMs of 2.45 to 3.6 um,
+# the plates' ends. Each PCell draws its TopMetal1 2.52 um tall for MIMs of 2.4 to 3.65 um,
 # so the MIM reaches beyond its plate by half the difference.
 CAP_LEFT = 1750
 CAP_AXIS = AXIS - RULES["TopMetal1.width"] // 2

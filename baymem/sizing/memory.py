@@ -85,5 +85,3 @@ def size_memory(kit=KIT, tables=None, folder=None):
 def size_cascode(kit=KIT, tables=None):
     """Size the cascode Mc."""
     return size(CASCODE, kit, tables)
-
-
