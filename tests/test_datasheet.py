@@ -174,8 +174,75 @@ def test_timing_comes_from_the_deck(case):
     assert "You run the cell in a frame of 20 us." in sheet
     assert "   * - second sample, cell B\n     - 20 us\n     - 150 ns\n" in sheet
     assert "   * - first read, cell A\n     - 20.25 us\n     - 200 ns\n" in sheet
-    assert "``in_a`` closes 3 ns before ``park`` opens, and opens 3 ns after ``park`` closes again" in sheet
+    for cell in ("a", "b"):
+        assert (f"``in_{cell}`` closes 3 ns before ``park`` opens. Counted from the start of this row, "
+                f"``samp_{cell}`` falls at 150 ns, ``park`` closes at 157 ns and ``in_{cell}`` opens at 160 ns "
+                "(make-before-break).") in sheet
+    assert "``park`` closes only after the sampling cell's ``samp_x`` has opened" in sheet
     progress("datasheet test: a 20 us frame and a 150 ns window in the deck reach the timing table")
+
+
+def test_park_and_input_edges_come_from_the_deck(case):
+    # Close park 2 ns later and open in_a 4 ns later in the run's deck
+    deck = case["run"] / "spec" / "cds" / "tt" / "run.sp"
+    text = deck.read_text().replace("{t0+window+7n} 0 {t0+window+8n}", "{t0+window+9n} 0 {t0+window+10n}")
+    deck.write_text(text.replace("{sample_a+window+10n} {vdd} {sample_a+window+11n}",
+                                 "{sample_a+window+14n} {vdd} {sample_a+window+15n}"))
+    make(case)
+    sheet = case["output"].read_text()
+    assert "``samp_a`` falls at 200 ns, ``park`` closes at 209 ns and ``in_a`` opens at 214 ns" in sheet
+    assert "``samp_b`` falls at 200 ns, ``park`` closes at 207 ns and ``in_b`` opens at 210 ns" in sheet
+    progress("datasheet test: park at 209 ns and in_a at 214 ns reach cell A's row, cell B's keeps 207 and 210 ns")
+
+
+def test_reference_current_comes_from_the_deck(case):
+    make(case)
+    assert ("that you feed with 1.1 uA from the supply, the only reference current at which the rows of this "
+            "sheet were measured" in case["output"].read_text())
+
+    # Feed cascode_bias another current in the run's deck
+    deck = case["run"] / "spec" / "cds" / "tt" / "run.sp"
+    edit(deck, ".param pedestal=1u vref=0.4 bias=1.1u", ".param pedestal=1u vref=0.4 bias=1.05u")
+    case["output"].unlink()
+    make(case)
+    assert "that you feed with 1.05 uA from the supply" in case["output"].read_text()
+    progress("datasheet test: the deck's 1.1 uA and 1.05 uA reach the vcas port")
+
+
+# Order of the sampling edges
+
+# Each case moves one edge of cell A's sample or cell B's: the edge that the sheet says comes
+# later starts 0.5 ns before the earlier edge ends, or just when it ends.
+PARK_A = "{t0} {vdd} {t0+1n} 0 {t0+window+7n} 0 {t0+window+8n} {vdd}"
+PARK_B = "{t0+frame} {vdd} {t0+frame+1n} 0 {t0+frame+window+7n} 0 {t0+frame+window+8n} {vdd}"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (PARK_A, "{t0} {vdd} {t0+1n} 0 {t0+window+0.5n} 0 {t0+window+1.5n} {vdd}",
+     "park closes at 200.5 ns into the sample of cell A, before samp_a has opened at 201 ns"),
+    (PARK_B, "{t0+frame} {vdd} {t0+frame+1n} 0 {t0+frame+window+0.5n} 0 {t0+frame+window+1.5n} {vdd}",
+     "park closes at 200.5 ns into the sample of cell B, before samp_b has opened at 201 ns"),
+    (PARK_A, "{t0} {vdd} {t0+1n} 0 {t0+window+9.5n} 0 {t0+window+10.5n} {vdd}",
+     "in_a opens at 210 ns into its sample, before park has closed at 210.5 ns"),
+    (PARK_B, "{t0+frame} {vdd} {t0+frame+1n} 0 {t0+frame+window+9.5n} 0 {t0+frame+window+10.5n} {vdd}",
+     "in_b opens at 210 ns into its sample, before park has closed at 210.5 ns"),
+    (PARK_A, "{t0-2.5n} {vdd} {t0-1.5n} 0 {t0+window+7n} 0 {t0+window+8n} {vdd}",
+     "park opens at -2.5 ns into the sample of cell A, before in_a has closed at -2 ns"),
+])
+def test_edge_just_out_of_order_fails(case, old, new, message):
+    edit(case["run"] / "spec" / "cds" / "tt" / "run.sp", old, new)
+    expect_failure(case, re.escape(message))
+
+
+@pytest.mark.parametrize("old, new", [
+    (PARK_A, "{t0} {vdd} {t0+1n} 0 {t0+window+1n} 0 {t0+window+2n} {vdd}"),
+    (PARK_A, "{t0} {vdd} {t0+1n} 0 {t0+window+9n} 0 {t0+window+10n} {vdd}"),
+    (PARK_B, "{t0+frame-2n} {vdd} {t0+frame-1n} 0 {t0+frame+window+7n} 0 {t0+frame+window+8n} {vdd}"),
+])
+def test_edge_just_in_order_passes(case, old, new):
+    edit(case["run"] / "spec" / "cds" / "tt" / "run.sp", old, new)
+    make(case)
+    progress(f"datasheet test: park edges {new} accepted")
 
 
 # Missing and garbled inputs
@@ -193,6 +260,20 @@ def test_timing_comes_from_the_deck(case):
 def test_missing_file_fails(case, name):
     (case["run"] / name).unlink()
     expect_failure(case, re.escape(f"{case['run'] / name} is missing"))
+
+
+def test_missing_reference_current_fails(case):
+    drop_line(case["run"] / "spec" / "cds" / "tt" / "run.sp", "Ibias ")
+    expect_failure(case, "has no current source Ibias into vcas")
+
+
+@pytest.mark.parametrize("value, message", [
+    ("{bias", re.escape("cannot evaluate '{bias'")),
+    ("0", "feeds cascode_bias with 0 A"),
+])
+def test_garbled_reference_current_fails(case, value, message):
+    edit(case["run"] / "spec" / "cds" / "tt" / "run.sp", "Ibias supply vcas {bias}", f"Ibias supply vcas {value}")
+    expect_failure(case, message)
 
 
 def test_missing_record_fails(case):

@@ -63,7 +63,8 @@ PORTS = {
     "vss": ("supply", "ground, the substrate ring, the storage capacitors' bottom plates and the memory sources"),
     "iin": ("input", "sensor current, 1.0 to 1.2 uA (a 1 uA pedestal and up to 200 nA of signal), into the cell"),
     "col": ("output", "column line, held at vref (0.40 V) by the column end while a cell is read"),
-    "vcas": ("bias", "cascode gate line, from one cascode_bias per column"),
+    "vcas": ("bias", "cascode gate line, from one cascode_bias per column that you feed with {bias} from the "
+                     "supply, the only reference current at which the rows of this sheet were measured"),
     "samp_a": ("clock", "T-switch of cell A, closed while high"),
     "samp_a_n": ("clock", "dummy switch of cell A, the complement of samp_a"),
     "samp_b": ("clock", "T-switch of cell B, closed while high"),
@@ -465,23 +466,50 @@ def frame_timing(deck_path):
              for source in ("Vsamp_a", "Vsamp_b", "Vin_a", "Vin_b", "Vread_a", "Vread_b", "Vpark")}
     t0 = params["t0"]
 
+    # Read the reference current that feeds cascode_bias
+    match = re.search(r"(?im)^Ibias\s+\S+\s+vcas\s+(\S+)\s*$", text)
+    if not match:
+        raise DatasheetError(f"{deck_path} has no current source Ibias into vcas")
+    bias = spice_value(match.group(1), params)
+    if not bias > 0:
+        raise DatasheetError(f"{deck_path} feeds cascode_bias with {bias:g} A, not a current into vcas")
+
     # Find each sample's window and the make-before-break of its input switch and park
     phases = []
     for cell, sample in (("a", params["sample_a"]), ("b", params["sample_b"])):
         closing, edge = next_edge(edges[f"Vsamp_{cell}"], "rise", sample, f"Vsamp_{cell}")
-        opening, _ = next_edge(edges[f"Vsamp_{cell}"], "fall", closing, f"Vsamp_{cell}")
-        input_on, _ = last_edge(edges[f"Vin_{cell}"], "rise", closing, f"Vin_{cell}")
+        opening, fall = next_edge(edges[f"Vsamp_{cell}"], "fall", closing, f"Vsamp_{cell}")
+        input_on, input_edge = last_edge(edges[f"Vin_{cell}"], "rise", closing, f"Vin_{cell}")
         input_off, _ = next_edge(edges[f"Vin_{cell}"], "fall", opening, f"Vin_{cell}")
         park_off, _ = next_edge(edges["Vpark"], "fall", input_on, "Vpark")
-        park_on, _ = next_edge(edges["Vpark"], "rise", park_off, "Vpark")
+        park_on, park_edge = next_edge(edges["Vpark"], "rise", park_off, "Vpark")
+
+        # Check the order of the edges that the sheet states
+        if park_off < input_on + input_edge - 1e-15:
+            raise DatasheetError(f"park opens at {time_text(park_off - closing)} into the sample of cell "
+                                 f"{cell.upper()}, before in_{cell} has closed at "
+                                 f"{time_text(input_on + input_edge - closing)}")
+        if park_on < opening + fall - 1e-15:
+            raise DatasheetError(f"park closes at {time_text(park_on - closing)} into the sample of cell "
+                                 f"{cell.upper()}, before samp_{cell} has opened at "
+                                 f"{time_text(opening + fall - closing)}")
+        if input_off < park_on + park_edge - 1e-15:
+            raise DatasheetError(f"in_{cell} opens at {time_text(input_off - closing)} into its sample, before park "
+                                 f"has closed at {time_text(park_on + park_edge - closing)}")
         phases.append({"kind": "sample", "cell": cell, "start": closing - t0, "length": opening - closing,
-                       "before": park_off - input_on, "after": input_off - park_on, "edge": edge})
+                       "before": park_off - input_on, "park": park_on - closing, "input": input_off - closing,
+                       "edge": edge})
     for cell, reading in (("a", params["reading_a"]), ("b", params["reading_b"])):
         start, edge = next_edge(edges[f"Vread_{cell}"], "rise", reading, f"Vread_{cell}")
         end, _ = next_edge(edges[f"Vread_{cell}"], "fall", start, f"Vread_{cell}")
         phases.append({"kind": "read", "cell": cell, "start": start - t0, "length": end - start, "edge": edge})
     phases.sort(key=lambda phase: phase["start"])
-    return {"frame": params["frame"], "window": params["window"], "phases": phases}
+    return {"frame": params["frame"], "window": params["window"], "phases": phases, "bias": bias}
+
+
+def current_text(amperes):
+    """A current in uA, to the picoampere."""
+    return f"{round(amperes * 1e12) / 1e6:g} uA"
 
 
 def time_text(seconds):
@@ -634,7 +662,8 @@ def write_rst(path, design, ports, timing, run, rows, corners, agreement):
                        "clock from 0 to vdd from row drivers outside the pixel, and the cell has no supply port "
                        "of its own.") + [""]
     lines += list_table((16, 12, 72), ["port", "direction", "what it carries"],
-                        [[f"``{port}``", PORTS[port][0], escape(PORTS[port][1])] for port in ports])
+                        [[f"``{port}``", PORTS[port][0],
+                          escape(PORTS[port][1].format(bias=current_text(timing["bias"])))] for port in ports])
     lines += [""]
 
     # Timing
@@ -650,8 +679,10 @@ def write_rst(path, design, ports, timing, run, rows, corners, agreement):
         order = "first" if index in (0, 2) else "second"
         if phase["kind"] == "sample":
             what = (f"``samp_{cell}`` high and ``samp_{cell}_n`` low. ``in_{cell}`` closes "
-                    f"{time_text(phase['before'])} before ``park`` opens, and opens {time_text(phase['after'])} "
-                    f"after ``park`` closes again (make-before-break).")
+                    f"{time_text(phase['before'])} before ``park`` opens. Counted from the start of this row, "
+                    f"``samp_{cell}`` falls at {time_text(phase['length'])}, ``park`` closes at "
+                    f"{time_text(phase['park'])} and ``in_{cell}`` opens at {time_text(phase['input'])} "
+                    "(make-before-break).")
         else:
             what = f"``read_{cell}`` high, and cell {cell.upper()} draws its held current from ``col``."
         body.append([f"{order} {phase['kind']}, cell {cell.upper()}", time_text(phase["start"]),
@@ -660,6 +691,9 @@ def write_rst(path, design, ports, timing, run, rows, corners, agreement):
     lines += list_table((20, 12, 12, 56), ["phase", "starts", "lasts", "clocks"], body)
     edges = sorted({time_text(phase["edge"]) for phase in timing["phases"]})
     lines += ["", f"Every clock edge of these phases takes {' or '.join(edges)}.", ""]
+    lines += paragraph("``park`` closes only after the sampling cell's ``samp_x`` has opened, and every figure "
+                       "of this sheet and the model card ``models/dual_memory_model.sp`` hold for this "
+                       "timing.") + [""]
 
     # Results
     lines += ["Results", "-------", ""]
