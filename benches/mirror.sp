@@ -4,10 +4,10 @@ Cascode mirror ratio at 1 uA over the output range
 .param reference=1u lowest=0.4
 
 * Cascode bias, a diode-connected kit NMOS fed from 1 uA, as a column bias would make it.
-* It is the memory's cascode_bias diode, 0.5 um / 8 um, whose gate voltage tracks the cascodes
-* over process and temperature. On the mirror's schematic it puts the lower drains at 0.23 V at
-* ss_cold and 0.27 V at ff_hot, and leaves the output cascode 0.12 V at 0.4 V at ff_hot. Diodes
-* of 0.15 um to 1 um by 1 um to 10 um gave larger worst errors there.
+* At 0.5 um / 8 um its gate voltage tracks the cascodes over process and temperature. On the
+* mirror's schematic it puts the lower drains at 0.23 V at ss_cold and 0.27 V at ff_hot, and
+* leaves the output cascode 0.12 V at 0.4 V at ff_hot. Diodes of 0.15 um to 1 um by 1 um to
+* 10 um gave larger worst errors there.
 .param bias_w=0.5u bias_l=8u
 
 * Cell

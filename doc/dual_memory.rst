@@ -6,7 +6,10 @@ apart, in two second-generation switched-current copiers A and B. Each copier
 keeps its sample as the gate voltage of a memory transistor on a MIM storage
 capacitor, and the column end reads both and subtracts them. ``cascode_bias``,
 one per column, sets the cascode gate line ``vcas`` with a diode-connected
-NMOS of two 0.15 um fingers, 4.6 um long.
+NMOS of two 0.15 um fingers, 4.6 um long. You feed it with a reference
+current of 1.1 uA from the supply into ``vcas``. Every bench does so, and
+every row of this note and of the datasheet was measured at that current
+only.
 
 You build both cells with ``make``, which writes the netlists to
 ``build/netlist`` and the layouts to ``build/gds``, and signs them off with
@@ -260,20 +263,20 @@ area                     400 um2       225                           376.07
 model_agreement          2 %           0.182     0.074     0.434     0.412 (ff_hot)
 input_headroom           0.75 V        0.384     0.517     0.326     0.511 (ss_cold)
 input_headroom_mismatch  0.75 V        0.396     1.060     0.336     no row
-array_gain_error         2 %           0.283     0.726     0.254     no row
+array_gain_error         2 %           0.246     0.730     0.257     no row
 tau_balance              0.9 to 1.1    0.994     0.991     0.994     0.986 (ss_cold)
 own_clock_coupling       20 aF         4.18                          0.03
 extraction_agreement     1.5           1.746                         1.367
 frame_time_offset        -10 to 10 nA  2.714     0.948     1.879     4.715 (ff_hot)
 droop (stretch)          10 nA         6.24      3.00      3.97      9.52 (ff_hot)
-noise (stretch)          10 nA         4.49      3.43      3.72      3.67 (ff_hot)
+noise (stretch)          10 nA         3.34      3.48      2.99      3.67 (ff_hot)
 area_pitch15             225 um2       225                           376.07
 =======================  ============  ========  ========  ========  ==========================
 
 The row of every mismatch sample gives the greatest of the 40 samples at each
 corner. Of the 120 samples of the three corners only one, at ss_cold, lies
 above 0.75 V. The array row gives the worst pixel of the 2 x 2 array in
-either sampling order, 0.06 % to 0.13 % above the single cell's gain error
+either sampling order, 0.04 % to 0.13 % above the single cell's gain error
 at the same corner. Against the first cut, the offset at ff_hot fell from
 4.715 nA to 1.879 nA with Mm's gate current, and the droop at ff_hot from
 9.52 nA to 3.97 nA, while the offset's mismatch sigma at ff_hot rose from
@@ -283,10 +286,33 @@ sizing, the candidates that were weighed and the extracted cells that set
 the storage-side switch are in ``doc/studies/pitch.rst``, and the choice of
 the diode in ``doc/studies/cascode_bias.rst``.
 
+The rows hold for a reference current of 1.1 uA into ``cascode_bias``. The
+single cell's cds bench was also run at 1.0 uA and 1.2 uA, with
+``signoff sim signoff/dual_memory.toml cds --corner tt,ss_cold,ff_hot
+--at bias=1.0u,1.1u,1.2u`` at 0773822. Its gain error stays within the 2 %
+row at both, and is worst at ff_hot and 1.2 uA. The offset stays within
+2.98 nA. The array and the other rows were not run at those currents. The
+table gives the cds bench's gain error at each current.
+
+=================  ========  ========  ========
+reference current  tt        ss_cold   ff_hot
+=================  ========  ========  ========
+1.0 uA             0.136 %   0.745 %   0.760 %
+1.1 uA             0.210 %   0.661 %   0.126 %
+1.2 uA             0.286 %   0.621 %   0.888 %
+=================  ========  ========  ========
+
 Two whole runs of one layout differ a little. Magic's naming and ordering of
 net pieces changes from run to run, and with reltol 1e-4 that moved the
-offset of the first cut by up to 0.08 nA between runs at commit 7343502. The
-noise figure is one draw of trnoise and moves further from run to run.
+offset of the first cut by up to 0.08 nA between runs at commit 7343502. In
+the 2 x 2 array it also changes which piece of a split net each device
+reaches, although the values of its resistors and capacitors stay the same.
+Another
+``make signoff`` at 9ba2fd5 gave the array row 0.283 %, 0.726 % and 0.254 %
+at tt, ss_cold and ff_hot, and ``.ci/run`` at 0773822 gave 0.267 %, 0.727 %
+and 0.239 %. Every row of the single cell came out the same in the three
+runs, and its extracted netlist was the same in the last two. The noise
+figure is one draw of trnoise and moves further from run to run.
 
 Hand checks
 -----------
@@ -531,7 +557,7 @@ signoff holds the views with two checks of ``signoff/dual_memory.toml``. The
 ``lef`` check reads the committed view of each cell (``lef = "lef/{cell}.lef"``)
 against its layout, and the ``[[rebuilt]]`` entry holds each committed file
 equal to the one in ``build/lef``. The run
-``signoff run signoff/dual_memory.toml --only lef,rebuilt -v`` at dbca1d3,
+``signoff run signoff/dual_memory.toml --only lef,rebuilt -v`` at 0773822,
 after ``make lef``, passed every item.
 
 ==================  ================================================
