@@ -185,9 +185,8 @@ def test_timing_comes_from_the_deck(case):
 def test_park_and_input_edges_come_from_the_deck(case):
     # Close park 2 ns later and open in_a 4 ns later in the run's deck
     deck = case["run"] / "spec" / "cds" / "tt" / "run.sp"
-    text = deck.read_text().replace("{t0+window+7n} 0 {t0+window+8n}", "{t0+window+9n} 0 {t0+window+10n}")
-    deck.write_text(text.replace("{sample_a+window+10n} {vdd} {sample_a+window+11n}",
-                                 "{sample_a+window+14n} {vdd} {sample_a+window+15n}"))
+    edit(deck, "{t0+window+7n} 0 {t0+window+8n}", "{t0+window+9n} 0 {t0+window+10n}")
+    edit(deck, "{sample_a+window+10n} {vdd} {sample_a+window+11n}", "{sample_a+window+14n} {vdd} {sample_a+window+15n}")
     make(case)
     sheet = case["output"].read_text()
     assert "``samp_a`` falls at 200 ns, ``park`` closes at 209 ns and ``in_a`` opens at 214 ns" in sheet
