@@ -42,7 +42,10 @@ INPUT = Mos("sg13_lv_nmos", w=1.2, l=0.13, fingers=4)
 READ = Mos("sg13_lv_nmos", w=0.3, l=0.13, fingers=1)
 
 # Capacitors
-HOLD = Mim(w=5.2, l=1.2)
+# The hold capacitor's Metal5 plate lies between the storage capacitors' vss plates, and both
+# sides are wide lines, so it keeps the 0.24 um of M5.e to each. That bounds the MIM's height
+# to 1.18 um, and its width keeps the 6.24 um2 of the 5.2 um x 1.2 um it replaced.
+HOLD = Mim(w=5.29, l=1.18)
 
 
 def copier(cell, memory, cascode):

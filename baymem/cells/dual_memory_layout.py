@@ -7,7 +7,7 @@ from baymem.primitives.ring_ptap import WIDTH as RING_WIDTH
 from baymem.primitives.ring_ptap import ring_ptap
 from baymem.primitives.switch_dummy import switch_dummy
 from baymem.primitives.switch_dummy import width as switch_dummy_width
-from baymem.tech import RULES
+from baymem.tech import RULES, WIDE_SPACES
 from baymem.tech.templates import TEMPLATES, instance
 from baymem.tech.templates import width as width_of
 
@@ -468,14 +468,9 @@ class Layout:
         draw.rect("Metal2", left, AXIS - 100, right, AXIS + 100, "vhold")
         draw.stack(HOLD_DROP_X, AXIS, "Metal2", "Metal5", "vhold", first="mh")
 
-        # Widen the storage capacitors' Metal5 plates toward the hold plate, on vss, so that the thick
-        # edge of each storage plate sees less of vhold
-        space = RULES["Metal5.space"]
-        lower, upper = self.plates
-        draw.rect("Metal5", lower.left, lower.top - 100, lower.right, self.hold_plate.bottom - space, "vss")
-        draw.rect("Metal5", upper.left, self.hold_plate.top + space, upper.right, upper.bottom + 100, "vss")
-
         # Fill the Metal5 left of the hold plate with vss from one storage plate to the other
+        space = WIDE_SPACES["M5.e"].space
+        lower, upper = self.plates
         draw.rect("Metal5", lower.left, lower.top - 100, self.hold_plate.left - space, upper.bottom + 100, "vss")
 
         # Draw the TopMetal1 vss band between the storage plates and tie it down onto that fill

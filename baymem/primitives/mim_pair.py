@@ -2,7 +2,7 @@
 
 from baymem.devices import Mim
 from baymem.layout.drawing import Box
-from baymem.tech import KIT, RULES, require_kit
+from baymem.tech import KIT, RULES, WIDE_SPACES, require_kit
 from baymem.tech.pcell import parameters
 from baymem.tech.templates import drawn, shapes_on
 
@@ -19,11 +19,11 @@ MIM_AREA_MAX = 5625.0
 
 # Metal5 space rises to 0.6 um beside a line over 10 um wide with over 10 um of parallel run (M5.f).
 # A plate over 10 um on both sides has both.
-METAL5_WIDE = 10000
-METAL5_WIDE_SPACE = 600
+METAL5_WIDE = WIDE_SPACES["M5.f"].width
+METAL5_WIDE_SPACE = WIDE_SPACES["M5.f"].space
 
 # Metal5 space beside a line over 0.39 um wide (M5.e), which every plate is
-METAL5_SPACE = 240
+METAL5_SPACE = WIDE_SPACES["M5.e"].space
 
 # Spaces and the corner sit on the ring's grid
 GRID = 10

@@ -1,5 +1,7 @@
 """SG13G2 technology layer"""
 
+from typing import NamedTuple
+
 KIT = "ihp-sg13g2"
 PCELL_LIBRARY = "SG13_dev"
 
@@ -50,6 +52,31 @@ RULES = {
     "GatPoly.width": 130, "GatPoly.space": 180, "GatPoly.to_active": 70,
     "Activ.space": 210,
     "MIM.bottom_enclosure": 600,
+}
+
+
+class WideSpace(NamedTuple):
+    """Space that a metal asks beside a wide line over a long parallel run, in nm."""
+    layer: str
+    width: int
+    run: int
+    space: int
+
+
+# Spaces beside wide lines, from the kit's rules M1.e, M1.f, Mn.e and Mn.f. A pair of facing
+# edges takes the rule where one line is wider than width and the two run side by side for more
+# than run.
+WIDE_SPACES = {
+    "M1.e": WideSpace("Metal1", 300, 1000, 220),
+    "M1.f": WideSpace("Metal1", 10000, 10000, 600),
+    "M2.e": WideSpace("Metal2", 390, 1000, 240),
+    "M2.f": WideSpace("Metal2", 10000, 10000, 600),
+    "M3.e": WideSpace("Metal3", 390, 1000, 240),
+    "M3.f": WideSpace("Metal3", 10000, 10000, 600),
+    "M4.e": WideSpace("Metal4", 390, 1000, 240),
+    "M4.f": WideSpace("Metal4", 10000, 10000, 600),
+    "M5.e": WideSpace("Metal5", 390, 1000, 240),
+    "M5.f": WideSpace("Metal5", 10000, 10000, 600),
 }
 
 
