@@ -85,6 +85,16 @@ check-structure: layouts
 	@echo "check: guard ring, shields and TopMetal2 plate of build/gds/dual_memory.gds"
 	$(PYTHON) -m baymem.checks.structure build/gds/dual_memory.gds
 
+# Check the kit's spaces beside wide metal lines on every layout
+#
+# The kit's deck, which signoff runs, measures M1.e, M1.f, Mn.e and Mn.f as a shielded separation
+# from the metal to its own wide part. Under KLayout 0.30.8 it reports a narrow line beside a wide
+# one but not two wide lines, so this check stands in for those rules.
+.PHONY: check-wide-space
+check-wide-space: layouts
+	@echo "check: wide-line metal spaces of build/gds"
+	$(PYTHON) -m baymem.checks.wide_space build/gds/*.gds
+
 # Draw a picture of every layout
 pictures: layouts
 	@echo "pictures: one PNG a layout into build/pictures"

@@ -1,7 +1,6 @@
 """Guard ring and shield check tests"""
 
 import json
-import os
 import shutil
 import subprocess
 import sys
@@ -14,6 +13,7 @@ from baymem import build
 from baymem.checks import structure
 from baymem.layout.connectivity import LABELLED, Nets, read
 from baymem.tech import LAYERS, TEXT_DATATYPE
+from planting import faulted
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -40,22 +40,6 @@ def run_check(*arguments, cwd=ROOT):
     output = result.stdout + result.stderr
     print(output)
     return result.returncode, output
-
-
-def faulted(patch, folder):
-    """Copy the package and the corners it reads, plant a fault patch in the copy and draw the layouts from it."""
-    shutil.copytree(ROOT / "baymem", folder / "baymem", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copytree(ROOT / "signoff", folder / "signoff")
-    print(f"planting {patch.name} in {folder}")
-    subprocess.run(["patch", "-p1", "-d", str(folder), "-i", str(patch)], check=True, timeout=60)
-
-    # Draw from the copy, which the working folder puts first on the path
-    environment = dict(os.environ, PYTHONPATH=str(folder))
-    subprocess.run([sys.executable, "-m", "baymem.build", "layouts"], cwd=folder, env=environment, check=True,
-                   timeout=600)
-    gds = folder / "build" / "gds" / "dual_memory.gds"
-    assert gds.is_file(), "the faulted copy did not draw its own layout"
-    return gds
 
 
 def without_label(gds, port, folder):

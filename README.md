@@ -17,7 +17,7 @@ make test
 
 Two lists tell you what is not met yet. pytest marks each listed miss of the tests as an expected failure, and `make test` prints the reason of every one of them in pytest's short summary. The figures and parts of the plan that are not met or not built stand in `signoff/pending`, which `.ci/run` prints before the tests. In each run, signoff prints every failed item that the list holds open with the reason written there.
 
-While you work, `make netlists`, `make layouts`, `make lef`, `make models`, `make pictures`, `make kpex`, `make signoff` and `make clean` run one step each. `make check-structure` runs the project's own layout rule check on the drawn `dual_memory`, `make study-npn` runs the study of the npn array's delta Vbe (`doc/studies/npn_dvbe.rst`) into `build/studies`, `make study-pitch` runs the study of the 15 um pitch (`doc/studies/pitch.rst`) there, `make study-cascode-bias` runs the study of the `cascode_bias` diode (`doc/studies/cascode_bias.rst`) there, and `make model-fit` fits the model card `models/dual_memory_model.sp` to the transistor benches at every corner. `make datasheet` writes `doc/dual_memory_datasheet.rst` and its pictures in `doc/pictures` from the last `make signoff` run of `dual_memory`. It refuses a run that `make signoff` did not record, or one that started from a tree with changes or untracked files, because the sheet names the commit that made its figures. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
+While you work, `make netlists`, `make layouts`, `make lef`, `make models`, `make pictures`, `make kpex`, `make signoff` and `make clean` run one step each. `make check-structure` runs the project's own layout rule check on the drawn `dual_memory`, `make check-wide-space` checks the kit's spaces beside wide metal lines (M1.e, M1.f, Mn.e and Mn.f) on every drawn layout, because the kit's deck that signoff runs does not report two wide lines too close, `make study-npn` runs the study of the npn array's delta Vbe (`doc/studies/npn_dvbe.rst`) into `build/studies`, `make study-pitch` runs the study of the 15 um pitch (`doc/studies/pitch.rst`) there, `make study-cascode-bias` runs the study of the `cascode_bias` diode (`doc/studies/cascode_bias.rst`) there, and `make model-fit` fits the model card `models/dual_memory_model.sp` to the transistor benches at every corner. `make datasheet` writes `doc/dual_memory_datasheet.rst` and its pictures in `doc/pictures` from the last `make signoff` run of `dual_memory`. It refuses a run that `make signoff` did not record, or one that started from a tree with changes or untracked files, because the sheet names the commit that made its figures. CI runs `.ci/run`, which checks the tools below, prints the pending list and runs `make test`.
 
 ## Verdicts
 
@@ -57,7 +57,7 @@ These folders hold the project as it stands.
 | `baymem/netlist.py` | SPICE writer, and the reader of the ports on a `.subckt` line for the LEF writer and the datasheet |
 | `baymem/decks.py` | reads the parameters of a bench deck and the project files it includes, for the model fit and the datasheet |
 | `baymem/build.py` | writes every netlist (`python -m baymem.build netlists`), draws every layout (`... layouts`) and writes the LEF views (`... lef`) |
-| `baymem/checks/` | own layout rule check (ring, shields), coupling table, klayout-pex cross-check, design review covers |
+| `baymem/checks/` | own layout rule check (ring, shields), wide-line metal space check, coupling table, klayout-pex cross-check, design review covers |
 | `benches/` | ngspice decks |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | pytest, with `cases/` for the project's own inputs and `faults/` for the planted-fault patches |
