@@ -42,7 +42,7 @@ input_x, park               1.2 um / 0.13 um, 4    the plan, after R6
 read_x                      0.3 um / 0.13 um, 1    the plan
 replica_diode               0.15 um / 0.13 um, 1   as the dummy
 storage_x                   cap_cmim 11.1 x 3.5    the 15 um pitch, doc/studies/pitch.rst
-hold_cap                    cap_cmim 5.2 x 1.2 um  turned over, TopMetal1 on vss, inside the vss band
+hold_cap                    cap_cmim 5.29 x 1.18   turned over inside the vss band, height bound by M5.e
 cascode_bias diode          0.3 um / 4.6 um, 2     doc/studies/cascode_bias.rst
 ==========================  =====================  ==========================================================
 
@@ -96,22 +96,26 @@ keep their mirror image about the cell's centre.
 The cap_cmim PCell draws the TopMetal1 plate of each storage MIM 10.08 um x
 2.52 um, so the MIM reaches 0.51 um beyond it at each end and 0.49 um at each
 side. The MIM's height of 3.5 um leaves the Metal5 plate that the PCell draws
-under it 0.23 um from that of the hold capacitor, where Metal5 needs 0.21 um,
-and its width of 11.1 um leaves the TopMetal2 plate 2.02 um from the next
-pixel's, where TM2.b asks 2 um.
+under it 0.24 um from that of the hold capacitor. Both plates are wider than
+0.39 um and face each other over 6.49 um, so M5.e asks 0.24 um there, not the
+0.21 um of Mn.b. The MIM's width of 11.1 um leaves the TopMetal2 plate 2.02 um
+from the next pixel's, where TM2.b asks 2 um.
 
 The band is 1.76 um tall, what the pitch leaves between the two storage
 plates, and widens to 1.9 um only at its left end, left of the plates, where
 it holds the single TopVia2 of the TopMetal2 plate. The hold capacitor lies
 inside the band, turned over, with its Metal5 plate on ``vhold`` and its
-TopMetal1 plate part of the band. One TopMetal2 plate on ``vss`` covers all
-three capacitors, so that no wire of the chip team can run over them, and
-reaches the TopVia2 with a tab. It keeps 1 um, half of TM2.b, to the top and
-bottom edges. The band ties down through two TopVia1 cuts onto a ``vss``
-Metal5 fill left of the hold capacitor's plate. The shield ties down through
-two TopVia1 cuts onto two Metal5 fingers of cell B's bottom plate, which run
-up over the ring and join it through via stacks. The band, the shield and the
-TopMetal2 plate stay inside the outline.
+TopMetal1 plate part of the band. It is 5.29 um x 1.18 um. Its height is the
+most that leaves its Metal5 plate the 0.24 um of M5.e to both storage plates,
+and its width brings its area to 6.24 um2. One TopMetal2 plate on ``vss``
+covers all three capacitors, so that no wire of the chip team can run over
+them, and reaches the TopVia2 with a tab. It keeps 1 um, half of TM2.b, to the
+top and bottom edges. The band ties down through two TopVia1 cuts onto a
+``vss`` Metal5 fill left of the hold capacitor's plate, which keeps 0.24 um
+from that plate. The shield ties down through two TopVia1 cuts onto two Metal5
+fingers of cell B's bottom plate, which run up over the ring and join it
+through via stacks. The band, the shield and the TopMetal2 plate stay inside
+the outline.
 
 The rows of each cell run on Metal2 from the left edge to the right edge at
 0.42 um pitch, so that the rows of a pixel array share them. Cell B's rows
@@ -240,12 +244,12 @@ at 1.2 uA, nA    1.569     1.475     2.343
 Results
 -------
 
-The figures below come from ``make signoff`` at commit 9ba2fd5 on a clean
+The figures below come from ``make signoff`` at commit 18a7982 on a clean
 tree, the run that ``doc/dual_memory_datasheet.rst`` was made from. Every
 binding row holds at every corner. Two design rows miss and stand in
 ``signoff/pending``: ``input_headroom_mismatch``, where 1 of the 40 samples at
-ss_cold leaves the input node at 1.060 V, and ``extraction_agreement``, where
-the two extractors differ by 1.746 on the coupling of ``in_a`` to its storage
+ss_cold leaves the input node at 0.889 V, and ``extraction_agreement``, where
+the two extractors differ by 1.765 on the coupling of ``in_a`` to its storage
 node. ``pattern`` has no bench yet. Every stretch row is met, ``area_pitch15``
 among them. The column "first cut" gives the worst corner of the same rows
 in ``make signoff`` at commit 8401283, on the 31 um x 12 um layout with
@@ -254,33 +258,33 @@ Mm of 0.59 um / 1.7 um.
 =======================  ============  ========  ========  ========  ==========================
 row                      limit         tt        ss_cold   ff_hot    first cut, worst corner
 =======================  ============  ========  ========  ========  ==========================
-offset                   10 nA         2.937     1.500     1.879     4.715 (ff_hot)
-offset_sigma             15 nA         3.476     2.184     4.948     2.343 (ff_hot)
-settling                 0.5 %         0.0133    0.0021    0.0164    0.0127 (ff_hot)
+offset                   10 nA         2.895     1.479     1.881     4.715 (ff_hot)
+offset_sigma             15 nA         3.717     1.580     5.734     2.343 (ff_hot)
+settling                 0.5 %         0.0109    0.0025    0.0137    0.0127 (ff_hot)
 supply                   3 uA          1.317     1.317     1.316     1.317 (tt)
-gain_error               2 %           0.210     0.661     0.126     1.177 (ff_hot)
+gain_error               2 %           0.238     0.661     0.125     1.177 (ff_hot)
 area                     400 um2       225                           376.07
-model_agreement          2 %           0.182     0.074     0.434     0.412 (ff_hot)
+model_agreement          2 %           0.148     0.094     0.510     0.412 (ff_hot)
 input_headroom           0.75 V        0.384     0.517     0.326     0.511 (ss_cold)
-input_headroom_mismatch  0.75 V        0.396     1.060     0.336     no row
-array_gain_error         2 %           0.246     0.730     0.257     no row
-tau_balance              0.9 to 1.1    0.994     0.991     0.994     0.986 (ss_cold)
-own_clock_coupling       20 aF         4.18                          0.03
-extraction_agreement     1.5           1.746                         1.367
-frame_time_offset        -10 to 10 nA  2.714     0.948     1.879     4.715 (ff_hot)
-droop (stretch)          10 nA         6.24      3.00      3.97      9.52 (ff_hot)
-noise (stretch)          10 nA         3.34      3.48      2.99      3.67 (ff_hot)
+input_headroom_mismatch  0.75 V        0.396     0.889     0.333     no row
+array_gain_error         2 %           0.243     0.724     0.257     no row
+tau_balance              0.9 to 1.1    0.994     0.993     0.994     0.986 (ss_cold)
+own_clock_coupling       20 aF         4.17                          0.03
+extraction_agreement     1.5           1.765                         1.367
+frame_time_offset        -10 to 10 nA  2.665     0.966     1.881     4.715 (ff_hot)
+droop (stretch)          10 nA         6.24      2.99      3.96      9.52 (ff_hot)
+noise (stretch)          10 nA         4.16      4.09      3.71      3.67 (ff_hot)
 area_pitch15             225 um2       225                           376.07
 =======================  ============  ========  ========  ========  ==========================
 
 The row of every mismatch sample gives the greatest of the 40 samples at each
 corner. Of the 120 samples of the three corners only one, at ss_cold, lies
 above 0.75 V. The array row gives the worst pixel of the 2 x 2 array in
-either sampling order, 0.04 % to 0.13 % above the single cell's gain error
+either sampling order, 0.01 % to 0.13 % above the single cell's gain error
 at the same corner. Against the first cut, the offset at ff_hot fell from
-4.715 nA to 1.879 nA with Mm's gate current, and the droop at ff_hot from
-9.52 nA to 3.97 nA, while the offset's mismatch sigma at ff_hot rose from
-2.343 nA to 4.948 nA. The gain error follows ``vcas``, which the diode of
+4.715 nA to 1.881 nA with Mm's gate current, and the droop at ff_hot from
+9.52 nA to 3.96 nA, while the offset's mismatch sigma at ff_hot rose from
+2.343 nA to 5.734 nA. The gain error follows ``vcas``, which the diode of
 ``cascode_bias`` sets near the cell's zero of gain error at ff_hot. The
 sizing, the candidates that were weighed and the extracted cells that set
 the storage-side switch are in ``doc/studies/pitch.rst``, and the choice of
@@ -289,17 +293,17 @@ the diode in ``doc/studies/cascode_bias.rst``.
 The rows hold for a reference current of 1.1 uA into ``cascode_bias``. The
 single cell's cds bench was also run at 1.0 uA and 1.2 uA, with
 ``signoff sim signoff/dual_memory.toml cds --corner tt,ss_cold,ff_hot
---at bias=1.0u,1.1u,1.2u`` at 0773822. Its gain error stays within the 2 %
+--at bias=1.0u,1.1u,1.2u`` at 18a7982. Its gain error stays within the 2 %
 row at both, and is worst at ff_hot and 1.2 uA. The offset stays within
-2.98 nA. The array and the other rows were not run at those currents. The
+2.94 nA. The array and the other rows were not run at those currents. The
 table gives the cds bench's gain error at each current.
 
 =================  ========  ========  ========
 reference current  tt        ss_cold   ff_hot
 =================  ========  ========  ========
-1.0 uA             0.136 %   0.745 %   0.760 %
-1.1 uA             0.210 %   0.661 %   0.126 %
-1.2 uA             0.286 %   0.621 %   0.888 %
+1.0 uA             0.092 %   0.744 %   0.759 %
+1.1 uA             0.238 %   0.661 %   0.125 %
+1.2 uA             0.321 %   0.619 %   0.878 %
 =================  ========  ========  ========
 
 Two whole runs of one layout differ a little. Magic's naming and ordering of
@@ -307,12 +311,13 @@ net pieces changes from run to run, and with reltol 1e-4 that moved the
 offset of the first cut by up to 0.08 nA between runs at commit 7343502. In
 the 2 x 2 array it also changes which piece of a split net each device
 reaches, although the values of its resistors and capacitors stay the same.
-Another
-``make signoff`` at 9ba2fd5 gave the array row 0.283 %, 0.726 % and 0.254 %
-at tt, ss_cold and ff_hot, and ``.ci/run`` at 0773822 gave 0.267 %, 0.727 %
-and 0.239 %. Every row of the single cell came out the same in the three
-runs, and its extracted netlist was the same in the last two. The noise
-figure is one draw of trnoise and moves further from run to run.
+The layout of 9ba2fd5, whose hold capacitor was 5.2 um x 1.2 um, was run
+three times. Two ``make signoff`` there gave the array row 0.246 % and
+0.283 % at tt, 0.730 % and 0.726 % at ss_cold and 0.257 % and 0.254 % at
+ff_hot, and ``.ci/run`` at 0773822 gave 0.267 %, 0.727 % and 0.239 %. Every
+row of the single cell came out the same in those three runs, and its
+extracted netlist was the same in the last two. The noise figure is one draw
+of trnoise and moves further from run to run.
 
 Hand checks
 -----------
@@ -323,12 +328,9 @@ gate, times gm. For 0.69 um / 1.7 um at 1.2 uA and ff_hot the sizing's
 operating point gives 13.68 uS and 2.383 pA, and with Cs of 53.6 fF at
 cap_bcs and 8.8 fF of Cgg that is 0.522 nA/us, 5.09 nA over 9.75 us. The
 frame_time bench measures the offset's growth with the age on the extracted
-cell, from 0.506 nA in a 2 us frame to 3.594 nA in a 20 us frame at ff_hot,
-0.172 nA/us, and 0.291 and 0.126 nA/us at tt and ss_cold. These figures come
-from the clean spec run inside the faults run at dbca1d3 that the section
-"Planted faults" names, whose 10 us frames equal those of ``make signoff``
-at 9ba2fd5. The
-hand figure counts Mm's gate current alone, at a drain of 0.2 V. At ff_hot
+cell, from 0.515 nA in a 2 us frame to 3.596 nA in a 20 us frame at ff_hot,
+0.171 nA/us, and 0.288 and 0.125 nA/us at tt and ss_cold. These figures come
+from the frame_time bench of ``make signoff`` at 18a7982. The hand figure counts Mm's gate current alone, at a drain of 0.2 V. At ff_hot
 the cell's net leak of the storage node is 3.0 times smaller, so some other
 current charges the node back while it holds. The droop study of
 the next issue splits the leak by mechanism. The sizing's own age term for
@@ -339,9 +341,9 @@ the first cut's Mm, 3.15 nA, agrees with the plan's 3.2 nA by hand and the
 figure                                              current   by hand                 simulated               where
 ==================================================  ========  ======================  ======================  ==========================================
 supply at tt                                        1.2 uA    1.3168 uA               1.3171 uA, R-C          frame test in ``tests/test_bench_decks.py``
-                                                                                                              and the run at 9ba2fd5
-age term of the offset at ff_hot, per us            1.2 uA    0.522 nA/us             0.172 nA/us, R-C        sizing's operating point and the
-                                                                                                              frame_time bench at dbca1d3
+                                                                                                              and the run at 18a7982
+age term of the offset at ff_hot, per us            1.2 uA    0.522 nA/us             0.171 nA/us, R-C        sizing's operating point and the
+                                                                                                              frame_time bench at 18a7982
 kT/C noise of one held sample at tt                 1.2 uA    2.620 nA                power 0.885 of it       kT/C test in ``tests/test_noise.py``,
                                                                                                               schematic at tt, 3ce6c5a
 white density of Mm at tt                           1.2 uA    0.4056 pA/rtHz          power 1.061 of it       the same
@@ -351,25 +353,27 @@ Planted faults
 --------------
 
 Each fault is a patch in ``tests/faults/`` that signoff plants in a copy of
-the project before it builds and runs the one row or command named. The
-column "without" comes from ``make signoff`` at 9ba2fd5. The column "with"
-comes from ``signoff run signoff/dual_memory.toml --only faults -j 2`` at
-commit dbca1d3, whose cells are those of 9ba2fd5. That run caught the same
-6 of 7 faults as ``make signoff`` at 9ba2fd5, and its clean spec run gave
-every row there again, but for the noise draw and the array row, which
-moved by up to 0.015 %.
+the project before it builds and runs the one row or command named. Both
+columns come from ``make signoff`` at 18a7982, "without" from its spec run
+and "with" from its faults run, which caught 7 of 8 faults. That commit did
+not list ``hold_fill_narrow`` yet. Its row comes from
+``signoff run signoff/dual_memory.toml --only faults -v`` at ef69be3, which
+caught it.
 
 ====================  ==========================================  ======================  ===========================  =============================================
 fault                 what the patch does                         caught by               without, tt / ss_cold / ff   with, tt / ss_cold / ff
 ====================  ==========================================  ======================  ===========================  =============================================
-dummy_removed         takes cell A's dummy off its storage node   offset, 10 nA           2.94 / 1.50 / 1.88 nA        56.3 / 48.2 / 67.0 nA
-cap_halved            halves cell A's storage capacitor           tau_balance, 0.9..1.1   0.994 / 0.991 / 0.994        0.665 / no value / 0.678
-clocks_exchanged      exchanges in, samp and samp_n of A and B    gain_error, 2 %         0.21 / 0.66 / 0.13 %         199.8 / 199.3 / 199.9 %
+dummy_removed         takes cell A's dummy off its storage node   offset, 10 nA           2.89 / 1.48 / 1.88 nA        56.4 / 48.2 / 67.0 nA
+cap_halved            halves cell A's storage capacitor           tau_balance, 0.9..1.1   0.994 / 0.993 / 0.994        0.663 / no value / 0.677
+clocks_exchanged      exchanges in, samp and samp_n of A and B    gain_error, 2 %         0.24 / 0.66 / 0.12 %         199.8 / 199.4 / 199.9 %
 ring_segment_missing  leaves out the ring's right-hand bar        make check-structure    passes                       ptap ring is not one closed loop
 shield_missing        leaves out the lowest Metal2 vss row        make check-structure    passes                       passes, not caught
 shield_plate_missing  ends the TopMetal2 plate at the vss band    make check-structure    passes                       cell B's MIM is not under the TopMetal2 vss
                                                                                                                        plate, 38.85 um2 uncovered
-model_droop_sign      gives the model's droop the wrong sign      model_agreement, 2 %    0.18 / 0.07 / 0.43 %         10.11 / 4.40 / 4.62 %
+top_shield_missing    leaves out the TopMetal1 shield at the top  make check-structure    passes                       store_b faces store_a of the pixel above
+hold_fill_narrow      draws the vss Metal5 fill 0.21 um from the  make check-wide-space   passes                       M5.e, 1 place at 0.210 um in dual_memory
+                      hold capacitor's plate
+model_droop_sign      gives the model's droop the wrong sign      model_agreement, 2 %    0.15 / 0.09 / 0.51 %         10.44 / 4.43 / 4.70 %
 ====================  ==========================================  ======================  ===========================  =============================================
 
 The dummy patch keeps the transistor with its source and drain on ``vss``,
@@ -381,7 +385,7 @@ With the storage capacitor halved, cell A settles so fast at ss_cold that its
 error after 15 ns no longer exceeds its error after 30 ns, so the settling
 deck prints no ``tau_ratio`` there and the run gives no value. signoff counts
 the row as failed for that. At tt and ff_hot the fault is caught by the
-figure itself, 0.665 and 0.678 against 0.9. The windows were not changed,
+figure itself, 0.663 and 0.677 against 0.9. The windows were not changed,
 because they set the clean figure at every corner.
 
 The shield fault is not caught. Outside the keep-out windows no clock of the
@@ -408,11 +412,22 @@ one ptap ring with one hole, 31 gates and 3 MIMs inside the hole, no clock
 segment within 2 um of a storage net outside the windows, and all 3 MIMs
 wholly under TopMetal2 on ``vss``.
 
+``make check-wide-space`` reads every layout in ``build/gds`` and checks the
+spaces that the kit asks beside wide metal lines, M1.e and M1.f on Metal1 and
+Mn.e and Mn.f on Metal2 to Metal5. It finds every pair of facing edges under
+the rule's space on the merged metal, notches included, and reports those
+where a part of one edge that lies on a line wider than the rule's width
+faces the other over more than the rule's run. The kit's deck that signoff
+runs checks the same rules, but under KLayout 0.30.8 it reports a narrow line
+beside a wide one and not two wide lines, so this check stands in for it. At
+commit ef69be3 it passed on all 26 layouts. On the layout of 198d942 it
+reports M5.e at the three gaps of 0.21 um around the hold capacitor's plate in
+``dual_memory``, and at the twelve of ``dual_memory_quad``.
+
 The coupling table of the extracted netlist gives these entries in aF, from
-``signoff sim signoff/dual_memory.toml coupling crosscheck`` at commit
-dbca1d3, whose cells are those of 9ba2fd5 and whose row figures equal those
-of ``make signoff`` there. Each cell's own edges after its sampling ends sum
-to 0.59 aF for A and -3.59 aF for B, so the own-clock difference is 4.18 aF.
+``make signoff`` at commit 18a7982. Each cell's own edges after its sampling
+ends sum to 0.58 aF for A and -3.59 aF for B, so the own-clock difference is
+4.17 aF.
 No clock of one cell reaches the other cell's storage node above Magic's
 reporting, since the two cells' rows lie in their own halves under their own
 storage plates.
@@ -424,18 +439,18 @@ samp_a      59.71
 samp_a_n    69.70
 samp_b               62.18
 samp_b_n             68.61
-in_a        14.22
+in_a        14.23
 in_b                 16.09
 read_a      4.82
 read_b               6.07
-park        1.35     3.93
+park        1.35     3.98
 ==========  =======  =======
 
 klayout-pex 0.6.12 (2.5D engine) extracts the same layout, with the storage
 plates labelled in a copy so that it names them. Every entry above 5 aF
 agrees with Magic's within a ratio of 1.40, except ``in_a`` to its own
-storage node, 14.22 aF in Magic against 8.15 aF in klayout-pex, a ratio of
-1.746 against the 1.5 limit. klayout-pex refuses Magic versions before
+storage node, 14.23 aF in Magic against 8.07 aF in klayout-pex, a ratio of
+1.765 against the 1.5 limit. klayout-pex refuses Magic versions before
 8.3.679 because they count each sidewall twice, and the drawn test structure
 of two Metal2 lines gave Magic 1.62 times the hand figure, so Magic may
 overstate that coupling. Which shapes carry it was not found: a Metal5
@@ -457,8 +472,8 @@ Run time
 
 The times below were taken on the first cut and were not measured again on
 the square cell, which adds the 2 x 2 array to DRC, LVS and extraction and
-the array bench to the spec. The ``make signoff`` run at 9ba2fd5 took 570 s
-for ``dual_memory`` and 31 s for the primitives on a machine of eight cores.
+the array bench to the spec. The ``make signoff`` run at 18a7982 took 583 s
+for ``dual_memory`` and 43 s for the primitives on a machine of eight cores.
 
 The times below come from ``.ci/run`` on a clean clone at commit 104a697,
 with an empty HOME, pinned to two cores (``taskset -c 6,7``). The column
@@ -620,8 +635,9 @@ cells, the droop bench gives ``droop_track``, the cds slope gives ``gain``
 once the droop terms are taken out, and the first reads of the droop bench
 give the read offsets. The hold times come from the decks' own ``.param``
 lines. The card says which commit and runs it was fitted from. The committed
-card came from the runs at commit 3e65aee, whose cells are those signed off
-at 9ba2fd5.
+card came from the runs at commit 3e65aee, on the cell before its hold
+capacitor became 5.29 um x 1.18 um. It was not fitted again after that
+change.
 
 ===  =======  ==========  ==========  ===========  ===========  ===========
 set  gain     offset_a    offset_b    droop        droop_level  droop_track
@@ -631,8 +647,8 @@ ss   0.99412  4.778 nA    4.510 nA    0.112 nA/us  145 /s       124 /s
 ff   1.00000  -35.98 nA   -35.80 nA   0.054 nA/us  1195 /s      133 /s
 ===  =======  ==========  ==========  ===========  ===========  ===========
 
-With the card, the model bench gave 0.182 %, 0.074 % and 0.434 % at tt,
-ss_cold and ff_hot in ``make signoff`` at 9ba2fd5. The rest of this section
+With the card, the model bench gave 0.148 %, 0.094 % and 0.510 % at tt,
+ss_cold and ff_hot on the present cell in ``make signoff`` at 18a7982. The rest of this section
 describes the first cut's card and bench runs at commits 3646040 and 8401283,
 which were not repeated on the square cell.
 

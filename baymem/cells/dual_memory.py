@@ -44,7 +44,7 @@ READ = Mos("sg13_lv_nmos", w=0.3, l=0.13, fingers=1)
 # Capacitors
 # The hold capacitor's Metal5 plate lies between the storage capacitors' vss plates, and both
 # sides are wide lines, so it keeps the 0.24 um of M5.e to each. That bounds the MIM's height
-# to 1.18 um, and its width keeps the 6.24 um2 of the 5.2 um x 1.2 um it replaced.
+# to 1.18 um, and its width brings the area to 6.24 um2.
 HOLD = Mim(w=5.29, l=1.18)
 
 

@@ -55,7 +55,8 @@ under the plates. The hold MIM lies in the right-hand column at 12.28 um to
 14.18 um. Its Metal5 plate, on ``vhold``, reaches 0.6 um beyond it and keeps
 0.46 um from the storage bottom plates and 0.22 um from the outline. The
 bottom plates of A and B keep at least 0.44 um from each other and from those
-of the neighbours, above Metal5's 0.21 um.
+of the neighbours, above the 0.24 um that M5.e asks beside lines wider than
+0.39 um.
 
 Metal coverage of the tiled cell
 --------------------------------
@@ -173,12 +174,14 @@ the 1.9 um that a TopVia2 needs, and there it holds the single TopVia2 of the
 TopMetal2 plate, which a TopMetal2 tab reaches.
 
 The MIM's height of 3.5 um leaves the Metal5 plate that the PCell draws
-under it 0.23 um from the hold capacitor's, above Metal5's 0.21 um. Its width of 11.1 um
+under it 0.24 um from the hold capacitor's, the space that M5.e asks between
+two lines wider than 0.39 um over a run of more than 1 um. Its width of 11.1 um
 leaves the TopMetal2 plate 2.02 um from the next pixel's TopMetal2 tab,
-above TM2.b's 2 um. The hold capacitor, 5.2 um x 1.2 um turned over with its
-TopMetal1 plate on vss, lies inside the band, and vss Metal5 drawn on from
-the storage capacitors' plates reaches to 0.21 um of its Metal5 plate on
-``vhold``. One TopMetal2 plate covers all three MIMs and keeps 1 um, half of
+above TM2.b's 2 um. The hold capacitor, 5.29 um x 1.18 um turned over with
+its TopMetal1 plate on vss, lies inside the band. Its height is the most that
+keeps its Metal5 plate on ``vhold`` 0.24 um from both storage plates, and its
+width brings its area to 6.24 um2. The vss Metal5 fill left of it keeps the
+same 0.24 um. One TopMetal2 plate covers all three MIMs and keeps 1 um, half of
 TM2.b, to the top and bottom edges. The storage MIMs hold 38.85 um2 each,
 59.4 fF at tt by the formula above, against 47.1 um2 in the budget.
 
@@ -446,8 +449,9 @@ Choice
 
 The capacitors are those of the layout, 11.1 um x 3.5 um each on both sides
 of the vss band and under the top edge's shield, with the hold capacitor of
-5.2 um x 1.2 um inside the band, as the section "The capacitors as laid out"
-gives them.
+5.29 um x 1.18 um inside the band, as the section "The capacitors as laid out"
+gives them. The candidates of this study carried a hold capacitor of
+5.2 um x 1.2 um, of the same area.
 
 Mm is the size that ``baymem.sizing`` takes, 0.69 um / 1.7 um, and no size
 reaches the 1 nA target at ff_hot. The gain row limits it. The sizing weighs
