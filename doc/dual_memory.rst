@@ -407,7 +407,7 @@ Own checks
 ``make check-structure`` reads ``build/gds/dual_memory.gds`` with the
 keep-out windows and storage points that the layout step writes beside it
 (``dual_memory.structure.json``). It checks that the windows of A and B are
-images about the ring's horizontal centre line. At commit dbca1d3 it found
+images about the ring's horizontal centre line. At commit 7bc8f60 it found
 one ptap ring with one hole, 31 gates and 3 MIMs inside the hole, no clock
 segment within 2 um of a storage net outside the windows, and all 3 MIMs
 wholly under TopMetal2 on ``vss``.

@@ -193,11 +193,11 @@ storage nets of one pixel 5.3 aF. The array bench samples both pixels of a
 row in the same frame, so it runs side-by-side cells only with equal signals.
 
 ``tests/test_dual_memory_quad.py`` measures the coverage of the 2 x 2 array
-as the kit's density deck counts it. At commit dbca1d3 it gave Metal5
-67.6 % (MFil.k allows 75 %, Mn.k 60 % over the whole chip), TopMetal1 46.4 %
+as the kit's density deck counts it. At commit 7bc8f60 it gave Metal5
+67.5 % (MFil.k allows 75 %, Mn.k 60 % over the whole chip), TopMetal1 46.4 %
 (TM1.c and TM1.d, 25 % to 70 %) and TopMetal2 65.8 % (TM2.c and TM2.d,
 25 % to 70 %). With the rest of the chip at Mn.j's 35 %, an array of these
-pixels may take at most (60 - 35) / (67.6 - 35) = 77 % of a chip's area
+pixels may take at most (60 - 35) / (67.5 - 35) = 77 % of a chip's area
 under Mn.k. A cell holds 2 x 38.85 + 6.24 = 83.9 um2 of MIM, so MIM.gR's
 174,800 um2 allows 2,082 pixels, an array of 45 x 45.
 
