@@ -47,6 +47,17 @@ def test_missing_or_garbled_file_fails(tmp_path):
         read(CASES / "garbled.gds")
 
 
+def test_two_top_cells_fail(tmp_path):
+    layout = db.Layout()
+    for name in ("first", "second"):
+        layout.create_cell(name).shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    path = tmp_path / "two.gds"
+    layout.write(str(path))
+    print(f"reading {path} with two top cells")
+    with pytest.raises(ValueError, match="has 2 top cells, not one"):
+        read(path)
+
+
 def test_empty_layout_fails():
     with pytest.raises(ValueError):
         Nets(db.Layout())

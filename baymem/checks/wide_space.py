@@ -6,42 +6,27 @@ from pathlib import Path
 
 import klayout.db as db
 
-from baymem.tech import LAYERS, WIDE_SPACES
+from baymem.checks.structure import region, um
+from baymem.layout.connectivity import read
+from baymem.tech import WIDE_SPACES
 
 
 class Failure(Exception):
     """An input that the check can't use."""
 
 
-def um(value):
-    return f"{value / 1000:.3f}"
-
-
 def read_layout(gds):
-    """The layout of one GDS file with a single top cell."""
+    """The layout of one GDS file with a single top cell, drawn in nm."""
     gds = Path(gds)
     if not gds.is_file():
         raise Failure(f"layout {gds} is missing")
-    layout = db.Layout()
     try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise Failure(f"can't read layout {gds}: {error}") from error
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise Failure(f"layout {gds} has {len(tops)} top cells, not one")
+        layout = read(gds)
+    except ValueError as error:
+        raise Failure(str(error)) from error
     if layout.dbu != 0.001:
         raise Failure(f"layout {gds} has a database unit of {layout.dbu} um, not 0.001 um")
     return layout
-
-
-def metal(layout, name):
-    """The merged shapes of one metal, flat."""
-    number, datatype = LAYERS[name]
-    index = layout.find_layer(number, datatype)
-    if index is None:
-        return db.Region()
-    return db.Region(layout.top_cell().begin_shapes_rec(index)).merged()
 
 
 def projection(segment, edge):
@@ -54,17 +39,17 @@ def projection(segment, edge):
     return min(max(start, end), length) - max(min(start, end), 0.0)
 
 
-def violations(region, rule):
+def violations(metal, rule):
     """Edge pairs closer than the rule's space where one side is a wide line over more than the run."""
-    if region.is_empty():
+    if metal.is_empty():
         return []
 
     # Keep only the parts of the metal wider than the rule's width
     half = rule.width // 2
-    wide_edges = region.sized(-half).sized(half).edges()
+    wide_edges = metal.sized(-half).sized(half).edges()
 
     # Find every pair of facing edges under the space, notches of one shape included
-    pairs = region.space_check(rule.space, False, db.Region.Euclidian, None, rule.run, None)
+    pairs = metal.space_check(rule.space, False, db.Region.Euclidian, None, rule.run, None)
 
     # Keep the pairs where a wide part of one edge faces the other over more than the run
     found = []
@@ -84,10 +69,9 @@ def check(gds):
     print(f"wide space: top cell {layout.top_cell().name}")
 
     # Refuse a layout with no metal at all, which has nothing to judge
-    regions = {rule.layer: None for rule in WIDE_SPACES.values()}
-    for name in regions:
-        regions[name] = metal(layout, name)
-    if all(region.is_empty() for region in regions.values()):
+    layers = dict.fromkeys(rule.layer for rule in WIDE_SPACES.values())
+    regions = {layer: region(layout, layer) for layer in layers}
+    if all(shapes.is_empty() for shapes in regions.values()):
         raise Failure(f"layout {gds} holds no shape on {', '.join(regions)}")
 
     # Run each rule and name every place it is broken

@@ -102,8 +102,9 @@ def read(path):
         layout.read(str(path))
     except RuntimeError as error:
         raise ValueError(f"can't read layout {path}: {error}") from error
-    if layout.top_cell() is None:
-        raise ValueError(f"layout {path} has no single top cell")
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"layout {path} has {len(tops)} top cells, not one")
     return layout
 
 
