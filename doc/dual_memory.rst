@@ -420,7 +420,7 @@ where a part of one edge that lies on a line wider than the rule's width
 faces the other over more than the rule's run. The kit's deck that signoff
 runs checks the same rules, but under KLayout 0.30.8 it reports a narrow line
 beside a wide one and not two wide lines, so this check stands in for it. At
-commit ef69be3 it passed on all 26 layouts. On the layout of 198d942 it
+commit ef69be3 it passed on all 25 layouts. On the layout of 198d942 it
 reports M5.e at the three gaps of 0.21 um around the hold capacitor's plate in
 ``dual_memory``, and at the twelve of ``dual_memory_quad``.
 
